@@ -1,21 +1,37 @@
 SPEC ?= specs/cdc.toml
 SIGNOFF ?= signoff
+PYTHON ?= python3
 
-.PHONY: all views size test signoff review characterise clean
+VENV = .venv
+BIN = $(VENV)/bin
+TOOL = $(BIN)/mobile-bridge
+INSTALLED = $(VENV)/installed
+
+.PHONY: all views size test signoff review characterise clean distclean
 
 REVIEW = build/review
 NGSPICE = PDK=ihp-sg13g2 OMP_NUM_THREADS=1 ngspice -b
 
 all: views
 
-views:
-	mobile-bridge build $(SPEC)
+# SET-UP
+# The install is editable, so a change under mobile_bridge/ takes effect at once and only a newer
+# pyproject.toml calls for a new install. The stamp is ours alone, so a venv that another command
+# filled is installed over once.
+$(INSTALLED): pyproject.toml
+	$(PYTHON) -c 'import sys; sys.exit(sys.version_info < (3, 11) and "mobile-bridge needs Python 3.11 or newer")'
+	test -x $(BIN)/python || $(PYTHON) -m venv $(VENV)
+	$(BIN)/python -m pip install -q -e ".[test]"
+	touch $@
 
-size:
-	mobile-bridge size $(SPEC)
+views: $(INSTALLED)
+	$(TOOL) build $(SPEC)
+
+size: $(INSTALLED)
+	$(TOOL) size $(SPEC)
 
 test: views
-	python3 -m pytest -q
+	$(BIN)/python -m pytest -q
 
 signoff: views
 	$(SIGNOFF) run signoff/cdc.toml
@@ -34,8 +50,11 @@ review: views
 	cd $(REVIEW) && grep -H -E "^(cr_bank_lift|resolve_s|takeover_s|dp_peak_v|dp_at_3ns_v|decision_charge_c|integration_current_a)" *.log | uniq
 
 # Sizing constants against the decks in benches/characterise, about 6 minutes
-characterise:
-	python3 -m mobile_bridge.check.characterise run
+characterise: $(INSTALLED)
+	$(BIN)/python -m mobile_bridge.check.characterise run
 
 clean:
 	rm -rf build
+
+distclean: clean
+	rm -rf $(VENV) *.egg-info

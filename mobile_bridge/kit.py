@@ -45,6 +45,11 @@ class Kit:
     def grid(self):
         return self.rules["grid"]
 
+    @property
+    def narrowest_finger(self):
+        """Narrowest MOS finger in um: Activ that meets Act.a and holds a contact (Cnt.a and Cnt.c)."""
+        return round(max(self.rule("Act.a"), self.rule("Cnt.a") + 2 * self.rule("Cnt.c")), 6)
+
     def mim_capacitance(self, width, length):
         """Model capacitance in F of a cap_cmim of width x length um at the typical corner."""
         return self.mim_area_f_per_um2 * width * length + self.mim_fringe_f_per_um * 2 * (width + length)

@@ -10,9 +10,21 @@ BITS_RANGE = (1, 16)
 SENSITIVITY_RANGE = (1, 4)
 STEP_TOLERANCE = 1e-9
 
+# The sizing's device facts were read off the kit at 1.08 V and 125 C, and the kit's 1.2 V devices
+# take at most 10 % more. The review benches run as cold as -40 C.
+SUPPLY_RANGE = (1.08, 1.32)
+TEMPERATURE_RANGE = (-40.0, 125.0)
+
+# CR_SEL<2:0> selects the reference banks
+CR_CODES_MAX = 7
+
 
 class SpecError(Exception):
     pass
+
+
+class BoundError(SpecError):
+    """A specification that the schema accepts but that the kit or the architecture can't serve."""
 
 
 # TABLES
@@ -251,6 +263,18 @@ def _check(spec):
     for name in ("vdd", "vdd_min", "vdd_max"):
         value = getattr(supply, name)
         _require(value > 0, f"supply.{name}", f"must be positive, got {value}")
+    low, high = SUPPLY_RANGE
+    _require(
+        supply.vdd_min >= low,
+        "supply.vdd_min",
+        f"must be at least {low} V, the supply at which the sizing's device facts were read off the kit, "
+        f"got {supply.vdd_min}",
+    )
+    _require(
+        supply.vdd_max <= high,
+        "supply.vdd_max",
+        f"must be at most {high} V, the kit's 1.2 V devices with 10 % over, got {supply.vdd_max}",
+    )
     supply_range = f"supply.vdd_min to supply.vdd_max ({supply.vdd_min} to {supply.vdd_max})"
     _require(
         supply.vdd_min <= supply.vdd <= supply.vdd_max,
@@ -261,6 +285,18 @@ def _check(spec):
         temperature.min_c < temperature.max_c,
         "temperature.min_c",
         f"must be below temperature.max_c ({temperature.max_c}), got {temperature.min_c}",
+    )
+    low, high = TEMPERATURE_RANGE
+    _require(
+        temperature.min_c >= low,
+        "temperature.min_c",
+        f"must be at least {low:g} C, the coldest corner the design is simulated at, got {temperature.min_c}",
+    )
+    _require(
+        temperature.max_c <= high,
+        "temperature.max_c",
+        f"must be at most {high:g} C, the temperature at which the sizing's device facts were read off the kit, "
+        f"got {temperature.max_c}",
     )
     temperature_range = (
         f"temperature.min_c to temperature.max_c ({temperature.min_c} to {temperature.max_c})"
@@ -303,6 +339,12 @@ def _check(spec):
         "bridge.cr_max_pf",
         f"must be a whole number of bridge.cr_step_pf ({bridge.cr_step_pf}), "
         f"got {bridge.cr_max_pf} ({steps:.6g} steps)",
+    )
+    _require(
+        bridge.cr_codes <= CR_CODES_MAX,
+        "bridge.cr_max_pf",
+        f"must be at most {CR_CODES_MAX} steps of bridge.cr_step_pf ({bridge.cr_step_pf}), as CR_SEL has three "
+        f"bits, got {bridge.cr_max_pf} ({bridge.cr_codes} steps)",
     )
     _require(
         bridge.cs_min_pf < bridge.cs_max_pf,

@@ -2,7 +2,9 @@ from pathlib import Path
 
 import pytest
 
+from mobile_bridge import cli
 from mobile_bridge.cli import main
+from mobile_bridge.layout.cell import RoutingError
 
 ROOT = Path(__file__).parents[1]
 DEFAULT = ROOT / "specs" / "cdc.toml"
@@ -79,3 +81,13 @@ def test_unknown_command_exits_two():
     with pytest.raises(SystemExit) as stop:
         main(["draw", str(DEFAULT)])
     assert stop.value.code == 2
+
+
+def test_drawing_fault_is_no_refusal(tmp_path, monkeypatch):
+    # A specification that sized is the tool's to draw, so a drawing error must not pass for a refusal
+    def broken(devices, kit):
+        raise RoutingError("comparator: planted drawing fault")
+
+    monkeypatch.setattr(cli, "comparator_layout", broken)
+    with pytest.raises(RoutingError, match="planted drawing fault"):
+        main(["build", str(DEFAULT), "--out", str(tmp_path)])

@@ -341,3 +341,25 @@ def test_coarse_database_unit_is_refused(kit):
     layout.dbu = 0.005
     with pytest.raises(ValueError, match="database unit"):
         draw_cell(layout, kit, inverter("Y"), INVERTER)
+
+
+def test_second_cell_of_a_name_is_refused(kit):
+    layout = new_layout()
+    draw_cell(layout, kit, inverter("Y"), INVERTER)
+    with pytest.raises(PlacementError, match="^inverter: the layout already holds a cell of that name$"):
+        draw_cell(layout, kit, inverter("Y"), INVERTER)
+    assert [cell.name for cell in layout.each_cell()] == ["inverter"]
+
+
+def test_parallel_mims_and_wide_tail_draw(kit, devices):
+    # Two MIMs a side, and a tail that would stand 40 um tall in one finger, past LU.a from the well tie
+    resized = dataclasses.replace(devices, integration_count=2, tail_w=40.0, tail_fingers=4)
+    circuit = comparator_circuit(resized)
+    layout = new_layout()
+    drawn = draw_comparator(layout, resized, kit)
+
+    assert_pins(drawn.cell, kit, circuit)
+    names = ["integrate_n_1", "integrate_n_2", "integrate_p_1", "integrate_p_2"]
+    assert sorted(drawn.capacitors) == names
+    assert region(drawn.cell, kit, "MIM").count() == 4
+    assert sum(part.fingers for part in drawn.parts if part.device == "tail") == 4

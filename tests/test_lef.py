@@ -212,6 +212,15 @@ def test_slanted_pin_fails(kit, block, tmp_path):
         cell.shapes(layout.layer(*kit.layer("Metal2", purpose))).insert(slant)
     cell.shapes(layout.layer(*kit.layer("Metal2", "pin"))).insert(db.DText("B", db.DTrans(5.5, 8.5)))
     pins = PINS_A | {"B": ("OUTPUT", "SIGNAL")}
-    with pytest.raises(ValueError, match="not rectilinear"):
+    with pytest.raises(ValueError, match=r"^pin B on Metal2: the shape at \(4,8;6,9\) um is not rectilinear"):
         write_lef(layout, "block", pins, tmp_path / "block.lef", kit)
+    assert not (tmp_path / "block.lef").exists()
+
+
+def test_slanted_obstruction_names_its_layer(kit, block, tmp_path):
+    layout, cell = block
+    slant = db.DPolygon([db.DPoint(4, 8), db.DPoint(6, 8), db.DPoint(6, 9), db.DPoint(5, 9)])
+    cell.shapes(layout.layer(*kit.layer("Metal4"))).insert(slant)
+    with pytest.raises(ValueError, match=r"^obstruction on Metal4: the shape at \(4,8;6,9\) um is not rectilinear"):
+        write_lef(layout, "block", PINS_A, tmp_path / "block.lef", kit)
     assert not (tmp_path / "block.lef").exists()

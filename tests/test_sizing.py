@@ -5,9 +5,9 @@ from pathlib import Path
 import pytest
 
 from mobile_bridge.kit import load_kit
-from mobile_bridge.sizing import bridge, comparator, dac
+from mobile_bridge.sizing import block, bridge, comparator, dac
 from mobile_bridge.sizing.physics import kelvin, thermal_voltage
-from mobile_bridge.spec import load_spec
+from mobile_bridge.spec import BoundError, load_spec
 
 DEFAULT = Path(__file__).parents[1] / "specs" / "cdc.toml"
 
@@ -327,7 +327,8 @@ def test_comparator_binding_for_loose_budget(spec, kit, budget, binding, side):
 def test_no_window(spec, kit, conversion_ns):
     # 10 bits of 12 ns each use up 120 ns on logic and settling
     short = replace(spec, adc=replace(spec.adc, conversion_ns=conversion_ns))
-    with pytest.raises(ValueError, match=rf"conversion budget of {conversion_ns:g} ns leaves no comparator window"):
+    with pytest.raises(BoundError, match=rf"^adc.conversion_ns: conversion budget of {conversion_ns:g} ns leaves no "
+                       r"comparator window: .* 120 ns in all$"):
         comparator.size_comparator(short, kit)
 
 
@@ -336,3 +337,138 @@ def test_window_just_past(spec, kit):
     sizing = comparator.size_comparator(short, kit)
     assert sizing.window == pytest.approx(121e-9 / 10 - 12e-9, rel=1e-6)
     assert sizing.window == pytest.approx(0.1e-9, rel=1e-6)
+
+
+# PARALLEL MIMS
+
+# 75 um square is 5625 um2, MIM.g itself: 8437.5 fF of area and 12 fF of edge
+LARGEST_MIM = MIM_AREA * 75.0**2 + MIM_FRINGE * 4 * 75.0
+
+
+def test_largest_legal_side(kit):
+    assert LARGEST_MIM == pytest.approx(8.4495e-12, rel=1e-9)
+    assert dac.largest_legal_side(kit) == 75.0
+
+
+@pytest.mark.parametrize(
+    "capacitance, count, side",
+    [
+        (LARGEST_MIM * 0.999999, 1, 75.0),
+        (LARGEST_MIM * 1.000001, 2, 53.02),
+        # 20 pF in three of 6.667 pF, 1.5 s^2 + 0.16 s = 6666.7 fF, s = 66.61 um drawn at 66.62
+        (20e-12, 3, 66.62),
+        (1e-18, 1, 1.15),
+    ],
+    ids=["one_just_short", "two_just_past", "three", "kit_minimum"],
+)
+def test_parallel_mims(kit, capacitance, count, side):
+    assert dac.parallel_mims(kit, capacitance) == (count, side)
+    assert count * square_mim(side) >= capacitance
+
+
+# FINGERS AND CLAMPS
+
+@pytest.mark.parametrize(
+    "width, fingers, drawn, clamped",
+    [
+        (0.3, None, (0.3, 1), False),
+        (0.29, None, (0.3, 1), True),
+        (0.57, 2, (0.6, 2), True),
+        (0.6, 2, (0.6, 2), False),
+        (10.0, None, (10.0, 1), False),
+        (10.01, None, (10.02, 2), False),
+    ],
+    ids=["narrowest", "under_narrowest", "pair_under", "pair_narrowest", "widest", "past_widest"],
+)
+def test_fingers(width, fingers, drawn, clamped):
+    clamps = []
+    assert comparator._fingers("device", width, 0.3, clamps, fingers) == drawn
+    assert bool(clamps) == clamped
+    if clamped:
+        assert clamps[0].startswith(f"device: {width:g} um in ")
+        assert "drawn " in clamps[0] and "0.3 um" in clamps[0]
+
+
+def test_narrowest_finger(kit):
+    # Cnt.a 0.16 um with Cnt.c 0.07 um each side, over Act.a 0.15 um
+    assert kit.narrowest_finger == 0.3
+
+
+def test_one_bit_clamps_pair_and_tail(spec, kit):
+    # 2.168 fF charged to 0.39 V in a quarter of 288 ns takes 11.7 nA a side
+    one = replace(spec, adc=replace(spec.adc, bits=1, thermometer_bits=0))
+    sizing = comparator.size_comparator(one, kit)
+    assert sizing.window == pytest.approx(288e-9, rel=1e-9)
+    assert sizing.side_current == pytest.approx(square_mim(1.15) * TAKEOVER_LEVEL / 72e-9, rel=1e-6)
+    assert sizing.devices.pair_w == 0.6 and sizing.devices.pair_fingers == 2
+    assert sizing.devices.tail_w == 0.3 and sizing.devices.tail_fingers == 1
+    assert [clamp.split(":")[0] for clamp in sizing.clamps] == ["pair", "tail"]
+
+
+def test_default_clamps_nothing(sizing):
+    assert sizing.clamps == ()
+    assert sizing.devices.tail_fingers == sizing.devices.cross_fingers == sizing.devices.precharge_fingers == 1
+    assert sizing.devices.integration_count == 1
+
+
+def test_latch_scale_for_a_tight_budget(spec, kit):
+    # 0.05 LSB leaves 13.18 uV to the latch, kT / (31.7 fF (13.18 uV x 5.09)^2) = 38.51 units, so 39
+    tight = comparator.size_comparator(with_budget(spec, comparator_noise_lsb=0.05), kit)
+    allowed = 0.5 * 0.05 * LSB
+    exact = KT_HOT / (LATCH_UNIT * (allowed * TAKEOVER_GAIN) ** 2)
+    assert exact == pytest.approx(38.51, abs=0.01)
+    assert tight.latch_scale == math.ceil(exact) == 39
+    assert comparator.latch_sigma(125.0, 38) > allowed >= comparator.latch_sigma(125.0, 39)
+    assert tight.devices.cross_n_w == 39.0 and tight.devices.cross_fingers == 4
+
+
+# MIM AREA OF THE BLOCK
+
+def test_mim_area_hand_calculation(spec, kit):
+    areas = block.size_block(spec, kit).mim_area_um2
+
+    # 17.5 pF in three of 5.833 pF: 1.5 s^2 + 0.16 s = 5833.3 fF, s = 62.308 um drawn at 62.31
+    assert areas["Cr banks"] == pytest.approx(3 * 62.31**2, rel=1e-9)
+
+    # 1024 units of 1.15 um a side, on both sides
+    assert areas["core DAC"] == pytest.approx(2 * 1024 * 1.15**2, rel=1e-9)
+
+    # Ccore and 2 Ccore a side, 3 x 1024 x 2.168 fF = 6.659 pF in one MIM of 66.577 um drawn at 66.58
+    assert areas["attenuation"] == pytest.approx(2 * 66.58**2, rel=1e-9)
+    assert areas["comparator"] == pytest.approx(2 * 19.99**2, rel=1e-9)
+    assert sum(areas.values()) == pytest.approx(24021.08, abs=0.01)
+
+
+def with_area_limit(spec, area):
+    return replace(spec, limits=replace(spec.limits, area_um2_max=area))
+
+
+@pytest.mark.parametrize("margin, refused", [(1e-6, False), (-1e-6, True)], ids=["at_floor", "just_under"])
+def test_area_bound(spec, kit, margin, refused):
+    floor = block.size_block(spec, kit).total_mim_area_um2
+    limited = with_area_limit(spec, floor * (1 + margin))
+    if not refused:
+        assert block.size_block(limited, kit).total_mim_area_um2 == floor
+        return
+    with pytest.raises(BoundError, match=r"^limits.area_um2_max: the MIMs alone need 24,021 um2 \(Cr banks 11,648, "
+                                         r"core DAC 2,708, attenuation 8,866, comparator 799\), above the "
+                                         r"specification's 24,021 um2; the DAC unit is 1.322 um2, bound by kit "
+                                         r"minimum MIM$"):
+        block.size_block(limited, kit)
+
+
+def test_one_sensitivity_has_no_attenuation(spec, kit):
+    one = replace(spec, adc=replace(spec.adc, sensitivities=(1,)))
+    assert block.size_block(one, kit).mim_area_um2["attenuation"] == 0.0
+
+
+# 1.15 um square is the smallest MIM, 2.16775 fF
+@pytest.mark.parametrize("step, refused", [(0.0021678, False), (0.0021677, True)], ids=["at_mim", "under_mim"])
+def test_reference_step_bound(spec, kit, step, refused):
+    small = replace(spec, bridge=replace(spec.bridge, cr_max_pf=step, cr_step_pf=step))
+    if not refused:
+        block.size_block(small, kit)
+        return
+    with pytest.raises(BoundError, match=r"^bridge.cr_step_pf: 0.0021677 pF is below the kit's smallest MIM of "
+                                         r"0.00217 pF \(1.15 um square\)$"):
+        block.size_block(small, kit)

@@ -373,6 +373,9 @@ class _Wiring:
 def draw_cell(layout, kit, circuit, placement, name=None):
     if abs(layout.dbu - 0.001) > 1e-12:
         raise ValueError(f"layout: database unit {layout.dbu} um, not 0.001 um")
+    name = name or circuit.name
+    if layout.has_cell(name):
+        raise PlacementError(f"{name}: the layout already holds a cell of that name")
     rules = _Rules(kit)
     _check(circuit, placement)
     ground, supply = placement.ground, placement.supply
@@ -388,7 +391,7 @@ def draw_cell(layout, kit, circuit, placement, name=None):
             _arrange(rows[kind], row, rules)
         capacitors = [_Capacitor(layout, kit, circuit.device(mim_name)) for mim_name in placement.mims]
         _arrange_capacitors(capacitors, rules)
-        return _draw(layout, kit, rules, circuit, placement, rows, capacitors, name or circuit.name, rails)
+        return _draw(layout, kit, rules, circuit, placement, rows, capacitors, name, rails)
     except Exception:
         made = [cell.cell_index() for cell in layout.each_cell() if cell.cell_index() not in before]
         for index in made:

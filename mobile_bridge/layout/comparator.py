@@ -1,5 +1,6 @@
 import klayout.db
 
+from ..netlist.circuit import Mim
 from ..netlist.comparator import comparator_circuit
 from .cell import Placement, Row, Slot, draw_cell
 
@@ -46,7 +47,8 @@ def comparator_placement(circuit):
     right = [Slot(second, mirror=True) for _, second in nmos_pairs] + [Slot("clock_down")]
     nmos = Row(left=tuple(reversed(left)), middle=Slot("hold"), right=tuple(right))
 
-    return Placement(nmos=nmos, pmos=pmos, mims=("integrate_p", "integrate_n"), sides=SIDES)
+    mims = tuple(device.name for device in circuit.devices if isinstance(device, Mim))
+    return Placement(nmos=nmos, pmos=pmos, mims=mims, sides=SIDES)
 
 
 def draw_comparator(layout, devices, kit):

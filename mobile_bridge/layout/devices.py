@@ -167,7 +167,7 @@ def mos(cell, kit, kind, w, l, fingers, x, y, flip=False, well=False):
 
     contact = _rule(kit, "Cnt.a")
     active_enclosure = _rule(kit, "Cnt.c")
-    narrowest = max(_rule(kit, "Act.a"), contact + 2 * active_enclosure)
+    narrowest = _to_nm(kit.narrowest_finger)
     if finger < narrowest:
         raise ValueError(
             f"w: {finger / 1000} um per finger is below {narrowest / 1000} um, "

@@ -62,9 +62,9 @@ def write_lef(layout, cell_name, pins, path, kit=None):
     def number(value):
         return f"{value * dbu:.3f}"
 
-    def rectangles(region, indent):
+    def rectangles(region, indent, where):
         lines = []
-        for box in _boxes(region):
+        for box in _boxes(region, where, dbu):
             lines.append(f"{indent}RECT {number(box.left)} {number(box.bottom)} "
                          f"{number(box.right)} {number(box.top)} ;")
         return lines
@@ -84,7 +84,7 @@ def write_lef(layout, cell_name, pins, path, kit=None):
         lines += [f"  PIN {name}", f"    DIRECTION {direction} ;", f"    USE {use} ;", "    PORT"]
         for metal, region in shapes[name].items():
             lines.append(f"      LAYER {metal} ;")
-            lines += rectangles(region, "        ")
+            lines += rectangles(region, "        ", f"pin {name} on {metal}")
         lines += ["    END", f"  END {name}"]
 
     # Everything that is no pin becomes an obstruction on its own layer
@@ -97,7 +97,7 @@ def write_lef(layout, cell_name, pins, path, kit=None):
         if metal_region.is_empty():
             continue
         lines.append(f"    LAYER {metal} ;")
-        lines += rectangles(metal_region, "      ")
+        lines += rectangles(metal_region, "      ", f"obstruction on {metal}")
     lines += ["  END", f"END {cell_name}", "", "END LIBRARY", ""]
     Path(path).write_text("\n".join(lines))
 
@@ -109,7 +109,7 @@ def _region(layout, cell, layer):
     return klayout.db.Region(cell.begin_shapes_rec(index)).merged()
 
 
-def _boxes(region):
+def _boxes(region, where, dbu):
     pieces = region.merged().decompose_trapezoids_to_region()
     boxes = []
     for polygon in pieces.each():
@@ -117,5 +117,7 @@ def _boxes(region):
         if polygon.is_box():
             boxes.append(box)
         else:
-            raise ValueError(f"a shape at {box} is not rectilinear and cannot be written as LEF rectangles")
+            raise ValueError(
+                f"{where}: the shape at {box.to_dtype(dbu)} um is not rectilinear and cannot be written as "
+                "LEF rectangles")
     return sorted(boxes, key=lambda box: (box.bottom, box.left))

@@ -11,24 +11,26 @@ def comparator_circuit(size):
 
     devices = [
         # PREAMPLIFIER
-        p("tail", "TAIL", "TAILG", "VDDA", size.tail_w, size.tail_l),
+        p("tail", "TAIL", "TAILG", "VDDA", size.tail_w, size.tail_l, size.tail_fingers),
         n("hold", "TAIL", "HOLD", "VSS", size.hold_w, size.hold_l),
         p("pair_p", "DP", "INP", "TAIL", size.pair_w, size.pair_l, size.pair_fingers),
         p("pair_n", "DN", "INN", "TAIL", size.pair_w, size.pair_l, size.pair_fingers),
         n("clear_p", "DP", "CLKB", "VSS", size.clear_w, size.clear_l),
         n("clear_n", "DN", "CLKB", "VSS", size.clear_w, size.clear_l),
-        Mim("integrate_p", "DP", "VSS", size.integration_side, size.integration_side),
-        Mim("integrate_n", "DN", "VSS", size.integration_side, size.integration_side),
+    ]
+    devices += _integration("integrate_p", "DP", size)
+    devices += _integration("integrate_n", "DN", size)
 
+    devices += [
         # LATCH
         n("drive_p", "XP", "DP", "VSS", size.drive_w, size.latch_l, size.drive_fingers),
         n("drive_n", "XN", "DN", "VSS", size.drive_w, size.latch_l, size.drive_fingers),
-        n("cross_np", "QP", "QN", "XP", size.cross_n_w, size.latch_l),
-        n("cross_nn", "QN", "QP", "XN", size.cross_n_w, size.latch_l),
-        p("cross_pp", "QP", "QN", "VDDA", size.cross_p_w, size.latch_l),
-        p("cross_pn", "QN", "QP", "VDDA", size.cross_p_w, size.latch_l),
-        p("precharge_p", "QP", "CLK", "VDDA", size.precharge_w, size.latch_l),
-        p("precharge_n", "QN", "CLK", "VDDA", size.precharge_w, size.latch_l),
+        n("cross_np", "QP", "QN", "XP", size.cross_n_w, size.latch_l, size.cross_fingers),
+        n("cross_nn", "QN", "QP", "XN", size.cross_n_w, size.latch_l, size.cross_fingers),
+        p("cross_pp", "QP", "QN", "VDDA", size.cross_p_w, size.latch_l, size.cross_fingers),
+        p("cross_pn", "QN", "QP", "VDDA", size.cross_p_w, size.latch_l, size.cross_fingers),
+        p("precharge_p", "QP", "CLK", "VDDA", size.precharge_w, size.latch_l, size.precharge_fingers),
+        p("precharge_n", "QN", "CLK", "VDDA", size.precharge_w, size.latch_l, size.precharge_fingers),
     ]
 
     # LATCH LOAD
@@ -64,6 +66,14 @@ def comparator_circuit(size):
         n("clock_down", "CLKB", "CLK", "VSS", 2 * logic_n, logic_l),
     ]
     return Circuit("comparator", PORTS, tuple(devices))
+
+
+def _integration(name, net, size):
+    # Past MIM.g the capacitor is several equal MIMs, each its own instance, since ngspice can drop m=
+    side, count = size.integration_side, size.integration_count
+    if count == 1:
+        return [Mim(name, net, "VSS", side, side)]
+    return [Mim(f"{name}_{index}", net, "VSS", side, side) for index in range(1, count + 1)]
 
 
 def _factory(kind, body):

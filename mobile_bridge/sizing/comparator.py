@@ -1,6 +1,7 @@
 import math
 from dataclasses import dataclass
 
+from ..spec import BoundError
 from . import bridge, dac
 from .comparator_devices import ComparatorDevices
 from .physics import BOLTZMANN, kelvin
@@ -45,6 +46,10 @@ LATCH_SHARE = 0.25
 
 MIN_PAIR_FINGER = 3.0
 
+# Widest finger drawn. A taller device would push the short ones in its row past LU.a or LU.b from
+# the row's tie.
+MAX_FINGER = 10.0
+
 
 @dataclass(frozen=True)
 class ComparatorSizing:
@@ -70,6 +75,7 @@ class ComparatorSizing:
     tail_current: float
     energy: float
     binding: str
+    clamps: tuple
     devices: ComparatorDevices
 
     @property
@@ -106,8 +112,10 @@ def size_comparator(spec, kit):
     vcm = bridge.lowest_common_mode(spec, sensitivity * ccore, vdda).vcm
 
     # latch scale first, then the integration capacitance from what is left
+    # The scale comes from a closed form, since a tight budget asks for one too large to count up to.
     latch_allowed = math.sqrt(LATCH_SHARE) * target
-    scale = 1
+    exact = BOLTZMANN * kelvin(hot.temp_c) / (LATCH_UNIT_CAPACITANCE * (latch_allowed * TAKEOVER_GAIN) ** 2)
+    scale = max(1, math.ceil(round(exact, 9)))
     while latch_sigma(hot.temp_c, scale) > latch_allowed:
         scale += 1
     latch = latch_sigma(hot.temp_c, scale)
@@ -115,41 +123,46 @@ def size_comparator(spec, kit):
     swing = TAKEOVER_GAIN / PAIR_GM_ID
     noise_c = 4 * BOLTZMANN * kelvin(hot.temp_c) * PAIR_GAMMA / (PAIR_GM_ID * swing * preamp_allowed ** 2)
 
-    # the MIM carries the capacitance; the kit minimum only binds for a loose budget
-    side = dac.legal_side_at_least(kit, dac.side_for(kit, noise_c))
-    minimum_side = dac.smallest_legal_side(kit)
+    # the MIMs carry the capacitance, several in parallel past MIM.g; the kit minimum only binds for a loose budget
+    count, side = dac.parallel_mims(kit, noise_c)
     binding = "noise at slow_hot, lowest 4x common mode"
-    if side <= minimum_side:
-        side, binding = minimum_side, "kit minimum MIM"
-    capacitance = kit.mim_capacitance(side, side)
+    if count == 1 and side <= dac.smallest_legal_side(kit):
+        binding = "kit minimum MIM"
+    capacitance = count * kit.mim_capacitance(side, side)
 
     # integration current from the timing budget
     # Work in whole picoseconds so that a budget of exactly ten times the logic share gives no window.
     window_ps = round(spec.adc.conversion_ns * 1e3 / spec.adc.bits) - round(LOGIC_AND_SETTLING * 1e12)
     if window_ps <= 0:
-        raise ValueError(
-            f"conversion budget of {spec.adc.conversion_ns:g} ns leaves no comparator window: each of the "
-            f"{spec.adc.bits} bits needs more than the {LOGIC_AND_SETTLING * 1e9:g} ns of logic and settling")
+        raise BoundError(
+            f"adc.conversion_ns: conversion budget of {spec.adc.conversion_ns:g} ns leaves no comparator window: "
+            f"each of the {spec.adc.bits} bits needs more than the {LOGIC_AND_SETTLING * 1e9:g} ns of logic and "
+            f"settling, {spec.adc.bits * LOGIC_AND_SETTLING * 1e9:g} ns in all")
     window = window_ps * 1e-12
     integration_time = INTEGRATION_SHARE * window
     side_current = capacitance * TAKEOVER_LEVEL / integration_time
     tail_current = 2 * side_current
     headroom = vdda - (vcm + PAIR_VSG)
 
+    # DEVICES
+    clamps = []
+    narrowest = kit.narrowest_finger
     pair_w = _grid(side_current / PAIR_CURRENT_DENSITY)
-    fingers = 2 * max(1, math.ceil(pair_w / MIN_PAIR_FINGER / 2))
-    pair_w = _grid(pair_w, 0.01 * fingers)
-    tail_w = _grid(tail_current / TAIL_CURRENT_DENSITY)
+    pair_fingers = 2 * max(1, math.ceil(pair_w / MIN_PAIR_FINGER / 2))
+    pair_w, pair_fingers = _fingers("pair", pair_w, narrowest, clamps, pair_fingers)
+    tail_w, tail_fingers = _fingers("tail", _grid(tail_current / TAIL_CURRENT_DENSITY), narrowest, clamps)
+    cross_w, cross_fingers = _fingers("cross", 1.0 * scale, narrowest, clamps)
+    precharge_w, precharge_fingers = _fingers("precharge", max(0.5, _grid(scale / 3)), narrowest, clamps)
 
     devices = ComparatorDevices(
-        tail_w=tail_w, tail_l=1.0,
+        tail_w=tail_w, tail_l=1.0, tail_fingers=tail_fingers,
         hold_w=1.0, hold_l=0.13,
-        pair_w=pair_w, pair_l=0.13, pair_fingers=fingers,
+        pair_w=pair_w, pair_l=0.13, pair_fingers=pair_fingers,
         clear_w=1.0, clear_l=0.13,
-        integration_side=side,
+        integration_side=side, integration_count=count,
         drive_w=2.0 * scale, drive_fingers=scale, latch_l=0.13,
-        cross_n_w=1.0 * scale, cross_p_w=1.0 * scale,
-        precharge_w=max(0.5, _grid(scale / 3)),
+        cross_n_w=cross_w, cross_p_w=cross_w, cross_fingers=cross_fingers,
+        precharge_w=precharge_w, precharge_fingers=precharge_fingers,
         load_w=0.0, load_l=1.0, load_fingers=1,
         logic_n_w=0.5, logic_p_w=1.0, logic_l=0.13,
     )
@@ -163,8 +176,21 @@ def size_comparator(spec, kit):
         latch_scale=scale, latch_capacitance=scale * LATCH_UNIT_CAPACITANCE,
         integration_capacitance=capacitance, noise_capacitance=noise_c, headroom=headroom,
         side_current=side_current, tail_current=tail_current, energy=energy, binding=binding,
-        devices=devices,
+        clamps=tuple(clamps), devices=devices,
     )
+
+
+def _fingers(name, width, narrowest, clamps, fingers=None):
+    """Total width and fingers, each finger at most MAX_FINGER and at least the kit's narrowest."""
+    if fingers is None:
+        fingers = max(1, math.ceil(round(width / MAX_FINGER, 6)))
+    drawn = _grid(width, 0.01 * fingers)
+    if drawn / fingers < narrowest:
+        drawn = round(narrowest * fingers, 3)
+        clamps.append(
+            f"{name}: {width:g} um in {fingers} finger{'s' if fingers > 1 else ''} is drawn {drawn:g} um, "
+            f"the kit's narrowest finger of {narrowest:g} um (Act.a, Cnt.a and Cnt.c)")
+    return drawn, fingers
 
 
 def _grid(value, step=0.01):

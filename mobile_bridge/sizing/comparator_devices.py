@@ -7,6 +7,7 @@ class ComparatorDevices:
 
     tail_w: float
     tail_l: float
+    tail_fingers: int
     hold_w: float
     hold_l: float
     pair_w: float
@@ -15,12 +16,15 @@ class ComparatorDevices:
     clear_w: float
     clear_l: float
     integration_side: float
+    integration_count: int
     drive_w: float
     drive_fingers: int
     latch_l: float
     cross_n_w: float
     cross_p_w: float
+    cross_fingers: int
     precharge_w: float
+    precharge_fingers: int
     load_w: float
     load_l: float
     load_fingers: int

@@ -73,6 +73,21 @@ def side_for(kit, capacitance):
     return (-4 * f + math.sqrt(16 * f * f + 4 * a * capacitance)) / (2 * a)
 
 
+def largest_legal_side(kit):
+    """Largest square MIM within MIM.g on the same pitch as the smallest."""
+    minimum = smallest_legal_side(kit)
+    pitch = 2 * kit.grid
+    steps = math.floor(round((math.sqrt(kit.rule("MIM.g")) - minimum) / pitch, 6))
+    return round(minimum + steps * pitch, 6)
+
+
+def parallel_mims(kit, capacitance):
+    """Count and side of the equal square MIMs in parallel that give at least the capacitance."""
+    largest = largest_legal_side(kit)
+    count = math.ceil(round(capacitance / kit.mim_capacitance(largest, largest), 9))
+    return max(count, 1), legal_side_at_least(kit, side_for(kit, capacitance / max(count, 1)))
+
+
 def legal_side_at_least(kit, side):
     minimum = smallest_legal_side(kit)
     if side <= minimum:

@@ -1,0 +1,61 @@
+from dataclasses import dataclass
+
+from ..spec import BoundError
+from . import dac
+from .comparator import ComparatorSizing, size_comparator
+from .dac import UnitCapacitor
+
+
+@dataclass(frozen=True)
+class BlockSizing:
+    unit: UnitCapacitor
+    comparator: ComparatorSizing
+    mim_area_um2: dict
+
+    @property
+    def total_mim_area_um2(self):
+        return sum(self.mim_area_um2.values())
+
+
+def size_block(spec, kit):
+    """Sizes every part of the block, or refuses the specification before anything is drawn."""
+    _check_reference_step(spec, kit)
+    unit = dac.unit_capacitor(spec, kit)
+    comparator = size_comparator(spec, kit)
+    areas = mim_areas(spec, kit, unit, comparator)
+    total = sum(areas.values())
+    if total > spec.limits.area_um2_max:
+        parts = ", ".join(f"{name} {area:,.0f}" for name, area in areas.items())
+        raise BoundError(
+            f"limits.area_um2_max: the MIMs alone need {total:,.0f} um2 ({parts}), above the "
+            f"specification's {spec.limits.area_um2_max:,.0f} um2; the DAC unit is {unit.area_um2:.4g} um2, "
+            f"bound by {unit.binding}")
+    return BlockSizing(unit=unit, comparator=comparator, mim_area_um2=areas)
+
+
+def mim_areas(spec, kit, unit, comparator):
+    """MIM area in um2 of each part. MIMs can't overlap, so their sum is a floor under the block's area."""
+    units = 2 ** spec.adc.bits
+    attenuation = max(spec.adc.sensitivities) - 1
+    devices = comparator.devices
+    return {
+        "Cr banks": _area(kit, spec.bridge.cr_max_pf * 1e-12),
+        "core DAC": 2 * units * unit.area_um2,
+        "attenuation": 2 * _area(kit, attenuation * units * unit.capacitance) if attenuation else 0.0,
+        "comparator": 2 * devices.integration_count * devices.integration_side ** 2,
+    }
+
+
+def _area(kit, capacitance):
+    count, side = dac.parallel_mims(kit, capacitance)
+    return count * side ** 2
+
+
+def _check_reference_step(spec, kit):
+    side = dac.smallest_legal_side(kit)
+    smallest = kit.mim_capacitance(side, side) * 1e12
+    step = spec.bridge.cr_step_pf
+    if step < smallest:
+        raise BoundError(
+            f"bridge.cr_step_pf: {step:g} pF is below the kit's smallest MIM of {smallest:.5f} pF "
+            f"({side:g} um square)")

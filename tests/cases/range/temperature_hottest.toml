@@ -1,0 +1,26 @@
+[supply]
+vdd = 1.2
+vdd_min = 1.08
+vdd_max = 1.32
+
+[temperature]
+min_c = 124.0
+max_c = 125.0
+
+[[corner]]
+name = "tt"
+process = "tt"
+vdd = 1.2
+temp_c = 124.0
+
+[[corner]]
+name = "slow_hot"
+process = "ss"
+vdd = 1.2
+temp_c = 125.0
+
+[[corner]]
+name = "fast_cold"
+process = "ff"
+vdd = 1.2
+temp_c = 125.0

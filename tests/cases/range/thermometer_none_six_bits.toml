@@ -1,0 +1,5 @@
+[adc]
+bits = 6
+thermometer_bits = 0
+sensitivities = [1, 2, 3, 4]
+conversion_ns = 300.0

@@ -25,6 +25,8 @@ The noise equation is solved at slow_hot and the lowest common mode of the 4x se
 
 At the default specification this gives 603 fF a side for 0.200 LSB at slow_hot, a latch of three units and 104 uA of tail current.
 
+At other specifications the sizing clamps devices at the kit's narrowest finger, splits wide devices into fingers of at most 10 um and draws an integration capacitor past MIM.g as equal MIMs in parallel. `doc/specifications.md` gives the accepted ranges, the bounds and the cases at their ends.
+
 ## Results on the schematic
 
 `make review` runs `benches/review/resolve.sp` on the generated netlist at each corner with a 0.1 LSB input. The charge is taken from VDDA over one whole clock period of 40 ns, reset included.

@@ -29,14 +29,14 @@ Sized for noise at slow_hot (1.08 V, 125 C) and the lowest common mode at the hi
 | effective swing | 316 mV |
 | latch scale | 3 |
 | latch noise | 47.2 uV rms |
-| capacitance the noise needs | 602 fF a side |
-| integration capacitance drawn | 603 fF a side |
+| capacitance the noise needs | 602.4 fF a side |
+| integration capacitance drawn | 602.6 fF a side |
 | preamplifier noise | 94.3 uV rms |
 | comparator noise | 105.5 uV rms, 0.200 LSB |
 | comparator window a bit | 18.0 ns |
 | integration time | 4.5 ns |
 | tail current | 104.5 uA |
-| energy a decision, estimate | 0.72 pJ |
+| energy a decision, estimate | 0.724 pJ |
 
 ## Comparator devices
 
@@ -44,6 +44,7 @@ Sized for noise at slow_hot (1.08 V, 125 C) and the lowest common mode at the hi
 |---|---|
 | tail_w | 7.63 um |
 | tail_l | 1 um |
+| tail_fingers | 1 |
 | hold_w | 1 um |
 | hold_l | 0.13 um |
 | pair_w | 37.1 um |
@@ -52,15 +53,31 @@ Sized for noise at slow_hot (1.08 V, 125 C) and the lowest common mode at the hi
 | clear_w | 1 um |
 | clear_l | 0.13 um |
 | integration_side | 19.99 um |
+| integration_count | 1 |
 | drive_w | 6 um |
 | drive_fingers | 3 |
 | latch_l | 0.13 um |
 | cross_n_w | 3 um |
 | cross_p_w | 3 um |
+| cross_fingers | 1 |
 | precharge_w | 1 um |
+| precharge_fingers | 1 |
 | load_w | 0 um |
 | load_l | 1 um |
 | load_fingers | 1 |
 | logic_n_w | 0.5 um |
 | logic_p_w | 1 um |
 | logic_l | 0.13 um |
+
+## MIM area
+
+MIMs can't overlap, so their area is a floor under the block's. The sizing refuses a specification whose MIMs alone exceed its area limit.
+
+| part | area (um2) |
+|---|---|
+| Cr banks | 11,648 |
+| core DAC | 2,708 |
+| attenuation | 8,866 |
+| comparator | 799 |
+| all MIMs | 24,021 |
+| specification's limit | 60,000 |
