@@ -427,16 +427,20 @@ def test_latch_scale_for_a_tight_budget(spec, kit):
 def test_mim_area_hand_calculation(spec, kit):
     areas = block.size_block(spec, kit).mim_area_um2
 
-    # 17.5 pF in three of 5.833 pF: 1.5 s^2 + 0.16 s = 5833.3 fF, s = 62.308 um drawn at 62.31
-    assert areas["Cr banks"] == pytest.approx(3 * 62.31**2, rel=1e-9)
+    # 17.5 pF in three of 5.833 pF: 1.5 s^2 + 0.16 s = 5833.3 fF, s = 62.3076 um, unrounded
+    a, b = MIM_AREA * 1e15, 4 * MIM_FRINGE * 1e15
+    assert areas["Cr banks"] == pytest.approx(3 * ((-b + math.sqrt(b * b + 4 * a * 17500 / 3)) / (2 * a)) ** 2, rel=1e-9)
+    assert areas["Cr banks"] == pytest.approx(3 * 62.3076**2, rel=1e-5)
 
     # 1024 units of 1.15 um a side, on both sides
     assert areas["core DAC"] == pytest.approx(2 * 1024 * 1.15**2, rel=1e-9)
 
-    # Ccore and 2 Ccore a side, 3 x 1024 x 2.168 fF = 6.659 pF in one MIM of 66.577 um drawn at 66.58
-    assert areas["attenuation"] == pytest.approx(2 * 66.58**2, rel=1e-9)
+    # Ccore and 2 Ccore a side, 3 x 1024 x 2.168 fF = 6.659 pF in one MIM of 66.5767 um, unrounded
+    assert areas["attenuation"] == pytest.approx(2 * 66.5767**2, rel=1e-5)
+
+    # the comparator's MIMs as drawn
     assert areas["comparator"] == pytest.approx(2 * 19.99**2, rel=1e-9)
-    assert sum(areas.values()) == pytest.approx(24021.08, abs=0.01)
+    assert sum(areas.values()) == pytest.approx(24019.31, abs=0.01)
 
 
 def with_area_limit(spec, area):
@@ -450,9 +454,9 @@ def test_area_bound(spec, kit, margin, refused):
     if not refused:
         assert block.size_block(limited, kit).total_mim_area_um2 == floor
         return
-    with pytest.raises(BoundError, match=r"^limits.area_um2_max: the MIMs alone need 24,021 um2 \(Cr banks 11,648, "
-                                         r"core DAC 2,708, attenuation 8,866, comparator 799\), above the "
-                                         r"specification's 24,021 um2; the DAC unit is 1.322 um2, bound by kit "
+    with pytest.raises(BoundError, match=r"^limits.area_um2_max: the MIMs alone need 24,019 um2 \(Cr banks 11,647, "
+                                         r"core DAC 2,708, attenuation 8,865, comparator 799\), above the "
+                                         r"specification's 24,019 um2; the DAC unit is 1.322 um2, bound by kit "
                                          r"minimum MIM$"):
         block.size_block(limited, kit)
 

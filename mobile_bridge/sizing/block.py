@@ -34,7 +34,7 @@ def size_block(spec, kit):
 
 
 def mim_areas(spec, kit, unit, comparator):
-    """MIM area in um2 of each part. MIMs can't overlap, so their sum is a floor under the block's area."""
+    """Dielectric area in um2 of each part's MIMs, which no drawing of the block can go below."""
     units = 2 ** spec.adc.bits
     attenuation = max(spec.adc.sensitivities) - 1
     devices = comparator.devices
@@ -47,8 +47,10 @@ def mim_areas(spec, kit, unit, comparator):
 
 
 def _area(kit, capacitance):
-    count, side = dac.parallel_mims(kit, capacitance)
-    return count * side ** 2
+    # Unrounded, since no cell draws these MIMs yet. Smaller MIMs would need a little less dielectric for
+    # their fringe but more Metal5 around it (MIM.c), so the largest legal MIMs give the floor.
+    count, _ = dac.parallel_mims(kit, capacitance)
+    return count * dac.side_for(kit, capacitance / count) ** 2
 
 
 def _check_reference_step(spec, kit):

@@ -72,8 +72,9 @@ def sizing_report(spec, kit, block, command):
         "",
         "## MIM area",
         "",
-        "MIMs can't overlap, so their area is a floor under the block's. The sizing refuses a specification "
-        "whose MIMs alone exceed its area limit.",
+        "The dielectric area of the MIMs is a floor under the block's area, since MIMs can't overlap. The Cr "
+        "banks and the attenuation capacitors are not drawn yet and count unrounded. The sizing refuses a "
+        "specification whose MIMs alone exceed its area limit.",
         "",
         "| part | area (um2) |",
         "|---|---|",

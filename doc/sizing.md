@@ -71,13 +71,13 @@ Sized for noise at slow_hot (1.08 V, 125 C) and the lowest common mode at the hi
 
 ## MIM area
 
-MIMs can't overlap, so their area is a floor under the block's. The sizing refuses a specification whose MIMs alone exceed its area limit.
+The dielectric area of the MIMs is a floor under the block's area, since MIMs can't overlap. The Cr banks and the attenuation capacitors are not drawn yet and count unrounded. The sizing refuses a specification whose MIMs alone exceed its area limit.
 
 | part | area (um2) |
 |---|---|
-| Cr banks | 11,648 |
+| Cr banks | 11,647 |
 | core DAC | 2,708 |
-| attenuation | 8,866 |
+| attenuation | 8,865 |
 | comparator | 799 |
-| all MIMs | 24,021 |
+| all MIMs | 24,019 |
 | specification's limit | 60,000 |
