@@ -7,7 +7,7 @@ BIN = $(VENV)/bin
 TOOL = $(BIN)/mobile-bridge
 INSTALLED = $(VENV)/installed
 
-.PHONY: all views size test signoff review characterise clean distclean
+.PHONY: all views size test signoff review characterise check clean distclean
 
 REVIEW = build/review
 NGSPICE = PDK=ihp-sg13g2 OMP_NUM_THREADS=1 ngspice -b
@@ -52,6 +52,10 @@ review: views
 # Sizing constants against the decks in benches/characterise, about 6 minutes
 characterise: $(INSTALLED)
 	$(BIN)/python -m mobile_bridge.check.characterise run
+
+# Noise equation against the noise bench on the schematic, two runs at once, about 6 minutes
+check: $(INSTALLED)
+	$(TOOL) check $(SPEC) --scratch build/check
 
 clean:
 	rm -rf build

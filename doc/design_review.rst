@@ -2,8 +2,112 @@ Design review
 =============
 
 This note keeps the review findings that held against the design, what we did about each and the
-run or test that shows it. The findings of the plan's first review (R1 to R10) are entered with the
-noise bench.
+run or test that shows it. Figures of the noise bench come from ``signoff run signoff/cdc.toml`` on
+the extracted comparator; ``doc/datasheet.md`` gives them at each corner where ngspice completes
+the bench.
+
+First review of the plan
+------------------------
+
+Three reviewers read the plan by hand before any design work. Their ten findings are below with
+the case that fails, what we changed, and what covers it now. A part that is not drawn yet is named
+with the issue that brings it; until then its rows stay in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 26 30 30
+
+   * - Finding
+     - Severity
+     - Failing case
+     - Fix or reason
+     - Covered by
+   * - R1
+     - serious
+     - A 1.14 um square unit MIM is 1.2996 um2, under the 1.30 um2 of MIM.f, so every unit of
+       cdac, adc and cdc fails DRC.
+     - The unit is 1.15 um square, which also keeps a centred TopVia1 on the 5 nm grid. The sizing
+       never draws a MIM below that side.
+     - ``test_smallest_legal_side`` and ``test_unit_capacitor_bounds`` (tests/test_sizing.py); the
+       refusal of a 1.14 um MIM in tests/test_devices.py. DRC of cdac, adc and cdc comes with the
+       cdac cell (issue 4).
+   * - R2
+     - serious
+     - The 1.64 um TopMetal1 landing adds 4 to 13 % to a unit and 0.5 % to an octet; an octet
+       sized from the model puts DNL at the x0111 codes at -0.24 to -0.8 LSB.
+     - The octet is sized from Magic extractions of the drawn unit and octet until eight units
+       equal one octet within 0.1 %.
+     - Not built. The ``mobile-bridge check`` step and its test come with the cdac cell (issue 4),
+       and the linearity bench with issue 5.
+   * - R3
+     - serious
+     - A PMOS tail held at VDDA during sampling turns the pair on, 0.1 to 1 mA for 1.2 us a
+       measurement.
+     - The hold device holds the tail node at VSS while HOLD is high. With DP and DN cleared the
+       pair has no voltage across it.
+     - ``test_held_pair_draws_no_current`` (tests/test_hold.py) at tt and slow_hot, at the lowest
+       4x and the highest 1x common mode. The largest pair current is 7.6 nA, junction leakage at
+       slow_hot. The energy and sleep benches come with the adc and cdc cells (issues 12 and 13).
+   * - R4
+     - serious
+     - With a switch-like tail the pair is in strong inversion at the lowest common mode and the
+       noise is 0.44 LSB.
+     - The tail is a 1 um long PMOS in saturation, and the integration capacitance is sized at
+       slow_hot and the lowest 4x common mode.
+     - The noise bench at the lowest 4x common mode, judged by signoff at slow_hot: 0.205 LSB rms
+       against the row of 0.3 LSB (``doc/datasheet.md``). ngspice stops it in most runs at
+       fast_cold and in some at tt, so the locked row stays in ``signoff/pending``.
+   * - R5
+     - serious
+     - The noise equation holds no tail current, so a starved tail does not raise sigma, and a
+       flat S-curve crashed the probit fit.
+     - The evaluate window is the comparator window a bit of the sizing report, 18 ns. A decision
+       not resolved at its end counts as wrong, and a curve with no rising transition gives the
+       span of its levels as sigma. The nominal comparator resolves 0.1 LSB in at most half the
+       window, held by our own row ``resolve``. The fault draws the tail at a quarter of its
+       width.
+     - The ``starved_tail`` fault in ``signoff/cdc.toml``, on the ``comparator_noise`` row.
+       ``test_flat_curve_gives_the_span``,
+       ``test_falling_curve_gives_the_span`` and ``test_unresolved_decisions_flatten_the_curve``
+       (tests/test_noise.py).
+   * - R6
+     - serious
+     - A header that opens after DONE lets D<9:0> decay and leaves the bottom plates undriven
+       while the top plates are sampled.
+     - Header control, output register and the drivers' hold state sit on ungated VDDA, the
+       header turns on at RST and off after DONE, and RST returns the slices to mid code.
+     - Not built. The sar_logic cell brings it (issue 11), the frame and sleep benches the cdc cell.
+   * - R7
+     - serious
+     - A frame check against eq. 4.5 at every corner fails a correct design, since Cr and CDAC
+       move with the MIM corner and Cs does not.
+     - Replaced by the second review, case 3: the frame bench computes the expected codes from
+       eq. 4.5 with the extracted capacitances and DAC weights at each corner.
+     - Not built. The frame bench comes with the cdc cell; the rate row in ``signoff/pending``
+       carries the rule.
+   * - R8
+     - serious
+     - The carry sweep, three MIM-heavy extractions and the noise and linearity benches with their
+       faults take over 70 minutes on two cores.
+     - One extracted conversion is timed before the carry and frame benches are written, the CI
+       carry form is 27 conversions a corner, and the CI time table holds measured numbers.
+     - Measured so far: the noise bench takes about 10 CPU-minutes a corner on the extracted
+       comparator. The CI time table and the timed conversion come with the adc cell (issue 12).
+   * - R9
+     - moderate
+     - An NMOS Cr switch passes a 0.93 V SENSE with 0.27 V of gate drive, so Vp is about 8 LSB
+       high at 1x.
+     - Transmission gates sized at ss, 1.08 V and -40 C.
+     - Not built. The bridge in the cdc cell and its crossing run.
+   * - R10
+     - moderate
+     - The energy budget did not close at fast_cold, and the code and window of the energy bench
+       were open.
+     - The tail is released when the latch resolves, and the energy bench takes a mid-scale input
+       over one whole measurement.
+     - The noise bench prints the energy a decision at every corner (``doc/datasheet.md``). The
+       energy bench comes with the adc cell (issue 13); the stretch row stays in
+       ``signoff/pending``.
 
 Second review of the plan
 -------------------------
@@ -29,7 +133,8 @@ simulation that shows each case. All three held.
      - Comparator noise
      - The gain ahead of the latch is only 5.09, and the sized latch adds half as much noise as
        the preamplifier. We put the latch term into the sizing equation and scaled the latch.
-     - Fixed in the sizing. The noise bench is not written yet.
+     - Fixed in the sizing. The noise bench drives the preamplifier's density only, so the
+       latch term rests on ``latch_noise.sp`` (``signoff/pending``).
    * - 3
      - Frame bench reference
      - A reference run with every phase ten times longer cannot be made, since the delays and the
@@ -57,13 +162,18 @@ slow_hot and the lowest common mode, is 5.09 (``takeover.sp`` in ``benches/chara
 latch's own channel noise, summed over a linearised decision by ``latch_noise.sp``, is 240 uV rms at
 the input of the sized three-unit latch, or 47 uV at the comparator input. Against the 94 uV that
 the sizing equation gives for the preamplifier, a bench that drives only the preamplifier's noise
-would read 0.18 LSB for a comparator of 0.20 LSB. Neither figure is simulated with noise sources
-yet; the noise bench will do that. The review's larger figure of 167 uV assumed a latch of about 5 fF.
+would read 0.18 LSB for a comparator of 0.20 LSB. The review's larger figure of 167 uV assumed a
+latch of about 5 fF.
 
 The sizing now has both terms, kT over an effective latch capacitance referred through the take-over
 gain and the preamplifier's 4 kT gamma / ((gm / ID) C Vt). It scales the latch until its share is a
-quarter of the noise power and sizes C from the rest. The noise bench will add trnoise sources at
-the latch inputs, sized from the latch's noise at take-over and its reset kT/C.
+quarter of the noise power and sizes C from the rest.
+
+The noise bench drives trnoise sources sized from the preamplifier's ``.noise`` density at its
+integration operating point, white and 1/f. It has no sources at the latch inputs. The latch's
+noise is spread over a regeneration whose bias changes throughout, so a stationary source sized at
+one operating point would not stand for it. The datasheet adds the 47 uV of ``latch_noise.sp`` to
+the bench's figure in quadrature, and the weakness stays in ``signoff/pending``.
 
 Case 3, frame reference
 ~~~~~~~~~~~~~~~~~~~~~~~

@@ -121,6 +121,16 @@ def test_lowest_common_mode_either_order(spec):
         assert lowest.vcm == pytest.approx(2 / 16.5 * 1.08, rel=1e-6)
 
 
+def test_highest_common_mode_either_order(spec):
+    # (25 + 17.5) / 2 over 25 + 17.5 + 10 + 2.5 pF, the largest sensor on the last Cr code
+    swapped = replace(spec, bridge=replace(spec.bridge, cs_min_pf=25.0, cs_max_pf=1.5))
+    for case in (spec, swapped):
+        highest = bridge.highest_common_mode(case, 10e-12, VDD_MIN)
+        assert highest.cs == pytest.approx(25e-12)
+        assert highest.cr == pytest.approx(17.5e-12)
+        assert highest.vcm == pytest.approx(21.25 / 55 * 1.08, rel=1e-6)
+
+
 # UNIT CAPACITOR
 
 def test_smallest_legal_side(kit):

@@ -26,11 +26,18 @@ def sample(cs, cr, cdac, cp1, vdd):
 
 def lowest_common_mode(spec, cdac, vdd):
     """Lowest sampled common mode over the Cr codes in use and the sensor range, at one DAC capacitance."""
+    return min(_samples(spec, cdac, vdd), key=lambda s: s.vcm)
+
+
+def highest_common_mode(spec, cdac, vdd):
+    """Highest sampled common mode over the Cr codes in use and the sensor range, at one DAC capacitance."""
+    return max(_samples(spec, cdac, vdd), key=lambda s: s.vcm)
+
+
+def _samples(spec, cdac, vdd):
     bridge = spec.bridge
-    codes = range(1, bridge.cr_codes + 1)
-    samples = [
+    return [
         sample(cs * 1e-12, code * bridge.cr_step_pf * 1e-12, cdac, bridge.cp1_pf * 1e-12, vdd)
-        for code in codes
+        for code in range(1, bridge.cr_codes + 1)
         for cs in (bridge.cs_min_pf, bridge.cs_max_pf)
     ]
-    return min(samples, key=lambda s: s.vcm)

@@ -26,10 +26,12 @@ CI (`.ci/run`) installs what it needs, runs `make test`, then runs `signoff run 
 | `make signoff` | builds every view and runs `signoff run signoff/cdc.toml` |
 | `make review` | runs the review decks of `benches/review` on the built netlist at each corner |
 | `make characterise` | runs the decks behind the comparator's sizing constants and compares them |
+| `make check` | runs `mobile-bridge check` on `specs/cdc.toml` in `build/check` |
 | `make clean` | removes `build/` |
 | `make distclean` | also removes `.venv` |
 | `.venv/bin/mobile-bridge size SPEC` | writes the sizing report to `build/sizing.md` |
 | `.venv/bin/mobile-bridge build SPEC` | writes the sizing report, netlists, GDS and LEF of the built cells into `build/` |
+| `.venv/bin/mobile-bridge check SPEC` | runs the noise bench on the schematic at two integration capacitances and compares its sigma with the noise equation; exit 1 when they disagree |
 
 A specification is refused with exit status 2 before anything is drawn, either by the schema, with a message that names the key and the reason, or by a bound that the sizing can't meet, with both figures. `doc/specifications.md` lists the ranges and the bounds.
 
@@ -41,5 +43,6 @@ A specification is refused with exit status 2 before anything is drawn, either b
 | `specs/` | the default specification |
 | `views/` | generated netlists and LEF, committed and held to the build by signoff |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `doc/` | sizing report and design review |
-| `tests/` | pytest, own inputs in `tests/cases/` |
+| `doc/` | datasheet, sizing report, design review and notes on the comparator and the specifications |
+| `benches/` | the noise bench that signoff runs, and decks for review and characterisation |
+| `tests/` | pytest, own inputs in `tests/cases/`, planted faults in `tests/faults/` |

@@ -43,7 +43,7 @@ At other specifications the sizing clamps devices at the kit's narrowest finger,
 | fast_cold | 4x, highest, 0.504 V | 3.7 ns | 0.62 V | 1.00 pC |
 | fast_cold | 1x, highest, 0.588 V | 4.1 ns | 0.60 V | 0.96 pC |
 
-The input is 0.1 LSB of the setting, and the common modes follow eq. 4.5 at each corner's supply. The comparator window at slow_hot is 18 ns. A 0.1 LSB input resolves in less than half of it at the lowest common mode, where the noise bench will run, but not at the highest common modes, where the tail has little headroom. This stands in `signoff/pending` as a weakness.
+The input is 0.1 LSB of the setting, and the common modes follow eq. 4.5 at each corner's supply. The comparator window at slow_hot is 18 ns. A 0.1 LSB input resolves in less than half of it at the lowest common mode, where the noise bench runs, but not at the highest common modes, where the tail has little headroom. This stands in `signoff/pending` as a weakness.
 
 ## Hand checks
 
@@ -51,6 +51,35 @@ The sizing expects DP to reach the take-over level of 0.39 V 4.5 ns after CLK ri
 
 The sizing report estimates 0.72 pJ a decision at slow_hot from the integration capacitors alone, charged to 0.556 V. The simulation gives 0.98 pC at 1.08 V, or 1.06 pJ. The rest is the latch precharge and the logic, which the estimate leaves out. Ten decisions at 1.2 V cost 11 to 12 pJ, more than the specification's stretch row of 10 pJ for the whole converter.
 
+## Noise bench
+
+`benches/noise.sp` measures the noise row on the extracted comparator at the lowest 4x common mode. signoff runs it as the bench `comparator_noise`, and `mobile_bridge/measure/noise.py` turns the run into `comparator_noise.input_lsb`.
+
+1. `.noise` at the integration operating point. Resistors hold DP and DN at 0.195 V, half the take-over level, and the tail gate at VSS, with CLK high. The output is the difference of the two currents into DP and DN, so the input-referred density is that of the differential input. It is fitted as white + K / f through 100 kHz and 100 MHz.
+2. A noiseless bisection finds the offset, with CLK high for three windows so that a slow comparator still decides, and two such decisions 0.1 LSB either side of it give the resolve time (`comparator_noise.resolve_ns`, the slower) and the VDDA energy over one whole period (`comparator_noise.energy_pj`, the larger).
+3. 2000 decisions, 18 ns of evaluation and 6 ns of reset each, over 21 levels 0.1 LSB apart and centred on the offset, in transients of 210. Decision k takes level k mod 21, so a slow drift falls on every level alike. Each input carries an independent trnoise source with half the density, sampled every 0.5 ns with ngspice's 1/f generator for the K / f part.
+4. Each decision is read at the end of its window. One that has not raised READY by then counts as wrong, that is high for a negative input and low for the rest. The post script fits P(high) = Phi((x - mean) / sigma) by maximum likelihood and prints sigma in LSB of 2 VDD / 4096. A curve with no rising transition gives the span of the levels, 2 LSB.
+
+The amplitudes follow from the density by two formulas. Linear interpolation of independent samples of rms A every dt gives a one-sided density of 2 A^2 dt, and ngspice's 1/f generator gives A^2 / (pi f). The post script checks the deck's amplitudes against them on every run. `test_trnoise_carries_the_density` in tests/test_noise.py drives the formulas through ngspice and averages the sources over 20 ns windows. The white and 1/f variances come out within its tolerances of 12 % and 15 % of the hand values.
+
+The bench has these limits, and `signoff/pending` lists each.
+
+- The latch's own noise. The trnoise sources model the preamplifier at its integration operating point. The sizing's latch term, 47 uV at slow_hot from `latch_noise.sp`, added in quadrature to the bench's figure, gives the total in the datasheet.
+- The linear interpolation between noise samples removes about 0.47 dt / T of the white variance that an integration of length T sees, 4 % of the variance at slow_hot, where take-over comes about 6 ns after CLK.
+- The offset of the extracted comparator is 12.9 LSB at slow_hot, against -0.11 LSB on the schematic. QP carries 30.7 fF of wiring and QN 27.6 fF, and OUTP 8.8 fF against 3.5 fF for OUTN. At fast_cold the rising CLK pulls QP down by 240 mV and QN by 110 mV through the precharge devices, in a waveform saved from one run. The bench centres its levels on the offset, so the noise figure does not see it, but the converter loses that much of its range before CDS.
+- ngspice fills the pool that trnoise draws from when it starts, from its own seed, before `.spiceinit` or the deck can set `rndseed`. Two runs of the bench therefore differ, and two runs that start in the same second agree. The count, levels and order of the decisions are fixed.
+- The decisions run as transients of 210 each, about 5 us, a CDS measurement or two. The 1/f noise of each transient starts afresh, so the bench holds none below about 200 kHz, the band that CDS removes from the converter's codes. We first split the run because single runs of 2000 had stopped with a timestep too small 36 to 42 us in. The split did not cure that.
+
+## Noise equation check
+
+`mobile-bridge check SPEC` runs the noise bench on the schematic at slow_hot with the 1/f part turned off, at the sized integration capacitance and at half of it, and compares the sigma with the sizing's preamplifier equation. It fails when the bench gives more than 10 % over the equation at either capacitance, or when sigma does not grow as the square root of the capacitance ratio within 15 %.
+
+## Where ngspice stops
+
+ngspice 45 stops the bench with a timestep too small on QP during a regeneration, 2.6 to 2.9 ns after a CLK edge at fast_cold and 5.1 ns after one at tt, where the latch resolves at those corners. On the extracted comparator 9 of 12 runs of 2000 decisions stopped at fast_cold, 1 of 4 at tt, and none of 5 at slow_hot. We tried the trapezoidal rule and Gear, 1 Gohm from every node to ground with up to 100 Newton iterations a step, the clock moved by a quarter of a noise sample, and the step capped at 50 ps, which stopped at the first CLK edge instead. A noiseless run of 210 decisions at fast_cold went through. signoff voids a run on any ngspice error, so it can't judge the noise row at every corner with this bench.
+
+The bench is therefore named `comparator_noise`, and `signoff/cdc.toml` holds two rows of our own on it at slow_hot, the corner the noise is sized for: `comparator_noise` with the noise row's limit, and `resolve`. The locked noise row has no bench named `noise` and stays in `signoff/pending` with the reason. `doc/datasheet.md` gives the runs that went through at tt and fast_cold.
+
 ## Sign-off
 
-`signoff run signoff/cdc.toml` passes drc, lvs, pex and lef on the comparator. It reports 2175 um2 and 175 fF of wiring capacitance. The noise bench, the extracted-netlist runs and Monte Carlo are not written yet.
+`signoff run signoff/cdc.toml` passes drc, lvs, pex and lef on the comparator, and our own noise and resolve rows at slow_hot. It reports 2175 um2 and 175 fF of wiring capacitance. The `starved_tail` fault draws the tail at a quarter of its width and must fail the `comparator_noise` row. Monte Carlo of the comparator is not run.

@@ -1,0 +1,64 @@
+# cdc datasheet
+
+The capacitance-to-digital converter is built one cell at a time. This sheet gives what has been measured on the cells drawn so far. The rows of the specification that no cell meets yet stand in `signoff/pending`.
+
+## Comparator
+
+The comparator of the SAR converter, after "Low Power Versatile All-Dynamic Sensor Interfaces", section 4.2.5: an integrating preamplifier with a PMOS input pair and a current-limited tail, and a latch with a ready output. `doc/comparator.md` describes it and its benches.
+
+### Noise, resolve time and energy
+
+Run: `signoff run signoff/cdc.toml` on the extracted comparator, bench `comparator_noise` (`benches/noise.sp`), at the lowest 4x common mode of each corner. The noise is the probit sigma of 2000 decisions within the 18 ns window, in LSB of 2 VDD / 4096 at the corner's supply. The resolve time is the slower of two noiseless decisions 0.1 LSB either side of the offset. The energy is VDDA times the charge from the CLK edge to the end of the reset that follows, the larger of the same two decisions. The offset is the noiseless balance point.
+
+| corner | noise | resolve time | energy a decision | offset |
+|---|---|---|---|---|
+| tt | 0.115 and 0.142 LSB, two earlier runs | 5.26 ns | 1.50 pJ | 11.3 LSB |
+| slow_hot | 0.205 LSB | 8.95 ns | 1.31 pJ | 12.9 LSB |
+| fast_cold | 0.131 and 0.142 LSB, runs by hand | 3.16 ns | 1.67 pJ | 11.2 LSB |
+
+The specification's noise row is 0.3 LSB rms. The bench drives the preamplifier's noise only. With the latch's own noise of 47 uV at slow_hot from `latch_noise.sp` added in quadrature, the slow_hot figure becomes 0.224 LSB. ngspice draws trnoise from a pool that a deck cannot seed, so each run gives a different figure. Earlier runs at slow_hot, of versions of the bench that differed in integration options and in splitting the decisions, gave 0.162 to 0.169 LSB.
+
+signoff judges the bench at slow_hot only, since ngspice stops it with a timestep too small in most runs at fast_cold and in some at tt (`doc/comparator.md`, section Where ngspice stops). The slow_hot row is from the run of the committed deck. The resolve time, energy and offset at tt are from the same run, whose noiseless decisions went through before its noisy ones stopped. The tt noise comes from two earlier signoff runs, one with the decisions in a single transient and one with 1 Gohm shunts; they differ more than two runs should, and we have not found why. The fast_cold figures are from an earlier signoff run (resolve, energy, offset) and from runs of the deck by hand on the signoff netlist, one with Gear and one with the shunts.
+
+The energy on the schematic, from `make review` (resolve, 40 ns clock period), was 0.98 pC or 1.06 pJ at slow_hot. The extracted comparator takes 24 % more at slow_hot; its wiring adds 175 fF.
+
+### Offset
+
+The extracted comparator balances 11 to 13 LSB away from zero at the lowest 4x common mode (table above), against -0.11 LSB on the schematic. The latch nodes and the outputs carry unequal wiring, so it comes from the layout. CDS cancels it, at the cost of that much input range.
+
+### Hold
+
+Run: `tests/test_hold.py`, on the schematic, HOLD high and CLK low, with the tail node held at VSS. The pair current is leakage only.
+
+| corner | common mode | pair current |
+|---|---|---|
+| tt | lowest 4x, 0.140 V | 5.8 pA |
+| tt | highest 1x, 0.535 V | 16 pA |
+| slow_hot | lowest 4x, 0.126 V | 7.6 nA |
+| slow_hot | highest 1x, 0.481 V | 7.6 nA |
+
+### On the schematic
+
+Run: `make review`, resolve deck, 0.1 LSB input. These common modes lie outside the noise bench.
+
+| corner | setting and common mode | resolve time | charge a decision |
+|---|---|---|---|
+| tt | 4x, highest, 0.458 V | 6.3 ns | 0.98 pC |
+| tt | 1x, highest, 0.535 V | 7.2 ns | 0.94 pC |
+| slow_hot | 4x, highest, 0.412 V | 10.5 ns | 0.94 pC |
+| slow_hot | 1x, highest, 0.481 V | 12.2 ns | 0.90 pC |
+| fast_cold | 4x, highest, 0.504 V | 3.7 ns | 1.00 pC |
+| fast_cold | 1x, highest, 0.588 V | 4.1 ns | 0.96 pC |
+
+At slow_hot both highest common modes take more than half of the 18 ns window. `signoff/pending` lists this as a weakness.
+
+### Noise equation
+
+Run: `make check`, on the schematic at slow_hot with the 1/f part off.
+
+| integration capacitance a side | noise equation | bench, white only | bench over equation |
+|---|---|---|---|
+| 603 fF, as sized | 94.3 uV | 72.2 uV | 0.77 |
+| 301 fF | 133.3 uV | 93.3 uV | 0.70 |
+
+The equation overstates the bench by 23 to 30 %, so the sizing errs on the safe side. Halving the capacitance raises the bench's sigma 1.29 times against the 1.41 of the equation. Part of the difference should be the capacitance of the drive gates and the pair drains on DP and DN, which does not halve with the MIM. We have not separated it from the spread of two runs of 2000 decisions.
