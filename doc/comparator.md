@@ -76,7 +76,7 @@ The bench has these limits, and `signoff/pending` lists each.
 
 ## Where ngspice stops
 
-ngspice 45 stops the bench with a timestep too small on QP during a regeneration, 2.6 to 2.9 ns after a CLK edge at fast_cold and 5.1 ns after one at tt, where the latch resolves at those corners. On the extracted comparator 9 of 12 runs of 2000 decisions stopped at fast_cold, 1 of 4 at tt, and none of 5 at slow_hot. We tried the trapezoidal rule and Gear, 1 Gohm from every node to ground with up to 100 Newton iterations a step, the clock moved by a quarter of a noise sample, and the step capped at 50 ps, which stopped at the first CLK edge instead. A noiseless run of 210 decisions at fast_cold went through. signoff voids a run on any ngspice error, so it can't judge the noise row at every corner with this bench.
+ngspice 45 stops the bench with a timestep too small on QP during a regeneration, 2.6 to 2.9 ns after a CLK edge at fast_cold and 5.1 ns after one at tt, where the latch resolves at those corners. On the extracted comparator 9 of 12 runs of 2000 decisions stopped at fast_cold, 1 of 4 at tt, and none of 5 at slow_hot. We tried the trapezoidal rule and Gear, 1 Gohm from every node to ground with up to 100 Newton iterations a step, an RC of 1 kohm and 80 fF on each input, the clock moved by a quarter of a noise sample, and the step capped at 50 ps, which stopped at the first CLK edge instead. A noiseless run of 210 decisions at fast_cold went through. signoff voids a run on any ngspice error, so it can't judge the noise row at every corner with this bench.
 
 The bench is therefore named `comparator_noise`, and `signoff/cdc.toml` holds two rows of our own on it at slow_hot, the corner the noise is sized for: `comparator_noise` with the noise row's limit, and `resolve`. The locked noise row has no bench named `noise` and stays in `signoff/pending` with the reason. `doc/datasheet.md` gives the runs that went through at tt and fast_cold.
 
