@@ -67,7 +67,7 @@ The bench has these limits, and `signoff/pending` lists each.
 - The latch's own noise. The trnoise sources model the preamplifier at its integration operating point. The sizing's latch term, 47 uV at slow_hot from `latch_noise.sp`, added in quadrature to the bench's figure, gives the total in the datasheet.
 - The linear interpolation between noise samples removes about 0.47 dt / T of the white variance that an integration of length T sees, 4 % of the variance at slow_hot, where take-over comes about 6 ns after CLK.
 - The offset of the extracted comparator is 12.9 LSB at slow_hot, against -0.11 LSB on the schematic. QP carries 30.7 fF of wiring and QN 27.6 fF, and OUTP 8.8 fF against 3.5 fF for OUTN. At fast_cold the rising CLK pulls QP down by 240 mV and QN by 110 mV through the precharge devices, in a waveform saved from one run. The bench centres its levels on the offset, so the noise figure does not see it, but the converter loses that much of its range before CDS.
-- ngspice fills the pool that trnoise draws from when it starts, from its own seed, before `.spiceinit` or the deck can set `rndseed`. Two runs of the bench therefore differ, and two runs that start in the same second agree. The count, levels and order of the decisions are fixed.
+- ngspice fills the pool that trnoise draws from when it starts, from its own seed, before `.spiceinit` or the deck can set `rndseed`. Two runs of the bench therefore differ. Two runs at fast_cold started together gave 0.1424 and 0.1422 LSB, where other pairs differ by far more, so the seed seems to come from the clock. The count, levels and order of the decisions are fixed.
 - The decisions run as transients of 210 each, about 5 us, a CDS measurement or two. The 1/f noise of each transient starts afresh, so the bench holds none below about 200 kHz, the band that CDS removes from the converter's codes. We first split the run because single runs of 2000 had stopped with a timestep too small 36 to 42 us in. The split did not cure that.
 
 ## Noise equation check
@@ -76,10 +76,10 @@ The bench has these limits, and `signoff/pending` lists each.
 
 ## Where ngspice stops
 
-ngspice 45 stops the bench with a timestep too small on QP during a regeneration, 2.6 to 2.9 ns after a CLK edge at fast_cold and 5.1 ns after one at tt, where the latch resolves at those corners. On the extracted comparator 9 of 12 runs of 2000 decisions stopped at fast_cold, 1 of 4 at tt, and none of 5 at slow_hot. We tried the trapezoidal rule and Gear, 1 Gohm from every node to ground with up to 100 Newton iterations a step, an RC of 1 kohm and 80 fF on each input, the clock moved by a quarter of a noise sample, and the step capped at 50 ps, which stopped at the first CLK edge instead. A noiseless run of 210 decisions at fast_cold went through. signoff voids a run on any ngspice error, so it can't judge the noise row at every corner with this bench.
+ngspice 45 stops the bench with a timestep too small on QP during a regeneration, 2.6 to 2.9 ns after a CLK edge at fast_cold and 5.1 ns after one at tt, where the latch resolves at those corners. On the extracted comparator 9 of 12 runs of 2000 decisions stopped at fast_cold, 1 of 4 at tt, and none of 7 at slow_hot, two of them in CI. We tried the trapezoidal rule and Gear, 1 Gohm from every node to ground with up to 100 Newton iterations a step, an RC of 1 kohm and 80 fF on each input, the clock moved by a quarter of a noise sample, and the step capped at 50 ps, which stopped at the first CLK edge instead. A noiseless run of 210 decisions at fast_cold went through. signoff voids a run on any ngspice error, so it can't judge the noise row at every corner with this bench.
 
 The bench is therefore named `comparator_noise`, and `signoff/cdc.toml` holds two rows of our own on it at slow_hot, the corner the noise is sized for: `comparator_noise` with the noise row's limit, and `resolve`. The locked noise row has no bench named `noise` and stays in `signoff/pending` with the reason. `doc/datasheet.md` gives the runs that went through at tt and fast_cold.
 
 ## Sign-off
 
-`signoff run signoff/cdc.toml` passes drc, lvs, pex and lef on the comparator, and our own noise and resolve rows at slow_hot. It reports 2175 um2 and 175 fF of wiring capacitance. The `starved_tail` fault draws the tail at a quarter of its width and must fail the `comparator_noise` row. Monte Carlo of the comparator is not run.
+`signoff run signoff/cdc.toml` passes drc, lvs, pex and lef on the comparator, and our own noise and resolve rows at slow_hot. It reports 2175 um2 and 175 fF of wiring capacitance. The `starved_tail` fault draws the tail at a quarter of its width. In the two CI runs of this change it failed the `comparator_noise` row with 2.0 LSB, every decision unresolved. Monte Carlo of the comparator is not run.
