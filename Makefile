@@ -53,7 +53,8 @@ review: views
 characterise: $(INSTALLED)
 	$(BIN)/python -m mobile_bridge.check.characterise run
 
-# Noise equation against the noise bench on the schematic, two runs at once, about 6 minutes
+# Octet against eight units by Magic extraction of the DAC, which rewrites mobile_bridge/sizing/octet.toml,
+# then the noise equation against the noise bench on the schematic, two runs at once, about 7 minutes
 check: $(INSTALLED)
 	$(TOOL) check $(SPEC) --scratch build/check
 

@@ -156,3 +156,9 @@ def test_a_run_without_ngspice_fails(tmp_path, monkeypatch):
 def test_the_tail_deck_runs(tmp_path):
     figures = characterise.run_deck("tail.sp", tmp_path, load_kit())
     assert figures["tail_current_density"] == pytest.approx(figures["tail_current"] / 7.63, rel=1e-5)
+
+
+def test_the_driver_deck_meets_the_dac_constants(tmp_path):
+    comparisons = compare("driver.sp", characterise.run_deck("driver.sp", tmp_path, load_kit()))
+    assert {comparison.constant for comparison in comparisons} == {"DRIVER_N_OHM_UM", "DRIVER_P_OHM_UM"}
+    assert not any(comparison.off for comparison in comparisons)

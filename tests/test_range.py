@@ -30,9 +30,9 @@ BUILT = [
 REFUSED = {
     "bits_past_area": ["limits.area_um2_max: the MIMs alone need 142,946 um2", "specification's 60,000 um2"],
     "thermometer_none": [
-        "limits.area_um2_max: the MIMs alone need 67,749 um2", "specification's 60,000 um2",
+        "limits.area_um2_max: the MIMs alone need 76,494 um2", "specification's 60,000 um2",
         "6.554 um2, bound by mismatch"],
-    "cr_largest_past_area": ["limits.area_um2_max: the MIMs alone need 61,302 um2", "specification's 60,000 um2"],
+    "cr_largest_past_area": ["limits.area_um2_max: the MIMs alone need 60,007 um2", "specification's 60,000 um2"],
     "cr_below_mim": ["bridge.cr_step_pf: 0.002 pF is below the kit's smallest MIM of 0.00217 pF"],
     "cr_eight_steps": ["bridge.cr_max_pf: must be at most 7 steps", "(8 steps)"],
     "supply_below": ["supply.vdd_min: must be at least 1.08 V", "got 1.07"],

@@ -442,15 +442,16 @@ def test_mim_area_hand_calculation(spec, kit):
     assert areas["Cr banks"] == pytest.approx(3 * ((-b + math.sqrt(b * b + 4 * a * 17500 / 3)) / (2 * a)) ** 2, rel=1e-9)
     assert areas["Cr banks"] == pytest.approx(3 * 62.3076**2, rel=1e-5)
 
-    # 1024 units of 1.15 um a side, on both sides
-    assert areas["core DAC"] == pytest.approx(2 * 1024 * 1.15**2, rel=1e-9)
+    # 127 octets of 3.35 x 3.67 um a side, the first of each of the 11 octet columns 3.655 um long,
+    # and 8 units of 1.15 um
+    assert areas["core DAC"] == pytest.approx(2 * (116 * 3.35 * 3.67 + 11 * 3.35 * 3.655 + 8 * 1.15**2), rel=1e-9)
 
-    # Ccore and 2 Ccore a side, 3 x 1024 x 2.168 fF = 6.659 pF in one MIM of 66.5767 um, unrounded
-    assert areas["attenuation"] == pytest.approx(2 * 66.5767**2, rel=1e-5)
+    # Ccore and 2 Ccore a side, 2.664 and 5.327 pF, as tall as the 67.72 um of 16 octets and their spaces
+    assert areas["attenuation"] == pytest.approx(2 * (26.15 + 52.36) * 67.72, rel=1e-9)
 
     # the comparator's MIMs as drawn
     assert areas["comparator"] == pytest.approx(2 * 19.99**2, rel=1e-9)
-    assert sum(areas.values()) == pytest.approx(24019.31, abs=0.01)
+    assert sum(areas.values()) == pytest.approx(26222.18, abs=0.01)
 
 
 def with_area_limit(spec, area):
@@ -464,9 +465,9 @@ def test_area_bound(spec, kit, margin, refused):
     if not refused:
         assert block.size_block(limited, kit).total_mim_area_um2 == floor
         return
-    with pytest.raises(BoundError, match=r"^limits.area_um2_max: the MIMs alone need 24,019 um2 \(Cr banks 11,647, "
-                                         r"core DAC 2,708, attenuation 8,865, comparator 799\), above the "
-                                         r"specification's 24,019 um2; the DAC unit is 1.322 um2, bound by kit "
+    with pytest.raises(BoundError, match=r"^limits.area_um2_max: the MIMs alone need 26,222 um2 \(Cr banks 11,647, "
+                                         r"core DAC 3,143, attenuation 10,633, comparator 799\), above the "
+                                         r"specification's 26,222 um2; the DAC unit is 1.322 um2, bound by kit "
                                          r"minimum MIM$"):
         block.size_block(limited, kit)
 

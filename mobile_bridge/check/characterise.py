@@ -11,6 +11,7 @@ from pathlib import Path
 
 from ..kit import KitError, load_kit
 from ..netlist.comparator import comparator_circuit
+from ..sizing import cdac as cdac_sizing
 from ..sizing import comparator
 from ..spec import SpecError, load_spec
 
@@ -35,6 +36,7 @@ FIGURES = {
     "tail.sp": ("tail_current", "tail_current_density"),
     "takeover.sp": ("takeover_gain", "takeover_input_offset", "takeover_input", "takeover_delay",
                     "takeover_dp", "takeover_dn", "takeover_level", "end_dp", "end_dn", "end_level"),
+    "driver.sp": ("driver_n_ohm_um", "driver_p_ohm_um"),
     "latch_noise.sp": ("latch_balance_offset", "latch_read_time", "latch_read_gain",
                        "latch_impulse_points", "latch_referral_check", "latch_sigma",
                        "latch_capacitance", "latch_scale", "latch_unit_capacitance"),
@@ -55,7 +57,11 @@ CONSTANTS = {
         "end_level": "END_LEVEL",
     },
     "latch_noise.sp": {"latch_unit_capacitance": "LATCH_UNIT_CAPACITANCE"},
+    "driver.sp": {"driver_n_ohm_um": "DRIVER_N_OHM_UM", "driver_p_ohm_um": "DRIVER_P_OHM_UM"},
 }
+
+# Sizing module that holds each deck's constants, the comparator's where not named
+MODULES = {"driver.sp": cdac_sizing}
 
 LINE = re.compile(r"^\s*([a-z][a-z0-9_]*)\s*=(.*)$")
 
@@ -145,7 +151,7 @@ def parse_figures(deck, text):
 
 def compare(deck, figures):
     return [
-        Comparison(figure, constant, getattr(comparator, constant), figures[figure])
+        Comparison(figure, constant, getattr(MODULES.get(deck, comparator), constant), figures[figure])
         for figure, constant in CONSTANTS[deck].items()
     ]
 

@@ -6,6 +6,7 @@ from ..kit import load_kit
 from .devices import METALS
 
 DIRECTIONS = ("INPUT", "OUTPUT", "INOUT")
+BUCKET = 20000
 USES = ("SIGNAL", "POWER", "GROUND", "CLOCK", "ANALOG")
 
 
@@ -25,28 +26,35 @@ def write_lef(layout, cell_name, pins, path, kit=None):
         raise ValueError(f"{cell_name}: no prBoundary to take the size from")
 
     # PIN SHAPES
+    # Labels are bucketed on a coarse grid so that each pin polygon looks only at the labels near it
     shapes = {}
     labelled = set()
     for metal in METALS:
         index = layout.find_layer(*kit.layer(metal, "pin"))
         if index is None:
             continue
-        region = _region(layout, cell, kit.layer(metal, "pin"))
+        buckets = {}
         labels = cell.begin_shapes_rec(index)
         while not labels.at_end():
             shape = labels.shape()
-            name = shape.text.string if shape.is_text() else None
-            if name is not None:
+            if shape.is_text():
+                name = shape.text.string
                 labelled.add(name)
-            if name in pins:
-                where = labels.trans() * shape.text.trans
-                spot = klayout.db.Region(klayout.db.Box(where.disp.x - 1, where.disp.y - 1,
-                                                        where.disp.x + 1, where.disp.y + 1))
-                found = region.interacting(spot)
-                if not found.is_empty():
-                    shapes.setdefault(name, {}).setdefault(metal, klayout.db.Region())
-                    shapes[name][metal] += found
+                if name in pins:
+                    where = (labels.trans() * shape.text.trans).disp
+                    point = klayout.db.Point(where.x, where.y)
+                    buckets.setdefault((point.x // BUCKET, point.y // BUCKET), []).append((name, point))
             labels.next()
+        if not buckets:
+            continue
+        for polygon in _region(layout, cell, kit.layer(metal, "pin")).each():
+            box = polygon.bbox()
+            for column in range(box.left // BUCKET, box.right // BUCKET + 1):
+                for row in range(box.bottom // BUCKET, box.top // BUCKET + 1):
+                    for name, point in buckets.get((column, row), ()):
+                        if polygon.inside(point):
+                            shapes.setdefault(name, {}).setdefault(metal, klayout.db.Region())
+                            shapes[name][metal].insert(polygon)
     missing = sorted(set(pins) - set(shapes))
     if missing:
         raise ValueError(f"{cell_name}: no labelled pin shape for {', '.join(missing)}")
@@ -90,10 +98,11 @@ def write_lef(layout, cell_name, pins, path, kit=None):
     # Everything that is no pin becomes an obstruction on its own layer
     lines.append("  OBS")
     for metal in METALS:
-        metal_region = _region(layout, cell, kit.layer(metal))
+        pinned = klayout.db.Region()
         for name in shapes:
             if metal in shapes[name]:
-                metal_region -= shapes[name][metal]
+                pinned += shapes[name][metal]
+        metal_region = _region(layout, cell, kit.layer(metal)) - pinned
         if metal_region.is_empty():
             continue
         lines.append(f"    LAYER {metal} ;")

@@ -1,3 +1,4 @@
+from collections import Counter
 from dataclasses import dataclass
 
 MODELS = {"nmos": "sg13_lv_nmos", "pmos": "sg13_lv_pmos"}
@@ -51,8 +52,8 @@ class Circuit:
     devices: tuple
 
     def __post_init__(self):
-        names = [device.name for device in self.devices]
-        repeated = sorted({name for name in names if names.count(name) > 1})
+        counts = Counter(device.name for device in self.devices)
+        repeated = sorted(name for name, count in counts.items() if count > 1)
         if repeated:
             raise ValueError(f"{self.name}: device names used twice: {', '.join(repeated)}")
         missing = sorted(set(self.ports) - set(self.nets))
@@ -61,11 +62,9 @@ class Circuit:
 
     @property
     def nets(self):
-        found = []
+        found = {}
         for device in self.devices:
-            for net in device.terminals.values():
-                if net not in found:
-                    found.append(net)
+            found.update(dict.fromkeys(device.terminals.values()))
         return tuple(found)
 
     def device(self, name):

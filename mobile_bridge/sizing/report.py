@@ -1,5 +1,6 @@
 from dataclasses import fields
 
+from . import cdac as cdac_sizing
 from . import dac
 
 
@@ -29,6 +30,9 @@ def sizing_report(spec, kit, block, command):
         f"sigma of {unit.sigma * 100:.3g} %. Ccore, with the top-plate allowance of "
         f"{dac.TOP_PLATE_PARASITIC:.0%}, is {dac.core_capacitance(spec, unit) * 1e12:.4g} pF a side.",
         "",
+    ]
+    lines += _cdac(kit, block.cdac)
+    lines += [
         "## Comparator",
         "",
         f"Sized for noise at {comparator.corner} ({comparator.vdda:g} V, {comparator.temp_c:g} C) and "
@@ -73,8 +77,8 @@ def sizing_report(spec, kit, block, command):
         "## MIM area",
         "",
         "The dielectric area of the MIMs is a floor under the block's area, since MIMs can't overlap. The Cr "
-        "banks and the attenuation capacitors are not drawn yet and count unrounded. The sizing refuses a "
-        "specification whose MIMs alone exceed its area limit.",
+        "banks are not drawn yet and count unrounded; the DAC and the comparator count as drawn. The sizing "
+        "refuses a specification whose MIMs alone exceed its area limit.",
         "",
         "| part | area (um2) |",
         "|---|---|",
@@ -86,6 +90,50 @@ def sizing_report(spec, kit, block, command):
         f"| specification's limit | {spec.limits.area_um2_max:,.0f} |",
     ]
     return "\n".join(lines) + "\n"
+
+
+def _cdac(kit, cdac):
+    octet = cdac.octet
+    if octet.source == "extracted":
+        source = (f"matched to eight units by Magic extraction of the drawn DAC (`mobile-bridge check`): a unit "
+                  f"tile holds {octet.unit_tile_ff:.4g} fF and an octet tile {octet.octet_tile_ff:.4g} fF, and "
+                  f"the ends of a column add {octet.unit_end_ff:.3g} fF to a unit column and "
+                  f"{octet.octet_end_ff:.3g} fF to an octet column. The first octet of each octet column is "
+                  f"shortened to make up for its ends")
+    else:
+        source = ("eight units by the MIM model alone, since the extraction table holds no row for this unit; "
+                  "`mobile-bridge check` extracts it")
+    lines = [
+        "## Capacitive DAC",
+        "",
+        f"Each side holds the elements below, every one a column of tiles on one Metal5 sheet. The octet is "
+        f"{octet.w_um:g} x {octet.l_um:g} um, {source}. Drivers are sized so that an element's driver and "
+        f"load have a time constant of at most {cdac.time_constant * 1e9:.3g} ns at slow_hot, which settles half "
+        f"the full scale to a quarter LSB in {cdac_sizing.SETTLING * 1e9:g} ns.",
+        "",
+        "| element | weight (units) | tiles | first tile length (um) | NMOS (um) | PMOS (um) | capacitance (fF) |",
+        "|---|---|---|---|---|---|---|",
+    ]
+    for element in cdac.elements:
+        driver = element.driver
+        nmos = f"{driver.n_w:g} in {driver.n_fingers}" if driver else "tied to VSS"
+        pmos = f"{driver.p_w:g} in {driver.p_fingers}" if driver else ""
+        lines.append(f"| {element.name} | {element.weight} | {element.tiles} {element.tile} | {element.first_l:g} | "
+                     f"{nmos} | {pmos} | {cdac.capacitance(kit, element) * 1e15:.4g} |")
+    lines += [""]
+    if cdac.attenuators:
+        lines += [
+            "Attenuation capacitors on each side, switched to VSS at their bottom plate:",
+            "",
+            "| capacitor | select | capacitance (pF) | MIMs | switch (um) |",
+            "|---|---|---|---|---|",
+        ]
+        for item in cdac.attenuators:
+            lines.append(f"| {item.multiple} Ccore | {item.select} | {item.capacitance * 1e12:.4g} | "
+                         f"{item.mims} of {item.mim_w:g} x {item.mim_l:g} um | {item.switch_w:g} in "
+                         f"{item.switch_fingers} |")
+        lines += [""]
+    return lines
 
 
 def _mims(devices):

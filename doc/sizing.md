@@ -15,6 +15,35 @@ The unit is the largest of three area bounds.
 
 The unit is 1.150 um square, 2.168 fF with a relative sigma of 0.87 %. Ccore, with the top-plate allowance of 20%, is 2.664 pF a side.
 
+## Capacitive DAC
+
+Each side holds the elements below, every one a column of tiles on one Metal5 sheet. The octet is 3.35 x 3.67 um, matched to eight units by Magic extraction of the drawn DAC (`mobile-bridge check`): a unit tile holds 2.403 fF and an octet tile 19.23 fF, and the ends of a column add 0.0663 fF to a unit column and 0.0657 fF to an octet column. The first octet of each octet column is shortened to make up for its ends. Drivers are sized so that an element's driver and load have a time constant of at most 0.525 ns at slow_hot, which settles half the full scale to a quarter LSB in 6 ns.
+
+| element | weight (units) | tiles | first tile length (um) | NMOS (um) | PMOS (um) | capacitance (fF) |
+|---|---|---|---|---|---|---|
+| T1 | 128 | 16 octet | 3.655 | 0.76 in 1 | 1.95 in 1 | 307.6 |
+| T2 | 128 | 16 octet | 3.655 | 0.76 in 1 | 1.95 in 1 | 307.6 |
+| T3 | 128 | 16 octet | 3.655 | 0.76 in 1 | 1.95 in 1 | 307.6 |
+| T4 | 128 | 16 octet | 3.655 | 0.76 in 1 | 1.95 in 1 | 307.6 |
+| T5 | 128 | 16 octet | 3.655 | 0.76 in 1 | 1.95 in 1 | 307.6 |
+| T6 | 128 | 16 octet | 3.655 | 0.76 in 1 | 1.95 in 1 | 307.6 |
+| T7 | 128 | 16 octet | 3.655 | 0.76 in 1 | 1.95 in 1 | 307.6 |
+| B6 | 64 | 8 octet | 3.655 | 0.38 in 1 | 0.98 in 1 | 153.8 |
+| B5 | 32 | 4 octet | 3.655 | 0.3 in 1 | 0.49 in 1 | 76.89 |
+| B4 | 16 | 2 octet | 3.655 | 0.3 in 1 | 0.3 in 1 | 38.44 |
+| B3 | 8 | 1 octet | 3.655 | 0.3 in 1 | 0.3 in 1 | 19.22 |
+| B2 | 4 | 4 unit | 1.15 | 0.3 in 1 | 0.3 in 1 | 9.678 |
+| B1 | 2 | 2 unit | 1.15 | 0.3 in 1 | 0.3 in 1 | 4.872 |
+| B0 | 1 | 1 unit | 1.15 | 0.3 in 1 | 0.3 in 1 | 2.469 |
+| DUMMY | 1 | 1 unit | 1.15 | tied to VSS |  | 2.469 |
+
+Attenuation capacitors on each side, switched to VSS at their bottom plate:
+
+| capacitor | select | capacitance (pF) | MIMs | switch (um) |
+|---|---|---|---|---|
+| 1 Ccore | SENS_SEL0 | 2.664 | 1 of 26.15 x 67.72 um | 4.35 in 3 |
+| 2 Ccore | SENS_SEL1 | 5.327 | 1 of 52.36 x 67.72 um | 5.79 in 3 |
+
 ## Comparator
 
 Sized for noise at slow_hot (1.08 V, 125 C) and the lowest common mode at the highest sensitivity. Binding: noise at slow_hot, lowest 4x common mode.
@@ -71,13 +100,13 @@ Sized for noise at slow_hot (1.08 V, 125 C) and the lowest common mode at the hi
 
 ## MIM area
 
-The dielectric area of the MIMs is a floor under the block's area, since MIMs can't overlap. The Cr banks and the attenuation capacitors are not drawn yet and count unrounded. The sizing refuses a specification whose MIMs alone exceed its area limit.
+The dielectric area of the MIMs is a floor under the block's area, since MIMs can't overlap. The Cr banks are not drawn yet and count unrounded; the DAC and the comparator count as drawn. The sizing refuses a specification whose MIMs alone exceed its area limit.
 
 | part | area (um2) |
 |---|---|
 | Cr banks | 11,647 |
-| core DAC | 2,708 |
-| attenuation | 8,865 |
+| core DAC | 3,143 |
+| attenuation | 10,633 |
 | comparator | 799 |
-| all MIMs | 24,019 |
+| all MIMs | 26,222 |
 | specification's limit | 60,000 |

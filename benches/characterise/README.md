@@ -1,10 +1,10 @@
 # Characterisation decks
 
-The comparator sizing takes its device and latch facts from these decks. Each deck measures one fact at slow_hot, with the kit's `mos_ss` models at 125 C and 1.08 V, and prints it as `name = value` lines. The two decks that simulate the whole comparator also use `cap_wcs` for the MIM, as the slow_hot corner of the review benches does.
+The comparator sizing takes its device and latch facts from these decks, and the DAC sizing its driver resistance. Each deck measures one fact at slow_hot, with the kit's `mos_ss` models at 125 C and 1.08 V, and prints it as `name = value` lines. The two decks that simulate the whole comparator also use `cap_wcs` for the MIM, as the slow_hot corner of the review benches does.
 
 ## Running them
 
-We run all five decks and compare them with the constants in the sizing with
+We run all six decks and compare them with the constants in the sizing with
 
 ```
 python3 -m mobile_bridge.check.characterise run
@@ -25,6 +25,7 @@ By hand, with `PDK=ihp-sg13g2` and `PDK_ROOT` set, copy the kit's `.spiceinit` b
 | `tail.sp` | current of the tail device (7.63 um, L 1 um), gate at VSS, 0.45 V from source to drain |
 | `takeover.sp` | offset referral gain from the comparator input to the latch input, and DP and DN at take-over and at the end of the window |
 | `latch_noise.sp` | the latch's own noise referred to its input, and the effective capacitance a latch unit |
+| `driver.sp` | on-resistance of a 1 um NMOS and PMOS at L 0.13 um, gate fully on from 1.08 V, 50 mV across the channel |
 
 ## Results
 
@@ -42,7 +43,14 @@ These are the values of our last run of `python3 -m mobile_bridge.check.characte
 | `takeover.sp` | `end_level` | 0.554 V | END_LEVEL | 0.556 V | -0.3 % |
 | `latch_noise.sp` | `latch_unit_capacitance` | 31.7 fF | LATCH_UNIT_CAPACITANCE | 31.7 fF | +0.1 % |
 
-The other figures of the same run are these.
+The driver deck was added later and run alone with `python3 -m mobile_bridge.check.characterise run driver.sp`.
+
+| deck | figure | value | sizing constant | constant value | change |
+|---|---|---|---|---|---|
+| `driver.sp` | `driver_n_ohm_um` | 1137 ohm um | DRIVER_N_OHM_UM | 1137 ohm um | 0.0 % |
+| `driver.sp` | `driver_p_ohm_um` | 2914 ohm um | DRIVER_P_OHM_UM | 2914 ohm um | 0.0 % |
+
+The other figures of the first run are these.
 
 | deck | figure | value |
 |---|---|---|
