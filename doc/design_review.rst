@@ -29,16 +29,18 @@ with the issue that brings it; until then its rows stay in ``signoff/pending``.
      - The unit is 1.15 um square, which also keeps a centred TopVia1 on the 5 nm grid. The sizing
        never draws a MIM below that side.
      - ``test_smallest_legal_side`` and ``test_unit_capacitor_bounds`` (tests/test_sizing.py); the
-       refusal of a 1.14 um MIM in tests/test_devices.py. DRC of cdac, adc and cdc comes with the
-       cdac cell (issue 4).
+       refusal of a 1.14 um MIM in tests/test_devices.py; signoff's DRC of the cdac cell, whose 16
+       unit MIMs are 1.15 um square. DRC of adc and cdc comes with those cells.
    * - R2
      - serious
      - The 1.64 um TopMetal1 landing adds 4 to 13 % to a unit and 0.5 % to an octet; an octet
        sized from the model puts DNL at the x0111 codes at -0.24 to -0.8 LSB.
-     - The octet is sized from Magic extractions of the drawn unit and octet until eight units
-       equal one octet within 0.1 %.
-     - Not built. The ``mobile-bridge check`` step and its test come with the cdac cell (issue 4),
-       and the linearity bench with issue 5.
+     - The octet is sized from Magic extractions of the drawn DAC until one octet tile equals eight
+       unit tiles within 0.1 %, and the first octet of each column is shortened by the column's
+       ends (``doc/cdac.md``).
+     - The octet step of ``mobile-bridge check`` and ``test_the_built_dac_keeps_the_table``
+       (tests/test_octet.py), which extracts the built DAC again; the element capacitances of the
+       extracted cell in tests/test_cdac.py. The linearity bench comes with issue 5.
    * - R3
      - serious
      - A PMOS tail held at VDDA during sampling turns the pair on, 0.1 to 1 mA for 1.2 us a
@@ -91,8 +93,8 @@ with the issue that brings it; until then its rows stay in ``signoff/pending``.
        faults take over 70 minutes on two cores.
      - One extracted conversion is timed before the carry and frame benches are written, the CI
        carry form is 27 conversions a corner, and the CI time table holds measured numbers.
-     - Measured so far: the noise bench takes about 10 CPU-minutes a corner on the extracted
-       comparator. The CI time table and the timed conversion come with the adc cell (issue 12).
+     - The CI time table in ``doc/ci.md`` with the measured times of each step, the Magic
+       extraction of cdac among them. The timed conversion comes with the adc cell (issue 12).
    * - R9
      - moderate
      - An NMOS Cr switch passes a 0.93 V SENSE with 0.27 V of gate drive, so Vp is about 8 LSB

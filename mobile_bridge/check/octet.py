@@ -58,14 +58,6 @@ class Match:
     steps: tuple
 
     @property
-    def unit_tile(self):
-        return self.unit.tile
-
-    @property
-    def octet_tile(self):
-        return self.octet.tile
-
-    @property
     def error(self):
         return self.octet.tile / (cdac_sizing.OCTET_UNITS * self.unit.tile) - 1
 

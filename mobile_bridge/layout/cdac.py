@@ -23,7 +23,7 @@ BAR_HEIGHT = 1.0
 def pins(sizing):
     directions = {}
     for port in cdac_ports(sizing):
-        if port in ("VDDA",):
+        if port == "VDDA":
             directions[port] = ("INOUT", "POWER")
         elif port == "VSS":
             directions[port] = ("INOUT", "GROUND")
@@ -195,7 +195,6 @@ class Driver:
     bbox: klayout.db.Box
     gate: klayout.db.Point
     output: klayout.db.Point
-    low_top: int
     high_bottom: int
     straps: tuple
     wells: tuple
@@ -233,28 +232,30 @@ def draw_driver(layout, kit, name, n_w, n_fingers, p_w=None, p_fingers=None, l=0
         _insert(cell, kit, "Metal2", klayout.db.Box(gate_low.left, gate_low.bottom, gate_low.right, gate_high.top))
         gate = klayout.db.Point(gate_low.center().x, (gate_low.top + gate_high.bottom) // 2 // 5 * 5)
         output_top = drain_high.center().y
-        _via2(cell, kit, rules, klayout.db.Point(0, drain_high.center().y))
+        _via(cell, kit, rules, klayout.db.Point(0, drain_high.center().y), "Via2")
         _insert(cell, kit, "Metal3", klayout.db.Box(-rules.wire // 2, drain_low.center().y, rules.wire // 2,
                                                    drain_high.center().y))
     else:
         gate = gate_low.center()
-    _via2(cell, kit, rules, klayout.db.Point(0, drain_low.center().y))
-    _via2(cell, kit, rules, gate)
+    _via(cell, kit, rules, klayout.db.Point(0, drain_low.center().y), "Via2")
+    _via(cell, kit, rules, gate, "Via2")
     bbox = klayout.db.Box()
     for index in layout.layer_indexes():
         bbox += cell.bbox_per_layer(index)
     return Driver(cell=cell, bbox=bbox, gate=gate, output=klayout.db.Point(0, output_top),
-                  low_top=_nm(low.bbox).top, high_bottom=high_bottom, straps=tuple(straps), wells=tuple(wells))
+                  high_bottom=high_bottom, straps=tuple(straps), wells=tuple(wells))
 
 
-def _via2(cell, kit, rules, point):
+def _via(cell, kit, rules, point, cut):
+    """One cut with a square pad of the wire's width on the metals below and above it."""
+    below, above = {"Via2": ("Metal2", "Metal3"), "Via3": ("Metal3", "Metal4")}[cut]
     pad = rules.wire
     box = klayout.db.Box(point.x - pad // 2, point.y - pad // 2, point.x - pad // 2 + pad, point.y - pad // 2 + pad)
-    _insert(cell, kit, "Metal2", box)
-    _insert(cell, kit, "Metal3", box)
-    cut = klayout.db.Box(point.x - rules.via // 2, point.y - rules.via // 2,
-                         point.x - rules.via // 2 + rules.via, point.y - rules.via // 2 + rules.via)
-    _insert(cell, kit, "Via2", cut)
+    _insert(cell, kit, below, box)
+    _insert(cell, kit, above, box)
+    size = rules.via
+    _insert(cell, kit, cut, klayout.db.Box(point.x - size // 2, point.y - size // 2,
+                                           point.x - size // 2 + size, point.y - size // 2 + size))
 
 
 # HALF ARRAY
@@ -286,7 +287,6 @@ class Half:
     bus: klayout.db.Box
     inputs: dict
     selects: dict
-    element_x: dict
 
 
 def _gaps(rules):
@@ -393,7 +393,6 @@ def draw_half(layout, kit, sizing, rules=None):
               "Metal3", "Metal5")
     inputs = {}
     selects = {}
-    element_x = {}
     for slot in slots:
         x = slot.x
         plate = slot.column.plate
@@ -411,7 +410,6 @@ def draw_half(layout, kit, sizing, rules=None):
             continue
         stack = klayout.db.Box(x - rules.stack // 2, stack_y - rules.stack // 2,
                                x - rules.stack // 2 + rules.stack, stack_y - rules.stack // 2 + rules.stack)
-        element_x[slot.name] = x
         if slot.driver is None:
             # dummy: bottom plate straight down to the VSS rail
             rail = klayout.db.Box(x - rules.stack // 2, vss_bottom, x - rules.stack // 2 + rules.stack, vss_top)
@@ -457,7 +455,7 @@ def draw_half(layout, kit, sizing, rules=None):
     return Half(cell=half, width=width, height=height,
                 rails={"VSS": (vss_bottom, vss_top), "VDDA": (vdd_bottom, vdd_top)},
                 well=(rules.down(well_bottom), vdd_top + rules.well_over_tap), bus=bus, inputs=inputs,
-                selects=selects, element_x=element_x)
+                selects=selects)
 
 
 # WHOLE CELL
@@ -490,7 +488,7 @@ def draw_cdac(layout, kit, sizing, name="cdac"):
         line = klayout.db.Box(-x - rules.wire // 2, track - rules.wire // 2, x + rules.wire // 2,
                               track - rules.wire // 2 + rules.wire)
         for end in (-x, x):
-            _via3(cell, kit, rules, klayout.db.Point(end, track))
+            _via(cell, kit, rules, klayout.db.Point(end, track), "Via3")
         pin(cell, kit, "Metal4", _um(line), select)
 
     # PINS
@@ -540,16 +538,6 @@ def _rail(layout, cell, kit, kind, strip):
             cell.insert(klayout.db.CellInstArray(unit.cell_index(), klayout.db.Trans(x + start * pitch, y),
                                                  klayout.db.Vector(pitch, 0), klayout.db.Vector(0, pitch),
                                                  count, rows))
-
-
-def _via3(cell, kit, rules, point):
-    pad = rules.wire
-    box = klayout.db.Box(point.x - pad // 2, point.y - pad // 2, point.x - pad // 2 + pad, point.y - pad // 2 + pad)
-    _insert(cell, kit, "Metal3", box)
-    _insert(cell, kit, "Metal4", box)
-    cut = klayout.db.Box(point.x - rules.via // 2, point.y - rules.via // 2,
-                         point.x - rules.via // 2 + rules.via, point.y - rules.via // 2 + rules.via)
-    _insert(cell, kit, "Via3", cut)
 
 
 def cdac_layout(sizing, kit):

@@ -107,7 +107,6 @@ class CdacSizing:
     elements: tuple
     attenuators: tuple
     time_constant: float
-    column_span_um: float
 
     def tile_size(self, tile):
         if tile == "octet":
@@ -177,8 +176,9 @@ def size_cdac(spec, kit, unit, table=OCTET_TABLE, octet=None):
         if not any((sensitivity - 1) & multiple for sensitivity in adc.sensitivities):
             continue
         capacitance = multiple * ccore
+        # in series with the rest of the top plate at the highest sensitivity, which holds Ccore at least
         rest = highest * ccore - capacitance
-        series = capacitance * rest / (capacitance + rest) if rest > 0 else capacitance
+        series = capacitance * rest / (capacitance + rest)
         switch_w, switch_fingers = _width(kit, DRIVER_N_OHM_UM * series / time_constant)
         count, width, length = _attenuation_mims(kit, capacitance, column_span)
         attenuators.append(Attenuator(
@@ -186,7 +186,7 @@ def size_cdac(spec, kit, unit, table=OCTET_TABLE, octet=None):
             mim_l=length, switch_w=switch_w, switch_fingers=switch_fingers))
 
     return CdacSizing(unit=unit, octet=octet, elements=tuple(elements), attenuators=tuple(attenuators),
-                      time_constant=time_constant, column_span_um=column_span)
+                      time_constant=time_constant)
 
 
 # OCTET

@@ -1,6 +1,6 @@
 # mobile-bridge
 
-mobile-bridge sizes all-dynamic sensor readout blocks for IHP SG13G2. It reads a typed specification, sizes a block from kT/C, comparator-noise and capacitor-mismatch equations, and writes the block's SPICE netlist, GDS and LEF. The first block is the capacitance-to-digital converter of "Low Power Versatile All-Dynamic Sensor Interfaces", chapter 4. Today the tool sizes the DAC unit and sizes, draws and signs off the comparator; the other cells are listed in `signoff/pending`.
+mobile-bridge sizes all-dynamic sensor readout blocks for IHP SG13G2. It reads a typed specification, sizes a block from kT/C, comparator-noise and capacitor-mismatch equations, and writes the block's SPICE netlist, GDS and LEF. The first block is the capacitance-to-digital converter of "Low Power Versatile All-Dynamic Sensor Interfaces", chapter 4. Today the tool sizes, draws and signs off the comparator and the capacitive DAC; the other cells are listed in `signoff/pending`.
 
 ## Set-up
 
@@ -25,13 +25,13 @@ CI (`.ci/run`) installs what it needs, runs `make test`, then runs `signoff run 
 | `make test` | builds every view and runs pytest |
 | `make signoff` | builds every view and runs `signoff run signoff/cdc.toml` |
 | `make review` | runs the review decks of `benches/review` on the built netlist at each corner |
-| `make characterise` | runs the decks behind the comparator's sizing constants and compares them |
+| `make characterise` | runs the decks behind the comparator's and the DAC drivers' sizing constants and compares them |
 | `make check` | runs `mobile-bridge check` on `specs/cdc.toml` in `build/check` |
 | `make clean` | removes `build/` |
 | `make distclean` | also removes `.venv` |
 | `.venv/bin/mobile-bridge size SPEC` | writes the sizing report to `build/sizing.md` |
 | `.venv/bin/mobile-bridge build SPEC` | writes the sizing report, netlists, GDS and LEF of the built cells into `build/` |
-| `.venv/bin/mobile-bridge check SPEC` | runs the noise bench on the schematic at two integration capacitances and compares its sigma with the noise equation; exit 1 when they disagree |
+| `.venv/bin/mobile-bridge check SPEC` | matches the octet to eight units by Magic extraction of the DAC and rewrites `mobile_bridge/sizing/octet.toml`, then runs the noise bench on the schematic at two integration capacitances and compares its sigma with the noise equation; exit 1 when either disagrees (`--step octet` or `--step noise` runs one) |
 
 A specification is refused with exit status 2 before anything is drawn, either by the schema, with a message that names the key and the reason, or by a bound that the sizing can't meet, with both figures. `doc/specifications.md` lists the ranges and the bounds.
 
@@ -43,6 +43,6 @@ A specification is refused with exit status 2 before anything is drawn, either b
 | `specs/` | the default specification |
 | `views/` | generated netlists and LEF, committed and held to the build by signoff |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `doc/` | datasheet, sizing report, design review and notes on the comparator and the specifications |
+| `doc/` | datasheet, sizing report, design review, CI times and notes on the comparator, the DAC and the specifications |
 | `benches/` | the noise bench that signoff runs, and decks for review and characterisation |
 | `tests/` | pytest, own inputs in `tests/cases/`, planted faults in `tests/faults/` |

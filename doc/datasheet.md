@@ -2,6 +2,18 @@
 
 The capacitance-to-digital converter is built one cell at a time. This sheet gives what has been measured on the cells drawn so far. The rows of the specification that no cell meets yet stand in `signoff/pending`.
 
+## Capacitive DAC
+
+The differential DAC with its element drivers and attenuation capacitors, after "Low Power Versatile All-Dynamic Sensor Interfaces", section 4.2.5. `doc/cdac.md` describes it and gives the extracted capacitance of every element.
+
+| quantity | value | run |
+|---|---|---|
+| area | 29,871 um2, 330.2 x 90.5 um | `signoff run signoff/cdc.toml`, lvs |
+| half-scale step at 4x to a quarter LSB, slow_hot | 4.89 ns, 237.5 LSB | `tests/test_cdac.py`, `benches/review/dac_settling.sp` |
+| the same by hand, one pole of the sized time constant | 3.96 ns | `tests/test_cdac.py` |
+
+DNL, INL and the folded CDS INL come with the linearity bench (issue 5) and stand in `signoff/pending` until then.
+
 ## Comparator
 
 The comparator of the SAR converter, after "Low Power Versatile All-Dynamic Sensor Interfaces", section 4.2.5: an integrating preamplifier with a PMOS input pair and a current-limited tail, and a latch with a ready output. `doc/comparator.md` describes it and its benches.

@@ -1,0 +1,33 @@
+# CI time
+
+CI runs `.ci/run` on a machine with two cores and must end within 60 minutes. This table holds the measured time of each step, so that a new bench can be costed before it is written (first review, R8). We add a row when a cell or bench joins CI.
+
+## Measured
+
+Run: `bash .ci/run` on a clean clone of commit 8b876d9 with an empty HOME, 24 min 32 s in all. The times of the signoff checks are the ones that signoff prints. signoff runs some checks side by side, so the rows do not add up to the total. During the spec check a DRC and extraction run of other layouts shared the machine for about seven minutes, so that figure is on the high side.
+
+| step | time |
+|---|---|
+| install and build of every view | not timed apart |
+| pytest, 384 tests (`make test`) | 60 s |
+| signoff drc, KLayout deck, comparator and cdac | 10 s |
+| signoff lvs, Magic extraction and Netgen, comparator and cdac | 2 s |
+| signoff pex, comparator and cdac | 2 s |
+| signoff lef and rebuilt | under 1 s |
+| signoff spec, noise bench on the extracted comparator at slow_hot | 782 s |
+| signoff faults, starved_tail with its noise bench at slow_hot | 616 s |
+
+The Magic extraction of the cdac cell, 270 element MIMs, 4 attenuation MIMs and 32 transistors, takes about 2 s within the lvs and pex checks. The pytest total includes `tests/test_cdac.py` and `tests/test_octet.py`, which run three Magic extractions of cdac (signoff's and two of our own) and one ngspice transient of the extracted cdac.
+
+## Still to come
+
+These benches are not written yet. The estimates are the plan's, and each turns into a measured row when its bench joins CI.
+
+| step | estimate |
+|---|---|
+| linearity, 30 mismatch samples and three corners, and the undersized_msb fault | 8 min |
+| carry short form, 27 conversions a corner at three corners | 14 min on two cores |
+| frame, energy and sleep at three corners | 6 min |
+| noise at tt and fast_cold, once ngspice completes the bench there | 20 CPU-minutes |
+
+Today's 24.5 minutes and these estimates come to about 62 minutes, past the 60 minute limit, so the carry form or the noise bench must shrink before all of them run (`signoff/pending`, weak:noise:ci_time).
