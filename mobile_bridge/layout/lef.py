@@ -6,8 +6,10 @@ from ..kit import load_kit
 from .devices import METALS
 
 DIRECTIONS = ("INPUT", "OUTPUT", "INOUT")
-BUCKET = 20000
 USES = ("SIGNAL", "POWER", "GROUND", "CLOCK", "ANALOG")
+
+# Label bucket in database units, 20 um
+BUCKET = 20000
 
 
 def write_lef(layout, cell_name, pins, path, kit=None):

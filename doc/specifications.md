@@ -27,7 +27,7 @@ These need the kit or the sizing, so `size_block` checks them after the schema a
 | reference step | `bridge.cr_step_pf` is below the kit's smallest MIM, 2.168 fF (1.15 um square) |
 | area | the MIMs alone exceed `limits.area_um2_max` |
 
-MIMs can't overlap, so their dielectric area is a floor under the block's. Smaller MIMs would need a little less dielectric for their fringe but more Metal5 around it (MIM.c), so the floor takes the largest legal MIMs, unrounded for the parts that no cell draws yet. The sizing adds the Cr banks, the core DAC of both sides, the attenuation capacitors of the highest sensitivity and the comparator's integration capacitors. The message gives each part and the DAC unit with its binding bound, since a unit bound by mismatch is the usual reason.
+MIMs can't overlap, so their dielectric area is a floor under the block's. Smaller MIMs would need a little less dielectric for their fringe but more Metal5 around it (MIM.c), so the floor takes the largest legal MIMs, unrounded, for the Cr banks that no cell draws yet. The sizing adds to them the MIMs of the DAC of both sides as the cdac cell draws them, attenuation capacitors included, and the comparator's integration capacitors. The message gives each part and the DAC unit with its binding bound, since a unit bound by mismatch is the usual reason.
 
 ## What the sizing does at the ends
 
@@ -45,7 +45,7 @@ Each case in `tests/cases/range/` holds only the tables it changes from `specs/c
 | bits_fewest | 1 bit, no thermometer bits | builds, pair and tail clamped |
 | bits_most | 14 bits, 13 thermometer bits, 1x only, Cr 2.5 pF, sampling noise 0.2 LSB | builds, two MIMs a side of 58.35 um |
 | bits_past_area | the same at 15 bits | refused, 142,946 um2 of MIMs |
-| thermometer_none | 10 bits, binary DAC | refused, 67,749 um2 of MIMs with a 6.554 um2 unit bound by mismatch |
+| thermometer_none | 10 bits, binary DAC | refused, 76,494 um2 of MIMs with a 6.554 um2 unit bound by mismatch |
 | thermometer_none_six_bits | 6 bits, binary DAC | builds |
 | thermometer_all | 10 bits, 9 thermometer bits | builds |
 | sensitivity_one | 1x only | builds |
@@ -57,8 +57,8 @@ Each case in `tests/cases/range/` holds only the tables it changes from `specs/c
 | temperature_below, temperature_above | -41 C, 126 C | refused by the schema |
 | cr_smallest | one step of 2.2 fF | builds |
 | cr_below_mim | one step of 2 fF | refused, below the smallest MIM |
-| cr_largest | 7 steps of 10 pF | builds |
-| cr_largest_past_area | 7 steps of 10.5 pF | refused, 61,302 um2 of MIMs |
+| cr_largest | 7 steps of 9.7 pF | builds |
+| cr_largest_past_area | 7 steps of 9.75 pF | refused, 60,007 um2 of MIMs |
 | cr_eight_steps | 8 steps of 2.5 pF | refused by the schema |
 | conversion_shortest | 121 ns for ten bits | builds, with a window of 0.1 ns |
 | conversion_no_window | 120 ns for ten bits | refused, no comparator window |
@@ -74,11 +74,22 @@ We ran `signoff run signoff/cdc.toml --only drc,lvs` once, outside CI, on a copy
 
 Neither run covered pex, lef or the spec rows.
 
+For the cdac cell we ran `signoff run --only drc,lvs,pex,lef` once, outside CI, with a configuration that lists cdac alone, on four built cases. All four passed.
+
+| case | drc | lvs and pex | cdac area |
+|---|---|---|---|
+| bits_fewest | 8 s | 1 s | 1,105 um2 |
+| sensitivity_one | 9 s | 1 s | 14,655 um2 |
+| sensitivity_four_alone | 9 s | 2 s | 29,871 um2 |
+| thermometer_all | 62 s | 351 s | 167,830 um2 |
+
+The cdac of bits_most, 16,384 elements a side, builds but was not run through signoff.
+
 ## Weaknesses
 
 These stand in `signoff/pending` as the project's own rows.
 
 - The window bound only asks for a positive window. At 121 ns for ten bits the sizing gives a 0.1 ns window, 18.8 mA of tail current and a comparator 2492 um wide. At the default specification the review run (`make review`, resolve, slow_hot, lowest 4x common mode) resolves a 0.1 LSB input at 7.5 ns, 3.0 ns after the sized take-over time, and the sizing has no term for that time.
-- The area bound counts MIMs only. bits_most passes it with 58,617 um2 of MIMs, while its comparator alone covers 44,483 um2.
+- The area bound counts MIMs only. bits_most passes it with 58,617 um2 of MIMs, while its comparator alone covers 44,483 um2 and its cdac, with one column and one driver for each element, 1,148,370 um2.
 - The clear, hold and logic devices keep their default sizes. In bits_most the clear devices reset 10.2 pF a side through a 1 um NMOS, and nothing checks that reset time.
 - The latch unit capacitance of 31.7 fF was read at a latch scale of 3. bits_most sizes a latch of scale 39 with it.
