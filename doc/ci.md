@@ -4,18 +4,18 @@ CI runs `.ci/run` on a machine with two cores and must end within 60 minutes. Th
 
 ## Measured
 
-Run: `bash .ci/run` on a clean clone of commit 8b876d9 with an empty HOME, 24 min 32 s in all. The times of the signoff checks are the ones that signoff prints. signoff runs some checks side by side, so the rows do not add up to the total. During the spec check a DRC and extraction run of other layouts shared the machine for about seven minutes, so that figure is on the high side.
+Runs: `bash .ci/run` on clean clones with an empty HOME, of commit 8b876d9 (24 min 32 s in all) and of commit cdbfa2d (28 min 58 s). The times of the signoff checks are the ones that signoff prints. signoff runs some checks side by side, so the rows do not add up to the total. During the spec check of the first run a DRC and extraction run of other layouts shared the machine for about seven minutes; the second run had the machine to itself and still took longer, so the noise bench varies by about 15 % from run to run.
 
-| step | time |
-|---|---|
-| install and build of every view | not timed apart |
-| pytest, 384 tests (`make test`) | 60 s |
-| signoff drc, KLayout deck, comparator and cdac | 10 s |
-| signoff lvs, Magic extraction and Netgen, comparator and cdac | 2 s |
-| signoff pex, comparator and cdac | 2 s |
-| signoff lef and rebuilt | under 1 s |
-| signoff spec, noise bench on the extracted comparator at slow_hot | 782 s |
-| signoff faults, starved_tail with its noise bench at slow_hot | 616 s |
+| step | 8b876d9 | cdbfa2d |
+|---|---|---|
+| install and build of every view | not timed apart | not timed apart |
+| pytest, 384 tests (`make test`) | 60 s | 58 s |
+| signoff drc, KLayout deck, comparator and cdac | 10 s | 10 s |
+| signoff lvs, Magic extraction and Netgen, comparator and cdac | 2 s | 2 s |
+| signoff pex, comparator and cdac | 2 s | 2 s |
+| signoff lef and rebuilt | under 1 s | under 1 s |
+| signoff spec, noise bench on the extracted comparator at slow_hot | 782 s | 888 s |
+| signoff faults, starved_tail with its noise bench at slow_hot | 616 s | 776 s |
 
 The Magic extraction of the cdac cell, 270 element MIMs, 4 attenuation MIMs and 60 transistors, takes about 2 s within the lvs and pex checks. The pytest total includes `tests/test_cdac.py` and `tests/test_octet.py`, which run three Magic extractions of cdac (signoff's and two of our own) and one ngspice transient of the extracted cdac.
 
@@ -30,4 +30,4 @@ These benches are not written yet. The estimates are the plan's, and each turns 
 | frame, energy and sleep at three corners | 6 min |
 | noise at tt and fast_cold, once ngspice completes the bench there | 20 CPU-minutes |
 
-Today's 24.5 minutes and these estimates come to about 62 minutes, past the 60 minute limit, so the carry form or the noise bench must shrink before all of them run (`signoff/pending`, weak:noise:ci_time).
+Today's 24.5 to 29 minutes and these estimates come to 62 to 67 minutes, past the 60 minute limit, so the carry form or the noise bench must shrink before all of them run (`signoff/pending`, weak:noise:ci_time).

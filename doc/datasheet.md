@@ -30,7 +30,7 @@ Run: `signoff run signoff/cdc.toml` on the extracted comparator, bench `comparat
 
 The specification's noise row is 0.3 LSB rms. The bench drives the preamplifier's noise only. With the latch's own noise of 47 uV at slow_hot from `latch_noise.sp` added in quadrature, the slow_hot figure becomes 0.224 LSB. ngspice draws trnoise from a pool that a deck cannot seed, so each run gives a different figure. Earlier runs at slow_hot, of versions of the bench that differed in integration options and in splitting the decisions, gave 0.162 to 0.169 LSB.
 
-signoff judges the bench at slow_hot only, since ngspice stops it with a timestep too small in most runs at fast_cold and in some at tt (`doc/comparator.md`, section Where ngspice stops). The slow_hot row is from a local run of the committed deck. The two CI runs of the same deck gave 0.204 and 0.178 LSB. The resolve time, energy and offset at tt are from the same run, whose noiseless decisions went through before its noisy ones stopped. The tt noise comes from two earlier signoff runs, one with the decisions in a single transient and one with 1 Gohm shunts; they differ more than two runs should, and we have not found why. The fast_cold figures are from an earlier signoff run (resolve, energy, offset) and from runs of the deck by hand on the signoff netlist, one with Gear and one with the shunts.
+signoff judges the bench at slow_hot only, since ngspice stops it with a timestep too small in most runs at fast_cold and in some at tt (`doc/comparator.md`, section Where ngspice stops). The slow_hot row is from a local run of the committed deck. The two CI runs of the same deck gave 0.204 and 0.178 LSB, and the two CI runs of the cdac commits 0.185 and 0.224 LSB (0.241 LSB with the latch term). The resolve time, energy and offset at tt are from the same run, whose noiseless decisions went through before its noisy ones stopped. The tt noise comes from two earlier signoff runs, one with the decisions in a single transient and one with 1 Gohm shunts; they differ more than two runs should, and we have not found why. The fast_cold figures are from an earlier signoff run (resolve, energy, offset) and from runs of the deck by hand on the signoff netlist, one with Gear and one with the shunts.
 
 The energy on the schematic, from `make review` (resolve, 40 ns clock period), was 0.98 pC or 1.06 pJ at slow_hot. The extracted comparator takes 24 % more at slow_hot; its wiring adds 175 fF.
 
