@@ -121,33 +121,35 @@ def draw_column(layout, kit, name, mim_w, mim_l, count, plate_width=None, rules=
     if sheet < width + 2 * rules.enclosure or sheet % (2 * rules.grid):
         raise ValueError(f"{name}: a sheet {sheet / 1000} um wide does not enclose a MIM {mim_w} um wide on the grid")
     pitch = length + rules.mim_space
-    first = length if first_l is None else round(first_l * 1000)
+    first_length = length if first_l is None else round(first_l * 1000)
     mims = []
     for index in range(count):
         bottom = rules.enclosure + index * pitch
-        mims.append(klayout.db.Box(-half, bottom, half, bottom + (first if index == 0 else length)))
+        mims.append(klayout.db.Box(-half, bottom, half, bottom + (first_length if index == 0 else length)))
     plate = klayout.db.Box(-sheet // 2, 0, sheet // 2, mims[-1].top + rules.enclosure)
     _insert(cell, kit, "Metal5", plate)
     cuts = []
     for box in mims:
         _insert(cell, kit, "MIM", box)
-        room = box.height() - 2 * rules.top_via_inside
-        rows = (room + rules.top_via_space) // (rules.top_via + rules.top_via_space)
+        rows = _top_vias(rules, box.height())
         if rows < 1:
             raise ValueError(f"{name}: no TopVia1 fits in a MIM {mim_l} um long")
 
         # The first row sits as low as it can, so that every column's strap starts alike
-        first = box.bottom + rules.top_via_inside
         for row in range(rows):
-            y = first + row * (rules.top_via + rules.top_via_space)
-            if y + rules.top_via > box.top - rules.top_via_inside:
-                break
+            y = box.bottom + rules.top_via_inside + row * (rules.top_via + rules.top_via_space)
             cuts.append(klayout.db.Box(-rules.top_via // 2, y, rules.top_via // 2, y + rules.top_via))
     for cut in cuts:
         _insert(cell, kit, "TopVia1", cut)
     strap = klayout.db.Box(-rules.strap // 2, mims[0].bottom + rules.strap_start, rules.strap // 2, plate.top)
     _insert(cell, kit, "TopMetal1", strap)
     return Column(cell=cell, plate=plate, strap=strap, mims=tuple(mims))
+
+
+def _top_vias(rules, side):
+    """How many TopVia1 fit in a row across a MIM side, each MIM.d inside it."""
+    room = side - 2 * rules.top_via_inside
+    return (room + rules.top_via_space) // (rules.top_via + rules.top_via_space)
 
 
 def draw_attenuator(layout, kit, name, attenuator, rules=None):
@@ -169,7 +171,7 @@ def draw_attenuator(layout, kit, name, attenuator, rules=None):
     for box in mims:
         _insert(cell, kit, "MIM", box)
         room = box.width() - 2 * rules.top_via_inside
-        count = (room + rules.top_via_space) // (rules.top_via + rules.top_via_space)
+        count = _top_vias(rules, box.width())
         used = count * rules.top_via + (count - 1) * rules.top_via_space
         start = box.left + rules.top_via_inside + (room - used) // 2 // rules.grid * rules.grid
         y = box.top - rules.top_via_inside - rules.top_via

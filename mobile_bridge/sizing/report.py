@@ -108,8 +108,9 @@ def _cdac(kit, cdac):
         "",
         f"Each side holds the elements below, every one a column of tiles on one Metal5 sheet. The octet is "
         f"{octet.w_um:g} x {octet.l_um:g} um, {source}. Drivers are sized so that an element's driver and "
-        f"load have a time constant of at most {cdac.time_constant * 1e9:.3g} ns at slow_hot, which settles half "
-        f"the full scale to a quarter LSB in {cdac_sizing.SETTLING * 1e9:g} ns.",
+        f"load have a time constant of at most {cdac.time_constant * 1e9:.3g} ns at slow_hot, which alone settles half "
+        f"the full scale to a quarter LSB in {cdac_sizing.SETTLING / cdac_sizing.SETTLING_MARGIN * 1e9:.3g} ns, "
+        f"against the {cdac_sizing.SETTLING * 1e9:g} ns that the DAC may take of a bit.",
         "",
         "| element | weight (units) | tiles | first tile length (um) | NMOS (um) | PMOS (um) | capacitance (fF) |",
         "|---|---|---|---|---|---|---|",

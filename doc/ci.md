@@ -17,7 +17,7 @@ Runs: `bash .ci/run` on clean clones with an empty HOME, of commit 8b876d9 (24 m
 | signoff spec, noise bench on the extracted comparator at slow_hot | 782 s | 888 s |
 | signoff faults, starved_tail with its noise bench at slow_hot | 616 s | 776 s |
 
-The Magic extraction of the cdac cell, 270 element MIMs, 4 attenuation MIMs and 60 transistors, takes about 2 s within the lvs and pex checks. The pytest total includes `tests/test_cdac.py` and `tests/test_octet.py`, which run three Magic extractions of cdac (signoff's and two of our own) and one ngspice transient of the extracted cdac.
+The Magic extraction of the cdac cell, 270 element MIMs, 4 attenuation MIMs and 60 transistors, takes about 2 s within the lvs and pex checks. The pytest total includes `tests/test_cdac.py` and `tests/test_octet.py`, which run two Magic extractions of cdac (signoff's and one of our own) and one ngspice transient of the extracted cdac.
 
 ## Still to come
 

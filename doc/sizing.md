@@ -17,7 +17,7 @@ The unit is 1.150 um square, 2.168 fF with a relative sigma of 0.87 %. Ccore, wi
 
 ## Capacitive DAC
 
-Each side holds the elements below, every one a column of tiles on one Metal5 sheet. The octet is 3.35 x 3.67 um, matched to eight units by Magic extraction of the drawn DAC (`mobile-bridge check`): a unit tile holds 2.403 fF and an octet tile 19.23 fF, and the ends of a column add 0.0663 fF to a unit column and 0.0657 fF to an octet column. The first octet of each octet column is shortened to make up for its ends. Drivers are sized so that an element's driver and load have a time constant of at most 0.525 ns at slow_hot, which settles half the full scale to a quarter LSB in 6 ns.
+Each side holds the elements below, every one a column of tiles on one Metal5 sheet. The octet is 3.35 x 3.67 um, matched to eight units by Magic extraction of the drawn DAC (`mobile-bridge check`): a unit tile holds 2.403 fF and an octet tile 19.23 fF, and the ends of a column add 0.0663 fF to a unit column and 0.0657 fF to an octet column. The first octet of each octet column is shortened to make up for its ends. Drivers are sized so that an element's driver and load have a time constant of at most 0.525 ns at slow_hot, which alone settles half the full scale to a quarter LSB in 4 ns, against the 6 ns that the DAC may take of a bit.
 
 | element | weight (units) | tiles | first tile length (um) | NMOS (um) | PMOS (um) | capacitance (fF) |
 |---|---|---|---|---|---|---|
