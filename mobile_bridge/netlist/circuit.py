@@ -51,6 +51,10 @@ class Circuit:
     ports: tuple
     devices: tuple
 
+    # Mirror pairs of nets, as nests of (left, right) pairs from the innermost out. The layout puts
+    # each nest on neighbouring tracks between ground shields.
+    mirrors: tuple = ()
+
     def __post_init__(self):
         counts = Counter(device.name for device in self.devices)
         repeated = sorted(name for name, count in counts.items() if count > 1)
@@ -59,6 +63,36 @@ class Circuit:
         missing = sorted(set(self.ports) - set(self.nets))
         if missing:
             raise ValueError(f"{self.name}: ports that no device touches: {', '.join(missing)}")
+        self._check_mirrors()
+
+    def _check_mirrors(self):
+        seen = Counter()
+        for nest in self.mirrors:
+            if not nest:
+                raise ValueError(f"{self.name}: an empty nest of mirror pairs")
+            for pair in nest:
+                if len(pair) != 2 or pair[0] == pair[1]:
+                    raise ValueError(f"{self.name}: mirror pair {pair!r} is not two different nets")
+                seen.update(pair)
+        unknown = sorted(set(seen) - set(self.nets))
+        if unknown:
+            raise ValueError(f"{self.name}: mirror nets that no device touches: {', '.join(unknown)}")
+        repeated = sorted(net for net, count in seen.items() if count > 1)
+        if repeated:
+            raise ValueError(f"{self.name}: nets in more than one mirror pair: {', '.join(repeated)}")
+
+    @property
+    def mirror_pairs(self):
+        return tuple(pair for nest in self.mirrors for pair in nest)
+
+    def mirror(self, net):
+        """The net's partner, or the net itself when it has none."""
+        for first, second in self.mirror_pairs:
+            if net == first:
+                return second
+            if net == second:
+                return first
+        return net
 
     @property
     def nets(self):

@@ -2,6 +2,13 @@ from .circuit import Circuit, Mim, Mos
 
 PORTS = ("INP", "INN", "CLK", "HOLD", "OUTP", "OUTN", "READY", "VDDA", "VSS")
 
+# Integration nodes, inputs, and the latch nested around its own nodes
+MIRRORS = (
+    (("DP", "DN"),),
+    (("INP", "INN"),),
+    (("QP", "QN"), ("OUTP", "OUTN"), ("XP", "XN")),
+)
+
 
 def comparator_circuit(size):
     """Two-stage dynamic comparator from ComparatorDevices."""
@@ -65,7 +72,7 @@ def comparator_circuit(size):
         p("clock_up", "CLKB", "CLK", "VDDA", 2 * logic_p, logic_l),
         n("clock_down", "CLKB", "CLK", "VSS", 2 * logic_n, logic_l),
     ]
-    return Circuit("comparator", PORTS, tuple(devices))
+    return Circuit("comparator", PORTS, tuple(devices), MIRRORS)
 
 
 def _integration(name, net, size):
