@@ -19,9 +19,13 @@ SPEC = Path(__file__).parents[1] / "specs" / "cdc.toml"
 MATCHED = [
     ("cross_pp", "cross_pn"), ("precharge_p", "precharge_n"), ("out_p_up", "out_n_up"),
     ("ready_up_p", "ready_up_n"), ("enable_up_p", "enable_up_n"), ("clear_p", "clear_n"),
-    ("drive_p", "drive_n"), ("cross_np", "cross_nn"), ("ready_down_p", "ready_down_n"),
-    ("out_p_down", "out_n_down"),
+    ("drive_p", "drive_n"), ("cross_np", "cross_nn"), ("ready_top_p", "ready_top_n"),
+    ("ready_bottom_p", "ready_bottom_n"), ("out_p_down", "out_n_down"), ("enable_top_p", "enable_top_n"),
+    ("enable_bottom_p", "enable_bottom_n"), ("pair_p", "pair_n"),
 ]
+
+# Devices without a partner, a finger either side of the axis
+CENTRED = ["hold", "clock_up", "clock_down", "enable_up_c", "enable_down_c"]
 
 
 def new_layout():
@@ -193,11 +197,75 @@ def test_matched_halves_mirror_about_the_axis(drawn):
         assert sorted(mirrored(box, drawn.axis) for box in boxes[first]) == sorted(boxes[second]), first
     left, right = drawn.capacitors["integrate_p"], drawn.capacitors["integrate_n"]
     assert mirrored(left, drawn.axis) == right
-
-    # The split input pair shares one centroid on the axis
-    for name in ("pair_p", "pair_n"):
+    for name in CENTRED:
         assert len(boxes[name]) == 2
         assert sorted(mirrored(box, drawn.axis) for box in boxes[name]) == sorted(boxes[name]), name
+
+    # Each side holds one half of each input device
+    assert len(boxes["pair_p"]) == 2
+    assert sorted(box.center().x < drawn.axis for box in boxes["pair_p"]) == [False, True]
+
+
+# CHANNEL
+
+def rows_of(drawn):
+    """Each track's row in pitches from the lowest, shields as VSS."""
+    pitch = min(b.center().y - a.center().y for a, b in zip(sorted(tracks(drawn), key=lambda box: box.bottom),
+                                                             sorted(tracks(drawn), key=lambda box: box.bottom)[1:])
+                if b.center().y > a.center().y)
+    lowest = min(box.center().y for box in tracks(drawn))
+    found = {}
+    for net, box in list(drawn.tracks.items()) + [("VSS", box) for box in drawn.shields]:
+        found.setdefault(round((box.center().y - lowest) / pitch), []).append(net)
+    return found
+
+
+def tracks(drawn):
+    return list(drawn.tracks.values()) + list(drawn.shields)
+
+
+def test_mirror_pairs_share_their_spans(circuit, drawn):
+    for first, second in circuit.mirror_pairs:
+        left, right = drawn.tracks[first], drawn.tracks[second]
+        assert (left.width(), left.height()) == pytest.approx((right.width(), right.height())), first
+        if left.right < drawn.axis:
+            assert mirrored(left, drawn.axis).left == pytest.approx(right.left), first
+        else:
+            assert (left.left, left.right) == pytest.approx((right.left, right.right)), first
+            assert left.left + left.right == pytest.approx(2 * drawn.axis), first
+
+
+def test_nests_lie_between_shields(circuit, drawn):
+    rows = rows_of(drawn)
+    where = {net: row for row, nets in rows.items() for net in nets}
+    for nest in circuit.mirrors:
+        nets = [net for pair in nest for net in pair]
+        low, high = min(where[net] for net in nets), max(where[net] for net in nets)
+        assert rows[low - 1] == ["VSS"] and rows[high + 1] == ["VSS"], nest
+        inside = {net for row in range(low, high + 1) for net in rows.get(row, [])}
+        assert inside == set(nets), nest
+
+        # Pairs wrap around the innermost, each the same distance from the nest's middle
+        for first, second in nest:
+            assert where[first] + where[second] == low + high, (first, second)
+
+
+def test_latch_nest_is_wrapped_around_its_nodes(drawn):
+    rows = rows_of(drawn)
+    order = [net for row in sorted(rows) for net in rows[row] if net in ("OUTP", "QP", "QN", "OUTN")]
+    assert order == ["OUTP", "QP", "QN", "OUTN"]
+    where = {net: row for row, nets in rows.items() for net in nets}
+    assert where["QN"] - where["QP"] == 2
+
+
+def test_nodes_that_stay_on_one_side_share_a_row(drawn):
+    rows = rows_of(drawn)
+    for nets in rows.values():
+        if "XP" in nets:
+            assert sorted(nets) == sorted(["XP", "XN", "RDYMP", "RDYMN", "ENM2P", "ENM2N"])
+            break
+    else:
+        raise AssertionError("XP has no row")
 
 
 # OTHER SIZES
@@ -264,8 +332,9 @@ def with_sides(**sides):
 @pytest.mark.parametrize("edit, name", [
     pytest.param(in_pmos("tail", Slot("tail_spare")), "tail_spare", id="unknown_transistor"),
     pytest.param(with_mims("integrate_p", "integrate_n", "integrate_spare"), "integrate_spare", id="unknown_mim"),
-    pytest.param(in_pmos("clock_up", None), "clock_up", id="pmos_left_out"),
-    pytest.param(in_nmos("clock_down", None), "clock_down", id="nmos_left_out"),
+    pytest.param(in_pmos("cross_pp", None), "cross_pp", id="pmos_left_out"),
+    pytest.param(in_nmos("cross_np", None), "cross_np", id="nmos_left_out"),
+    pytest.param(in_nmos("clock_down", None), "clock_down", id="nmos_half_left_out"),
     pytest.param(with_mims("integrate_p"), "integrate_n", id="mim_left_out"),
     pytest.param(with_mims("integrate_p", "integrate_n", "integrate_p"), "integrate_p", id="mim_twice"),
     pytest.param(in_pmos("tail", Slot("tail", 0)), "tail", id="no_fingers"),
@@ -278,7 +347,7 @@ def with_sides(**sides):
     pytest.param(in_pmos("pair_p", lambda slot: Slot("pair_p", slot.fingers - 1)), "pair_p", id="parts_short"),
     pytest.param(in_pmos("pair_p", lambda slot: Slot("pair_p", slot.fingers + 1)), "pair_p", id="parts_over"),
     pytest.param(in_pmos("pair_n", Slot("pair_n")), "pair_n", id="whole_and_parts"),
-    pytest.param(in_nmos("hold", Slot("tail")), "tail", id="wrong_row"),
+    pytest.param(in_nmos("cross_np", Slot("tail")), "tail", id="wrong_row"),
     pytest.param(in_pmos("tail", Slot("integrate_p")), "integrate_p", id="mim_in_a_row"),
     pytest.param(with_sides(DP="left"), "DP", id="side_for_inner_net"),
     pytest.param(with_sides(VSS="left"), "VSS", id="side_for_rail"),

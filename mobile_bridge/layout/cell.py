@@ -71,6 +71,7 @@ class Drawn:
     parts: tuple
     capacitors: dict
     tracks: dict
+    shields: tuple
     pins: dict
 
 
@@ -291,6 +292,13 @@ def _check(circuit, placement):
             raise PlacementError(f"{port}: given a side, but not a signal port of {circuit.name}")
         if side not in ("left", "right"):
             raise PlacementError(f"{port}: side '{side}' is not left or right")
+    for first, second in circuit.mirror_pairs:
+        for net in (first, second):
+            if net in (placement.ground, placement.supply):
+                raise RoutingError(f"{net}: a rail in the mirror pair {first}/{second}, which needs a track each")
+        sides = (placement.sides.get(first), placement.sides.get(second))
+        if sides[0] is not None and sides[0] == sides[1]:
+            raise PlacementError(f"{first}, {second}: a mirror pair with both pins on the {sides[0]}")
 
 
 # ROWS
@@ -370,6 +378,80 @@ class _Wiring:
                             f"near {where}")
 
 
+def _nest_rows(circuit, nets, mim_nets, others, extent, rules):
+    """Track rank of every channel net, the ranks of the ground shields, and the spans of the nets
+    of a nest that fits one row, with its left nets left of the axis."""
+    paired = {net for pair in circuit.mirror_pairs for net in pair}
+    for net in sorted(paired - set(nets)):
+        raise RoutingError(f"{circuit.name}: mirror net {net} has no track in the channel")
+    rank = {}
+    shields = []
+    for net in mim_nets:
+        if net not in paired:
+            rank[net] = len(rank)
+    row = len(rank)
+
+    holding = [nest for nest in circuit.mirrors if any(net in mim_nets for pair in nest for net in pair)]
+    rest = [nest for nest in circuit.mirrors if nest not in holding]
+    sided = {}
+    for nest in holding + [None] + rest:
+        if nest is None:
+            row = _pack(others, nets, extent, rules, rank, row)
+            continue
+        if not shields or shields[-1] != row - 1:
+            shields.append(row)
+            row += 1
+        spans = _one_row(nest, extent, rules)
+        if spans:
+            sided.update(spans)
+            rank.update(dict.fromkeys(spans, row))
+            row += 1
+        else:
+            step = 2 if len(nest) > 1 else 1
+            for net in [first for first, _ in reversed(nest)] + [second for _, second in nest]:
+                rank[net] = row
+                row += step
+            row -= step - 1
+        shields.append(row)
+        row += 1
+    return rank, shields, sided
+
+
+def _pack(others, nets, extent, rules, rank, row):
+    """Rows two pitches apart for the nets without a partner, shared where their spans allow;
+    returns the next free row."""
+    ends = []
+    for net in sorted(others, key=lambda item: (extent(item)[0], nets.index(item))):
+        low, high = extent(net)
+        for index, end in enumerate(ends):
+            if low >= end + rules.space:
+                ends[index] = high
+                rank[net] = row + 2 * index
+                break
+        else:
+            rank[net] = row + 2 * len(ends)
+            ends.append(high)
+    return row + 2 * len(ends)
+
+
+def _one_row(nest, extent, rules):
+    """Spans of a nest whose left nets all lie left of the axis and right nets right of it, each
+    pair mirrored, when they fit one row without touching; None when they don't."""
+    spans = {}
+    for first, second in nest:
+        low = min(extent(first)[0], -extent(second)[1])
+        high = max(extent(first)[1], -extent(second)[0])
+        if 2 * high > -rules.space:
+            return None
+        spans[first] = (low, high)
+        spans[second] = (-high, -low)
+    ordered = sorted(spans.values())
+    for (_, end), (start, _) in zip(ordered, ordered[1:]):
+        if start < end + rules.space:
+            return None
+    return spans
+
+
 def draw_cell(layout, kit, circuit, placement, name=None):
     if abs(layout.dbu - 0.001) > 1e-12:
         raise ValueError(f"layout: database unit {layout.dbu} um, not 0.001 um")
@@ -404,8 +486,12 @@ def _draw(layout, kit, rules, circuit, placement, rows, capacitors, name, rails)
     everything = rows["nmos"] + rows["pmos"] + capacitors
     if not everything:
         raise PlacementError(f"{circuit.name}: nothing to draw")
-    cell_left = min(item.x for item in everything) - rules.edge
-    cell_right = max(item.x + item.width for item in everything) + rules.edge
+
+    # The boundary is symmetric about the axis, so that a mirror pair's tracks can share one span
+    half_width = max(max(-item.x, item.x + item.width) for item in everything)
+    shield_x = rules.up(half_width + rules.clearance)
+    cell_right = max(half_width + rules.edge, rules.up(shield_x + rules.wire // 2 + rules.space))
+    cell_left = -cell_right
 
     # CHANNEL NETS AND THEIR COLUMNS
     columns = {}
@@ -435,23 +521,18 @@ def _draw(layout, kit, rules, circuit, placement, rows, capacitors, name, rails)
         return low, high
 
     # TRACK ROWS
-    # MIM nets take the lowest rows alone, so that their stubs can move along them freely
-    rank = {net: index for index, net in enumerate(mim_nets)}
-    ends = []
-    spans = {}
-    others = [net for net in nets if net not in rank]
-    for net in sorted(others, key=lambda item: (extent(item)[0], nets.index(item))):
-        low, high = extent(net)
-        spans[net] = (low, high)
-        for index, end in enumerate(ends):
-            if low >= end + rules.space:
-                ends[index] = high
-                rank[net] = len(mim_nets) + index
-                break
-        else:
-            ends.append(high)
-            rank[net] = len(mim_nets) + len(ends) - 1
-    track_count = len(mim_nets) + len(ends)
+    # MIM nets take the lowest rows, so that their stubs can move along them freely, and nests of
+    # mirror pairs that hold one come next. The nets without a partner follow, then the other
+    # nests in their declared order. Each nest lies between ground shields, its pairs wrapped
+    # around the innermost, or on one row when its left nets stay left of the axis.
+    # Tracks run two pitches apart, since at the least space two long tracks couple about
+    # 0.27 fF a micrometre and the comparator's latch lost 0.3 ns to it. A lone pair keeps its
+    # tracks on neighbouring rows, so that their verticals differ in length by one pitch only.
+    paired = {net for pair in circuit.mirror_pairs for net in pair}
+    others = [net for net in nets if net not in paired and net not in mim_nets]
+    rank, shields, sided = _nest_rows(circuit, nets, mim_nets, others, extent, rules)
+    track_count = max(list(rank.values()) + shields, default=-1) + 1
+    spans = dict(sided)
 
     # MIM STUBS
     # A stub rises on Metal5 from the landing pad to its net's track; it keeps clear of the
@@ -493,9 +574,17 @@ def _draw(layout, kit, rules, circuit, placement, rows, capacitors, name, rails)
                 f"{capacitor.device.name}: no room under the PMOS verticals for the stub from its top plate "
                 f"to the {net} track")
         stubs[capacitor] = min(fits, key=lambda x: (abs(x - preferred), abs(x), x))
-    for net in mim_nets:
-        extra = [x for capacitor, x in stubs.items() if capacitor.device.top == net]
-        spans[net] = extent(net, extra)
+    for net in nets:
+        if net not in spans:
+            extra = [x for capacitor, x in stubs.items() if capacitor.device.top == net]
+            spans[net] = extent(net, extra)
+
+    # A mirror pair's tracks share one span, symmetric about the axis, so that every vertical that
+    # crosses one of them crosses the other too
+    for first, second in circuit.mirror_pairs:
+        if first not in sided:
+            low = min(spans[first][0], spans[second][0], -spans[first][1], -spans[second][1])
+            spans[first] = spans[second] = (low, -low)
 
     # HEIGHTS
     nmos_height = max((part.height for part in rows["nmos"]), default=0)
@@ -606,6 +695,22 @@ def _draw(layout, kit, rules, circuit, placement, rows, capacitors, name, rails)
         tracks[net] = klayout.db.Box(low, y - rules.wire // 2, high, y + rules.wire // 2)
         wiring.wire("Metal4", net, tracks[net])
 
+    # SHIELDS
+    # A ground track spans the cell between two Metal3 verticals that come up from the ground rail
+    # beyond the last device on each side.
+    shield_boxes = []
+    for index in shields:
+        y = first_track + index * rules.pitch
+        box = klayout.db.Box(-shield_x - rules.cap, y - rules.wire // 2, shield_x + rules.cap, y + rules.wire // 2)
+        shield_boxes.append(box)
+        wiring.wire("Metal4", ground, box)
+        for x in (-shield_x, shield_x):
+            wiring.cut("Via3", x, y, rules.via)
+    if shields:
+        top = first_track + max(shields) * rules.pitch + rules.cap
+        for x in (-shield_x, shield_x):
+            wiring.wire("Metal3", ground, klayout.db.Box(x - rules.wire // 2, vss_bottom, x + rules.wire // 2, top))
+
     # MIM PLATES
     stacks = []
     pad_top = rules.down(first_track - rules.cap - rules.wide_space)
@@ -678,5 +783,6 @@ def _draw(layout, kit, rules, circuit, placement, rows, capacitors, name, rails)
                     for part in rows["nmos"] + rows["pmos"]),
         capacitors={capacitor.device.name: moved(capacitor.box("mim")) for capacitor in capacitors},
         tracks={net: moved(box) for net, box in tracks.items()},
+        shields=tuple(moved(box) for box in shield_boxes),
         pins={port: (layer, moved(box)) for port, (layer, box) in pins.items()},
     )

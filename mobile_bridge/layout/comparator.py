@@ -26,26 +26,38 @@ def comparator_placement(circuit):
     pmos_pairs = [("cross_pp", "cross_pn"), ("precharge_p", "precharge_n"), ("out_p_up", "out_n_up"),
                   ("ready_up_p", "ready_up_n"), ("enable_up_p", "enable_up_n")]
     nmos_pairs = [("clear_p", "clear_n"), ("drive_p", "drive_n"), ("cross_np", "cross_nn"),
-                  ("load_p", "load_n"), ("ready_down_p", "ready_down_n"), ("out_p_down", "out_n_down")]
+                  ("load_p", "load_n"), ("ready_top_p", "ready_top_n"), ("ready_bottom_p", "ready_bottom_n"),
+                  ("out_p_down", "out_n_down"), ("enable_top_p", "enable_top_n"),
+                  ("enable_bottom_p", "enable_bottom_n")]
     nmos_pairs = [pair for pair in nmos_pairs if pair[0] in names]
 
-    # Input pair as ABBA halves when the fingers split evenly, else side by side
+    # Input pair in halves when the fingers split evenly, each side holding one half of each, and
+    # the P halves the mirror image of the N halves, so that the inputs, drains and sources see the
+    # same neighbours. Each input's centroid then sits one half's pitch off the axis, which a common
+    # centroid would avoid at the cost of that symmetry.
     pair = circuit.device("pair_p")
     if pair.fingers % 2 == 0:
         half = pair.fingers // 2
         left = [Slot("pair_n", half), Slot("pair_p", half)]
-        right = [Slot("pair_n", half, mirror=True), Slot("pair_p", half, mirror=True)]
+        right = [Slot("pair_p", half, mirror=True), Slot("pair_n", half, mirror=True)]
     else:
         left = [Slot("pair_p")]
         right = [Slot("pair_n", mirror=True)]
-    left += [Slot(first) for first, _ in pmos_pairs] + [Slot("enable_up_c")]
-    right += [Slot(second, mirror=True) for _, second in pmos_pairs] + [Slot("clock_up")]
+
+    # The clock inverter, the tail enable and the hold device have no partner, so a finger of each
+    # sits on either side of the axis, which keeps CLK, CLKB, TAILG and HOLD symmetric about it
+    pmos_halves = ["enable_up_c", "clock_up"]
+    nmos_halves = ["hold", "enable_down_c", "clock_down"]
+
+    left = [Slot(name, 1) for name in pmos_halves] + left + [Slot(first) for first, _ in pmos_pairs]
+    right = [Slot(name, 1, mirror=True) for name in pmos_halves] + right
+    right += [Slot(second, mirror=True) for _, second in pmos_pairs]
     pmos = Row(left=tuple(reversed(left)), middle=Slot("tail"), right=tuple(right))
 
-    left = [Slot(first) for first, _ in nmos_pairs]
-    left += [Slot("enable_down_n"), Slot("enable_down_p"), Slot("enable_down_c")]
-    right = [Slot(second, mirror=True) for _, second in nmos_pairs] + [Slot("clock_down")]
-    nmos = Row(left=tuple(reversed(left)), middle=Slot("hold"), right=tuple(right))
+    left = [Slot(name, 1) for name in nmos_halves] + [Slot(first) for first, _ in nmos_pairs]
+    right = [Slot(name, 1, mirror=True) for name in nmos_halves]
+    right += [Slot(second, mirror=True) for _, second in nmos_pairs]
+    nmos = Row(left=tuple(reversed(left)), right=tuple(right))
 
     mims = tuple(device.name for device in circuit.devices if isinstance(device, Mim))
     return Placement(nmos=nmos, pmos=pmos, mims=mims, sides=SIDES)

@@ -2,11 +2,13 @@ from .circuit import Circuit, Mim, Mos
 
 PORTS = ("INP", "INN", "CLK", "HOLD", "OUTP", "OUTN", "READY", "VDDA", "VSS")
 
-# Integration nodes, inputs, and the latch nested around its own nodes
+# Integration nodes, the nodes that stay on one side, the latch nested around its own nodes, and
+# the inputs, from the bottom of the channel up
 MIRRORS = (
     (("DP", "DN"),),
+    (("RDYMP", "RDYMN"), ("ENM2P", "ENM2N"), ("XP", "XN")),
+    (("QP", "QN"), ("OUTP", "OUTN")),
     (("INP", "INN"),),
-    (("QP", "QN"), ("OUTP", "OUTN"), ("XP", "XN")),
 )
 
 
@@ -19,7 +21,7 @@ def comparator_circuit(size):
     devices = [
         # PREAMPLIFIER
         p("tail", "TAIL", "TAILG", "VDDA", size.tail_w, size.tail_l, size.tail_fingers),
-        n("hold", "TAIL", "HOLD", "VSS", size.hold_w, size.hold_l),
+        n("hold", "TAIL", "HOLD", "VSS", size.hold_w, size.hold_l, 2),
         p("pair_p", "DP", "INP", "TAIL", size.pair_w, size.pair_l, size.pair_fingers),
         p("pair_n", "DN", "INN", "TAIL", size.pair_w, size.pair_l, size.pair_fingers),
         n("clear_p", "DP", "CLKB", "VSS", size.clear_w, size.clear_l),
@@ -55,22 +57,30 @@ def comparator_circuit(size):
         n("out_n_down", "OUTN", "QP", "VSS", 2 * logic_n, logic_l),
 
         # READY
+        # Each NMOS stack of a NAND of QP and QN is split in two, one with QP on top and one with
+        # QN on top, so that both latch nodes see the same drains, sources and inner nodes.
         p("ready_up_p", "READY", "QP", "VDDA", logic_p, logic_l),
         p("ready_up_n", "READY", "QN", "VDDA", logic_p, logic_l),
-        n("ready_down_p", "READY", "QP", "RDYM", 2 * logic_n, logic_l),
-        n("ready_down_n", "RDYM", "QN", "VSS", 2 * logic_n, logic_l),
+        n("ready_top_p", "READY", "QP", "RDYMP", logic_n, logic_l),
+        n("ready_bottom_p", "RDYMP", "QN", "VSS", logic_n, logic_l),
+        n("ready_top_n", "READY", "QN", "RDYMN", logic_n, logic_l),
+        n("ready_bottom_n", "RDYMN", "QP", "VSS", logic_n, logic_l),
 
         # TAIL ENABLE
-        p("enable_up_c", "TAILG", "CLK", "VDDA", logic_p, logic_l),
+        p("enable_up_c", "TAILG", "CLK", "VDDA", logic_p, logic_l, 2),
         p("enable_up_p", "TAILG", "QP", "VDDA", logic_p, logic_l),
         p("enable_up_n", "TAILG", "QN", "VDDA", logic_p, logic_l),
-        n("enable_down_c", "TAILG", "CLK", "ENM1", 3 * logic_n, logic_l),
-        n("enable_down_p", "ENM1", "QP", "ENM2", 3 * logic_n, logic_l),
-        n("enable_down_n", "ENM2", "QN", "VSS", 3 * logic_n, logic_l),
+        n("enable_down_c", "TAILG", "CLK", "ENM1", 3 * logic_n, logic_l, 2),
+        n("enable_top_p", "ENM1", "QP", "ENM2P", 1.5 * logic_n, logic_l),
+        n("enable_bottom_p", "ENM2P", "QN", "VSS", 1.5 * logic_n, logic_l),
+        n("enable_top_n", "ENM1", "QN", "ENM2N", 1.5 * logic_n, logic_l),
+        n("enable_bottom_n", "ENM2N", "QP", "VSS", 1.5 * logic_n, logic_l),
 
         # CLOCK
-        p("clock_up", "CLKB", "CLK", "VDDA", 2 * logic_p, logic_l),
-        n("clock_down", "CLKB", "CLK", "VSS", 2 * logic_n, logic_l),
+        # Two fingers each, as for the hold device and the tail enable, so that the layout can put
+        # one finger on either side of the axis
+        p("clock_up", "CLKB", "CLK", "VDDA", 2 * logic_p, logic_l, 2),
+        n("clock_down", "CLKB", "CLK", "VSS", 2 * logic_n, logic_l, 2),
     ]
     return Circuit("comparator", PORTS, tuple(devices), MIRRORS)
 
