@@ -388,6 +388,64 @@ def inverter(drain):
 INVERTER = Placement(nmos=Row(middle=Slot("down")), pmos=Row(middle=Slot("up")))
 
 
+# MIRROR PAIRS
+
+def buffers(mirrors):
+    """Two inverters side by side, A to Y and B to Z."""
+    return Circuit("buffers", ("A", "B", "Y", "Z", "VDDA", "VSS"), (
+        Mos("down_a", "nmos", "Y", "A", "VSS", "VSS", 1.0, 0.13),
+        Mos("down_b", "nmos", "Z", "B", "VSS", "VSS", 1.0, 0.13),
+        Mos("up_a", "pmos", "Y", "A", "VDDA", "VDDA", 1.0, 0.13),
+        Mos("up_b", "pmos", "Z", "B", "VDDA", "VDDA", 1.0, 0.13),
+    ), mirrors)
+
+
+BUFFERS = Placement(nmos=Row(left=(Slot("down_a"),), right=(Slot("down_b", mirror=True),)),
+                    pmos=Row(left=(Slot("up_a"),), right=(Slot("up_b", mirror=True),)))
+
+
+@pytest.mark.parametrize("mirrors, message", [
+    pytest.param(((),), "an empty nest", id="empty_nest"),
+    pytest.param(((("A", "A"),),), "is not two different nets", id="same_net"),
+    pytest.param(((("A", "B", "Y"),),), "is not two different nets", id="three_nets"),
+    pytest.param(((("A", "C"),),), "no device touches: C", id="unknown_net"),
+    pytest.param(((("A", "B"),), (("A", "Y"),)), "more than one mirror pair: A", id="net_twice"),
+])
+def test_bad_mirrors_are_refused(mirrors, message):
+    with pytest.raises(ValueError, match=message):
+        buffers(mirrors)
+
+
+def test_a_circuit_finds_each_nets_partner():
+    circuit = buffers(((("A", "B"), ("Y", "Z")),))
+    assert circuit.mirror_pairs == (("A", "B"), ("Y", "Z"))
+    assert [circuit.mirror(net) for net in ("A", "B", "Z", "VSS")] == ["B", "A", "Y", "VSS"]
+
+
+@pytest.mark.parametrize("mirrors, sides, error, name", [
+    pytest.param(((("A", "VSS"),),), {}, RoutingError, "VSS", id="rail_in_pair"),
+    pytest.param(((("A", "B"),),), {"A": "left", "B": "left"}, PlacementError, "A", id="pins_on_one_side"),
+])
+def test_bad_mirror_placement_is_refused(kit, mirrors, sides, error, name):
+    layout = new_layout()
+    placement = dataclasses.replace(BUFFERS, sides=sides)
+    with pytest.raises(error, match=rf"\b{name}\b"):
+        draw_cell(layout, kit, buffers(mirrors), placement)
+    assert layout.cells() == 0
+
+
+def test_mirrored_buffers_draw_between_shields(kit):
+    # Each net stays on its own side, so each nest takes one row, and a shield lies between them
+    circuit = buffers(((("A", "B"),), (("Y", "Z"),)))
+    layout = new_layout()
+    drawn = draw_cell(layout, kit, circuit, dataclasses.replace(BUFFERS, sides={"A": "left", "B": "right"}))
+    rows = rows_of(drawn)
+    assert [sorted(rows[row]) for row in sorted(rows)] == [["VSS"], ["A", "B"], ["VSS"], ["Y", "Z"], ["VSS"]]
+    assert drawn.boundary.width() / 2 == pytest.approx(drawn.axis)
+    assert mirrored(drawn.tracks["Y"], drawn.axis) == drawn.tracks["Z"]
+    assert_pins(drawn.cell, kit, circuit)
+
+
 def test_cell_without_mims_draws(kit):
     layout = new_layout()
     circuit = inverter("Y")

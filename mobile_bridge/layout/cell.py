@@ -382,8 +382,6 @@ def _nest_rows(circuit, nets, mim_nets, others, extent, rules):
     """Track rank of every channel net, the ranks of the ground shields, and the spans of the nets
     of a nest that fits one row, with its left nets left of the axis."""
     paired = {net for pair in circuit.mirror_pairs for net in pair}
-    for net in sorted(paired - set(nets)):
-        raise RoutingError(f"{circuit.name}: mirror net {net} has no track in the channel")
     rank = {}
     shields = []
     for net in mim_nets:
