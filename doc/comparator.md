@@ -6,7 +6,7 @@ The comparator of the cdc is a two-stage dynamic comparator after "Low Power Ver
 
 While CLK is low the comparator resets. CLKB clears the integration capacitors DP and DN to VSS, the latch nodes QP and QN are precharged to VDDA, and the tail is off. While the DAC top plates are sampled, HOLD is high and holds the tail node at VSS, so the PMOS pair is off, draws no current and cannot couple TOPP to TOPN.
 
-When CLK rises the current-limited tail turns on and the pair charges DP and DN, the side with the lower input faster. Once DP and DN reach about an NMOS threshold the latch drive devices pull QP or QN down and the latch regenerates. READY rises when either latch node has fallen, and the same NAND of QP and QN turns the tail off, so DP and DN stop charging once the decision is made.
+When CLK rises the current-limited tail turns on and the pair charges DP and DN, the side with the lower input faster. Once DP and DN reach about an NMOS threshold the latch drive devices pull QP or QN down and the latch regenerates. READY rises when either latch node has fallen, and a NAND of CLK, QP and QN turns the tail off, so DP and DN stop charging once the decision is made. The NMOS stack of each NAND is drawn twice, once with QP on top and once with QN on top, so that the two latch nodes carry the same gates, drains and inner nodes.
 
 HOLD and CLK are never high together, since that would turn on both the tail and the hold device.
 
@@ -26,6 +26,41 @@ The noise equation is solved at slow_hot and the lowest common mode of the 4x se
 At the default specification this gives 603 fF a side for 0.200 LSB at slow_hot, a latch of three units and 104 uA of tail current.
 
 At other specifications the sizing clamps devices at the kit's narrowest finger, splits wide devices into fingers of at most 10 um and draws an integration capacitor past MIM.g as equal MIMs in parallel. `doc/specifications.md` gives the accepted ranges, the bounds and the cases at their ends.
+
+## Layout
+
+The cell has three rows: the integration MIMs at the bottom, the NMOS devices above the VSS rail, and the PMOS devices under the VDDA rail. A channel of Metal4 tracks runs between the two rows of devices. NMOS terminals rise to it on Metal3 and PMOS terminals come down to it on Metal5, so every vertical crosses the tracks that lie between its device and its own track.
+
+An offset comes from any net that couples more to one side of the comparator than to the other. The layout is therefore drawn as a mirror image about a vertical axis, the P side to the left, and the channel follows the circuit's mirror pairs of nets. The netlist declares them in nests, from the bottom of the channel up.
+
+| nest | pairs | drawn as |
+|---|---|---|
+| integration nodes | DP/DN | neighbouring rows, lowest, next to the MIMs |
+| inner nodes | XP/XN, RDYMP/RDYMN, ENM2P/ENM2N | one row, each left net the mirror image of its partner |
+| latch | QP/QN inside OUTP/OUTN | OUTP, QP, QN, OUTN with a free row between tracks |
+| inputs | INP/INN | neighbouring rows, highest, so that the gate verticals of the pair are short |
+
+The placer in `mobile_bridge/layout/cell.py` draws any circuit's nests by the same rules.
+
+- Each nest lies between two VSS shield tracks. The shields span the cell and come down on Metal3 to the VSS rail beyond the last device on each side. No net without a partner runs beside a mirror net, and a VSS shield runs on each side of the input pair.
+- The two tracks of a pair share one span, symmetric about the axis, so that every vertical that crosses one of them also crosses the other. A nest whose left nets lie left of the axis is drawn on one row instead, each left net the mirror image of its partner.
+- The nets without a partner (HOLD, CLK, READY, TAILG, ENM1, TAIL and CLKB) lie between the integration nodes and the other nests. They and the latch nest run two pitches apart, since at the least space two long Metal4 tracks couple about 0.27 fF a micrometre. At that space QP carried 46 fF of wiring and a 0.1 LSB input took 9.4 ns at slow_hot; two pitches apart it carries 33 fF. A lone pair keeps its tracks on neighbouring rows, where its two sets of verticals differ in length by one pitch only.
+- Devices with a partner sit at mirror positions. The clock inverter, the tail enable and the hold device have none, so each is drawn as two fingers, one either side of the axis. Only the tail stays whole, on the axis.
+- The input pair is split in halves, and each side holds one half of each input device, with the P halves the mirror image of the N halves. Each input then sees the same neighbours, but the two centroids lie 2.56 um either side of the axis. A common centroid, as in the earlier order of halves P, N, N, P, would cancel a linear gradient across the pair. In this channel it gave DP 0.27 fF and DN 0.59 fF to CLK, because the outer halves lie beside the latch devices and the inner ones beside the clock inverter, which fails the 0.3 fF of the symmetry test.
+
+`tests/test_symmetry.py` reads signoff's extracted netlist and holds each pair's coupling to every third net equal within 10 % or 0.3 fF, whichever is larger, with a third net that has a partner compared with its partner. On the default specification the largest differences are these (`signoff extract signoff/cdc.toml comparator`).
+
+| pair | largest difference | third net |
+|---|---|---|
+| DP/DN | 0.025 fF | QP/QN |
+| XP/XN | 0.034 fF | HOLD |
+| RDYMP/RDYMN | 0.030 fF | HOLD |
+| ENM2P/ENM2N | 0.032 fF | CLK |
+| QP/QN | 0.158 fF | VSS, 4.78 fF against 4.93 fF |
+| OUTP/OUTN | 0.136 fF | CLK |
+| INP/INN | 0.156 fF | TAIL, 1.16 fF against 1.00 fF |
+
+The greedy channel before it gave QP 10.3 fF to TAILG against 0.8 fF on QN, and INP 8.6 fF to CLK and 5.7 fF to HOLD against under 0.1 fF on INN.
 
 ## Results on the schematic
 
