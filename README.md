@@ -44,5 +44,5 @@ A specification is refused with exit status 2 before anything is drawn, either b
 | `views/` | generated netlists and LEF, committed and held to the build by signoff |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `doc/` | datasheet, sizing report, design review, CI times and notes on the comparator, the DAC and the specifications |
-| `benches/` | the noise bench that signoff runs, and decks for review and characterisation |
+| `benches/` | the noise and offset benches that signoff runs, and decks for review and characterisation |
 | `tests/` | pytest, own inputs in `tests/cases/`, planted faults in `tests/faults/` |

@@ -30,4 +30,12 @@ These benches are not written yet. The estimates are the plan's, and each turns 
 | frame, energy and sleep at three corners | 6 min |
 | noise at tt and fast_cold, once ngspice completes the bench there | 20 CPU-minutes |
 
-Today's 24.5 to 29 minutes and these estimates come to 62 to 67 minutes, past the 60 minute limit, so the carry form or the noise bench must shrink before all of them run (`signoff/pending`, weak:noise:ci_time).
+## Timed outside CI
+
+The offset bench is written but no CI run has timed it yet. Run: `signoff sim signoff/cdc.toml offset` at each corner, one corner at a time, with a second ngspice run beside it on the two cores.
+
+| step | tt | slow_hot | fast_cold |
+|---|---|---|---|
+| offset bench, 60 decisions a corner at a step cap of 25 ps | 3 min 22 s | 3 min 22 s | 3 min 27 s |
+
+Today's 24.5 to 29 minutes, the offset bench's 10.2 CPU-minutes and the estimates above come to 67 to 77 minutes, past the 60 minute limit, so the carry form or the noise bench must shrink before all of them run (`signoff/pending`, weak:noise:ci_time). The offset bench counts as 5 or 10 minutes of that, as signoff runs two of its corners at once or not.

@@ -115,6 +115,67 @@ ngspice 45 stops the bench with a timestep too small on QP during a regeneration
 
 The bench is therefore named `comparator_noise`, and `signoff/cdc.toml` holds two rows of our own on it at slow_hot, the corner the noise is sized for: `comparator_noise` with the noise row's limit, and `resolve`. The locked noise row has no bench named `noise` and stays in `signoff/pending` with the reason. `doc/datasheet.md` gives the runs that went through at tt and fast_cold.
 
+## Offset bench
+
+`benches/offset.sp` finds the balance point of the extracted comparator with its inputs on the top plates of the extracted cdac, so that coupling from the clocked nets onto one input counts. The noise bench drives its inputs from ideal sources and can't see that coupling. signoff runs the bench as `offset`, and four rows of our own in `signoff/cdc.toml` hold every offset within -1 and +1 LSB at the three corners.
+
+1. The DAC's bottom plates are held at mid code, code 512 on both sides, with T1 to T4 at VDDA and the rest at VSS. Both selects high give the 4x load, both low the 1x load. The DAC has its own supply, so that the VDDA charge is the comparator's alone.
+2. Each decision follows one step of a conversion. Ideal switches sample vcm + d/2 onto TOPP and vcm - d/2 onto TOPN while HOLD is high and CLK low. The switches open at 2.04 ns, HOLD falls at 3.06 ns and CLK rises at 4.11 ns. CLK stays high for three 18 ns windows, and OUTP is read at the end. A decision that has not resolved by then reads low.
+3. A bisection of 13 decisions over -32 to +32 LSB finds d at balance to within 0.004 LSB. It runs for four cases, the 4x and the 1x load, each at the lowest 4x common mode (0.11658 VDD) and at the highest 1x common mode (0.44583 VDD). An offset beyond the search prints as about 32 LSB and fails its row.
+4. Two decisions 0.1 LSB either side of the offset give the resolve time, the slower from CLK at VDD/2 to READY at VDD/2, and the VDDA energy from the CLK edge to the end of the 6 ns reset that follows, the larger. A decision that does not raise READY within the window is given 54 ns.
+
+| figure | what it is |
+|---|---|
+| offset_4x_low_lsb, offset_4x_high_lsb | balance point on the 4x load at the lowest 4x and the highest 1x common mode |
+| offset_1x_low_lsb, offset_1x_high_lsb | the same on the 1x load |
+| resolve_4x_low_ns and the three others | slower of the two decisions about the offset |
+| energy_4x_low_pj and the three others | larger VDDA energy of the same two decisions |
+
+Every offset is in LSB of the 4x setting, 2 VDD / 4096 at the corner's supply, also on the 1x load, where the setting's own LSB is four times larger. `tests/test_offset.py` holds the common modes to the sizing and runs the deck on ideal stand-ins for both cells, whose offsets, resolve times and energies it knows by hand. `doc/datasheet.md` gives the results.
+
+### Step cap
+
+Every decision of the bench is near balance. On the noise bench ngspice stepped 80 to 260 ps without a cap across a regeneration whose time constant is about 20 ps at fast_cold, and a run that went through gave wrong decisions, since the trapezoidal rule flips the sign of a growing mode at steps of several time constants. We chose the cap by halving, on noiseless decisions 0.1 and 0.01 LSB either side of the offset, and took the largest cap whose decisions and resolve times (within 1 %) match the next halving. The offset of each corner and case came from a bisection at 12.5 ps, 11 decisions over 1 LSB about the deck's figure.
+
+Run: scratch copies of the deck on the netlists of `signoff sim signoff/cdc.toml offset`, one for each corner and case, with the cap as below. Each cell gives the decision and the resolve time, where 0 is OUTP low.
+
+| corner | case | offset at 12.5 ps | cap | -0.1 LSB | -0.01 LSB | +0.01 LSB | +0.1 LSB |
+|---|---|---|---|---|---|---|---|
+| tt | 4x, lowest | 10.179 LSB | 100 ps | 0, 5.306 ns | 0, 5.342 ns | 0, 5.342 ns | 1, 5.250 ns |
+| | | | 50 ps | 0, 5.331 ns | 0, 5.329 ns | 1, 5.310 ns | 1, 5.248 ns |
+| | | | 25 ps | 0, 5.339 ns | 0, 5.325 ns | 1, 5.307 ns | 1, 5.250 ns |
+| | | | 12.5 ps | 0, 5.340 ns | 0, 5.325 ns | 1, 5.308 ns | 1, 5.252 ns |
+| | | | 6.25 ps | 0, 5.341 ns | 0, 5.326 ns | 1, 5.309 ns | 1, 5.253 ns |
+| slow_hot | 4x, lowest | 12.566 LSB | 100 ps | 0, 9.081 ns | 0, 9.107 ns | 0, 9.081 ns | 1, 8.965 ns |
+| | | | 50 ps | 0, 9.106 ns | 0, 9.078 ns | 1, 9.051 ns | 1, 8.955 ns |
+| | | | 25 ps | 0, 9.115 ns | 0, 9.069 ns | 1, 9.043 ns | 1, 8.952 ns |
+| | | | 12.5 ps | 0, 9.117 ns | 0, 9.069 ns | 1, 9.043 ns | 1, 8.953 ns |
+| | | | 6.25 ps | 0, 9.117 ns | 0, 9.070 ns | 1, 9.044 ns | 1, 8.954 ns |
+| fast_cold | 4x, lowest | 9.951 LSB | 100 ps | 0, 3.199 ns | 0, 3.218 ns | 0, 3.226 ns | 1, 3.167 ns |
+| | | | 50 ps | 0, 3.220 ns | 0, 3.231 ns | 0, 3.221 ns | 1, 3.183 ns |
+| | | | 25 ps | 0, 3.230 ns | 0, 3.225 ns | 1, 3.216 ns | 1, 3.186 ns |
+| | | | 12.5 ps | 0, 3.232 ns | 0, 3.226 ns | 1, 3.217 ns | 1, 3.187 ns |
+| | | | 6.25 ps | 0, 3.232 ns | 0, 3.226 ns | 1, 3.218 ns | 1, 3.188 ns |
+| tt | 1x, highest | 3.300 LSB | 100 ps | 0, 8.606 ns | 0, 8.716 ns | 0, 8.765 ns | 1, 8.535 ns |
+| | | | 50 ps | 0, 8.631 ns | 0, 8.773 ns | 1, 8.707 ns | 1, 8.527 ns |
+| | | | 25 ps | 0, 8.637 ns | 0, 8.781 ns | 1, 8.700 ns | 1, 8.529 ns |
+| | | | 12.5 ps | 0, 8.638 ns | 0, 8.782 ns | 1, 8.702 ns | 1, 8.531 ns |
+| | | | 6.25 ps | 0, 8.638 ns | 0, 8.781 ns | 1, 8.706 ns | 1, 8.532 ns |
+| slow_hot | 1x, highest | 6.745 LSB | 100 ps | 0, 14.693 ns | 0, 14.858 ns | 0, 14.923 ns | 1, 14.587 ns |
+| | | | 50 ps | 0, 14.725 ns | 0, 14.925 ns | 1, 14.873 ns | 1, 14.558 ns |
+| | | | 25 ps | 0, 14.741 ns | 0, 14.938 ns | 1, 14.818 ns | 1, 14.545 ns |
+| | | | 12.5 ps | 0, 14.743 ns | 0, 14.939 ns | 1, 14.818 ns | 1, 14.547 ns |
+| | | | 6.25 ps | 0, 14.742 ns | 0, 14.940 ns | 1, 14.820 ns | 1, 14.548 ns |
+| fast_cold | 1x, highest | 2.477 LSB | 100 ps | 0, 4.946 ns | 0, 5.014 ns | 0, 5.062 ns | 1, 4.904 ns |
+| | | | 50 ps | 0, 4.967 ns | 0, 5.052 ns | 1, 5.032 ns | 1, 4.916 ns |
+| | | | 25 ps | 0, 4.977 ns | 0, 5.069 ns | 1, 5.022 ns | 1, 4.920 ns |
+| | | | 12.5 ps | 0, 4.977 ns | 0, 5.068 ns | 1, 5.030 ns | 1, 4.924 ns |
+| | | | 6.25 ps | 0, 4.978 ns | 0, 5.067 ns | 1, 5.033 ns | 1, 4.925 ns |
+
+At 100 ps the decision 0.01 LSB above the offset comes out low in every case. At 50 ps it does so at fast_cold on the 4x load, and every resolve time is within 0.4 % of the next halving. From 25 ps down every decision matches and every resolve time is within 0.2 %, so the deck caps the step at 25 ps. ngspice then takes the cap as its step for the whole transient, about 2400 steps a decision, so the cap sets the bench's run time.
+
+The cap halved once more holds the figures. Run: the deck of `signoff sim` at 12.5 ps, by hand on its netlists. At slow_hot all twelve figures of the 25 ps run came back, the offsets to the last digit, the resolve times within 0.03 % and the energies within 0.05 %. At fast_cold the 4x offsets came back to the last digit and the 1x offsets rose by one step of the bisection, 0.008 LSB. The resolve times were within 0.1 % and the energies within 0.3 %. tt was not run at 12.5 ps.
+
 ## Sign-off
 
-`signoff run signoff/cdc.toml` passes drc, lvs, pex and lef on the comparator, and our own noise and resolve rows at slow_hot. It reports 2175 um2 and 175 fF of wiring capacitance. The `starved_tail` fault draws the tail at a quarter of its width. In the two CI runs of this change it failed the `comparator_noise` row with 2.0 LSB, every decision unresolved. Monte Carlo of the comparator is not run.
+`signoff run signoff/cdc.toml` passes drc, lvs, pex and lef on the comparator, and our own noise and resolve rows at slow_hot. It reports 2175 um2 and 175 fF of wiring capacitance. The `starved_tail` fault draws the tail at a quarter of its width. In the two CI runs of this change it failed the `comparator_noise` row with 2.0 LSB, every decision unresolved. Monte Carlo of the comparator is not run. The four offset rows fail at every corner on the present layout, by 1.5 to 11.6 LSB (`doc/datasheet.md`), and stand in `signoff/pending`.

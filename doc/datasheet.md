@@ -38,6 +38,25 @@ The energy on the schematic, from `make review` (resolve, 40 ns clock period), w
 
 The extracted comparator balances 11 to 13 LSB away from zero at the lowest 4x common mode (table above), against -0.11 LSB on the schematic. The latch nodes and the outputs carry unequal wiring, so it comes from the layout. CDS cancels it, at the cost of that much input range.
 
+On the top plates of the extracted cdac, with HOLD falling before CLK rises as in a conversion, the balance moves with the load. Run: `signoff sim signoff/cdc.toml offset` at each corner on the extracted comparator and cdac of 8968fd6, step cap 25 ps, one corner at a time on one core. Offsets are in LSB of 2 VDD / 4096 at the corner's supply, and the rows hold them within -1 and +1 LSB.
+
+| corner | load | common mode | offset | resolve time | energy a decision |
+|---|---|---|---|---|---|
+| tt | 4x | lowest 4x, 0.140 V | 10.176 LSB | 5.34 ns | 1.514 pJ |
+| tt | 4x | highest 1x, 0.535 V | 8.207 LSB | 8.55 ns | 1.455 pJ |
+| tt | 1x | lowest 4x, 0.140 V | 5.293 LSB | 5.35 ns | 1.516 pJ |
+| tt | 1x | highest 1x, 0.535 V | 3.301 LSB | 8.64 ns | 1.455 pJ |
+| slow_hot | 4x | lowest 4x, 0.126 V | 12.566 LSB | 9.12 ns | 1.321 pJ |
+| slow_hot | 4x | highest 1x, 0.481 V | 11.254 LSB | 14.61 ns | 1.264 pJ |
+| slow_hot | 1x | lowest 4x, 0.126 V | 8.051 LSB | 9.13 ns | 1.320 pJ |
+| slow_hot | 1x | highest 1x, 0.481 V | 6.746 LSB | 14.74 ns | 1.263 pJ |
+| fast_cold | 4x | lowest 4x, 0.154 V | 9.949 LSB | 3.23 ns | 1.716 pJ |
+| fast_cold | 4x | highest 1x, 0.588 V | 7.816 LSB | 4.93 ns | 1.668 pJ |
+| fast_cold | 1x | lowest 4x, 0.154 V | 4.637 LSB | 3.23 ns | 1.715 pJ |
+| fast_cold | 1x | highest 1x, 0.588 V | 2.473 LSB | 4.97 ns | 1.665 pJ |
+
+Every row fails on this layout. The 1x load moves the balance by -4.5 to -5.3 LSB against the 4x load at the same corner and common mode. If that is coupling onto one top plate, which goes as one over its capacitance, it is about -6 to -7 LSB at 1x and -1.5 to -1.8 LSB at 4x, and the comparator itself accounts for 9.6 to 14.1 LSB (an estimate from the two loads, not a separate run). The highest common mode lowers the offset by 1.3 to 2.2 LSB. At slow_hot a decision 0.1 LSB from the offset at the highest 1x common mode takes 14.6 to 14.7 ns of the 18 ns window.
+
 ### Hold
 
 Run: `tests/test_hold.py`, on the schematic, HOLD high and CLK low, with the tail node held at VSS. The pair current is leakage only.
