@@ -1,6 +1,5 @@
 import os
 import re
-import shutil
 import subprocess
 from dataclasses import replace
 from pathlib import Path
@@ -22,9 +21,6 @@ ROOT = Path(__file__).parents[1]
 SHARE = 1e-3
 
 CORNERS = {"tt": ("mos_tt", 27.0, 1.2), "slow_hot": ("mos_ss", 125.0, 1.08)}
-
-needs_ngspice = pytest.mark.skipif(shutil.which("ngspice") is None, reason="needs ngspice")
-
 
 @pytest.fixture(scope="module")
 def block():
@@ -84,7 +80,7 @@ def test_probe_keeps_the_devices(block):
     assert re.search(r"^XMpair_n DN INN PAIRS VDDA ", text, flags=re.M)
 
 
-@needs_ngspice
+@pytest.mark.usefixtures("ngspice")
 @pytest.mark.parametrize("corner", CORNERS)
 @pytest.mark.parametrize("end", ["lowest", "highest"])
 def test_held_pair_draws_no_current(tmp_path, block, corner, end):

@@ -1,7 +1,6 @@
 import math
 import os
 import re
-import shutil
 import subprocess
 from pathlib import Path
 
@@ -234,7 +233,7 @@ def _window_means(values, width):
     return means
 
 
-@pytest.mark.skipif(shutil.which("ngspice") is None, reason="needs ngspice")
+@pytest.mark.usefixtures("ngspice")
 def test_trnoise_carries_the_density(tmp_path):
     # Second simulation of the amplitudes: a trnoise source sized by the formulas, averaged over
     # windows of 20 samples. White noise of one-sided density S/2 on one input gives a window mean

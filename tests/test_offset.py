@@ -1,6 +1,5 @@
 import os
 import re
-import shutil
 import subprocess
 import tomllib
 from pathlib import Path
@@ -15,8 +14,6 @@ from mobile_bridge.spec import load_spec
 ROOT = Path(__file__).parents[1]
 DECK = ROOT / "benches" / "offset.sp"
 CASES = ["4x_low", "4x_high", "1x_low", "1x_high"]
-
-needs_ngspice = pytest.mark.skipif(shutil.which("ngspice") is None, reason="needs ngspice")
 
 # STAND-INS
 # Ideal cells for the deck's own arithmetic. The comparator balances where INP - INN equals a
@@ -150,7 +147,7 @@ def test_rows_hold_every_printed_offset():
 
 # DECK ON STAND-INS
 
-@needs_ngspice
+@pytest.mark.usefixtures("ngspice")
 def test_figures_follow_the_load_and_common_mode(tmp_path):
     figures = run_deck(tmp_path)
     assert sorted(figures) == sorted(f"{kind}_{case}_{unit}" for case in CASES
@@ -159,7 +156,7 @@ def test_figures_follow_the_load_and_common_mode(tmp_path):
         assert figures[f"offset_{case}_lsb"] == pytest.approx(balance_lsb(case, 10e-15, 0.02), abs=0.005)
 
 
-@needs_ngspice
+@pytest.mark.usefixtures("ngspice")
 @pytest.mark.parametrize("delays, currents", [(("1.5n", "2.5n"), (20e-6, 5e-6)), (("2.5n", "1.5n"), (5e-6, 20e-6))])
 def test_slower_decision_and_larger_energy_in_both_orders(tmp_path, delays, currents):
     figures = run_deck(tmp_path, coupling="0", delay_high=delays[0], delay_low=delays[1], current_high=currents[0],
@@ -169,7 +166,7 @@ def test_slower_decision_and_larger_energy_in_both_orders(tmp_path, delays, curr
         assert figures[f"energy_{case}_pj"] == pytest.approx(energy_pj(20e-6), rel=1e-3)
 
 
-@needs_ngspice
+@pytest.mark.usefixtures("ngspice")
 def test_offset_past_the_search_fails_the_rows(tmp_path):
     # 100 fF onto 2.6 pF is about 76 LSB at 1x and 19.6 LSB at 4x
     figures = run_deck(tmp_path, coupling="100f")
@@ -179,7 +176,7 @@ def test_offset_past_the_search_fails_the_rows(tmp_path):
     assert figures["offset_4x_low_lsb"] == pytest.approx(balance_lsb("4x_low", 100e-15, 0.02), abs=0.005)
 
 
-@needs_ngspice
+@pytest.mark.usefixtures("ngspice")
 def test_comparator_that_never_decides_fails_the_rows(tmp_path):
     figures = run_deck(tmp_path, ready="0", slope=1e3)
     for case in CASES:

@@ -1,0 +1,10 @@
+import shutil
+
+import pytest
+
+
+@pytest.fixture
+def ngspice():
+    # A deck that can't run fails its test, never skips it
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not installed, so the deck cannot run")
