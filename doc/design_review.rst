@@ -189,3 +189,43 @@ more than half of it (``make review``, resolve), so the risk is real at that com
 The frame bench will compute both expected codes from eq. 4.5 of "Low Power Versatile All-Dynamic
 Sensor Interfaces", section 4.2.2, with the extracted capacitances and DAC weights at each corner, and
 require the measured codes within 2 LSB of them.
+
+Review of the landed comparator
+-------------------------------
+
+Two probes on the extracted comparator of 131ca7b found that its channel, not its devices, set its
+offset. Each row gives the failing case, what we changed and the run that covers it now.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 32 32
+
+   * - Finding
+     - Failing case
+     - Fix
+     - Covered by
+   * - P1
+     - The greedy Metal4 channel put QP beside TAILG (10.3 fF against 0.8 fF on QN) and QN
+       beside TAIL (5.3 fF against 0.1 fF on QP), which swing opposite ways as CLK rises. The
+       extracted comparator balanced at 11.3 LSB at tt and the lowest 4x common mode (noise bench),
+       against -0.09 LSB on the schematic.
+     - The circuit declares its mirror pairs in nests, and the placer draws each nest between VSS
+       shields, the latch's pairs wrapped around QP/QN a free row apart, each pair on one span
+       symmetric about the axis. The READY and tail-enable NANDs have a stack for each order of
+       QP and QN, and the devices without a partner have a finger either side of the axis
+       (``doc/comparator.md``, Layout).
+     - ``test_the_extracted_comparator_holds_its_mirror_pairs`` (tests/test_symmetry.py), which
+       holds every pair's coupling to every third net within 10 % or 0.3 fF, and its planted case.
+       The offset bench's own rows at three corners: -0.04 to -0.12 LSB (``doc/datasheet.md``).
+   * - P2
+     - CLK coupled 8.6 fF, CLKB 6.3 fF and HOLD 5.7 fF to one input each, against under 0.1 fF on
+       the other, which a bench with ideal input sources can't see. On the top plates of the
+       extracted cdac of 8968fd6, with HOLD falling before CLK as in a conversion, the 1x load
+       balanced 4.5 to 5.3 LSB below the 4x load at each corner and common mode, 2.5 to 12.6 LSB
+       in all (offset bench).
+     - The same nests, with a VSS shield on each side of the input pair and the input tracks at
+       the top of the channel, where the gate verticals are short. The two halves of the input pair
+       on each side are mirror images, P for N, so that both inputs see the same neighbours.
+     - The offset bench (``benches/offset.sp``) with the inputs on the extracted cdac at the 1x and
+       4x loads, at the lowest 4x and the highest 1x common mode: the two loads differ by 0.05 to
+       0.07 LSB at each corner.

@@ -524,8 +524,8 @@ def _draw(layout, kit, rules, circuit, placement, rows, capacitors, name, rails)
     # nests in their declared order. Each nest lies between ground shields, its pairs wrapped
     # around the innermost, or on one row when its left nets stay left of the axis.
     # Tracks run two pitches apart, since at the least space two long tracks couple about
-    # 0.27 fF a micrometre and the comparator's latch lost 0.3 ns to it. A lone pair keeps its
-    # tracks on neighbouring rows, so that their verticals differ in length by one pitch only.
+    # 0.27 fF a micrometre, which in a trial slowed the comparator past its resolve row. A lone pair
+    # keeps its tracks on neighbouring rows, so that their verticals differ in length by one pitch.
     paired = {net for pair in circuit.mirror_pairs for net in pair}
     others = [net for net in nets if net not in paired and net not in mim_nets]
     rank, shields, sided = _nest_rows(circuit, nets, mim_nets, others, extent, rules)

@@ -51,8 +51,8 @@ class Circuit:
     ports: tuple
     devices: tuple
 
-    # Mirror pairs of nets, as nests of (left, right) pairs from the innermost out. The layout puts
-    # each nest on neighbouring tracks between ground shields.
+    # Mirror pairs of nets, as nests of (left, right) pairs from the innermost out, the nests from
+    # the bottom of the channel up. The layout draws each nest between ground shields.
     mirrors: tuple = ()
 
     def __post_init__(self):

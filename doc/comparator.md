@@ -44,7 +44,7 @@ The placer in `mobile_bridge/layout/cell.py` draws any circuit's nests by the sa
 
 - Each nest lies between two VSS shield tracks. The shields span the cell and come down on Metal3 to the VSS rail beyond the last device on each side. No net without a partner runs beside a mirror net, and a VSS shield runs on each side of the input pair.
 - The two tracks of a pair share one span, symmetric about the axis, so that every vertical that crosses one of them also crosses the other. A nest whose left nets lie left of the axis is drawn on one row instead, each left net the mirror image of its partner.
-- The nets without a partner (HOLD, CLK, READY, TAILG, ENM1, TAIL and CLKB) lie between the integration nodes and the other nests. They and the latch nest run two pitches apart, since at the least space two long Metal4 tracks couple about 0.27 fF a micrometre. At that space QP carried 46 fF of wiring and a 0.1 LSB input took 9.4 ns at slow_hot; two pitches apart it carries 33 fF. A lone pair keeps its tracks on neighbouring rows, where its two sets of verticals differ in length by one pitch only.
+- The nets without a partner (HOLD, CLK, READY, TAILG, ENM1, TAIL and CLKB) lie between the integration nodes and the other nests. They and the latch nest run two pitches apart, since at the least space two long Metal4 tracks couple about 0.27 fF a micrometre. In a trial of this channel with every track at the least space, QP carried 46 fF of wiring and the resolve decisions of the noise bench took 9.39 ns at slow_hot, past our own row of 9 ns. As drawn, QP carries 33 fF and they take 8.81 ns. A lone pair keeps its tracks on neighbouring rows, where its two sets of verticals differ in length by one pitch only.
 - Devices with a partner sit at mirror positions. The clock inverter, the tail enable and the hold device have none, so each is drawn as two fingers, one either side of the axis. Only the tail stays whole, on the axis.
 - The input pair is split in halves, and each side holds one half of each input device, with the P halves the mirror image of the N halves. Each input then sees the same neighbours, but the two centroids lie 2.56 um either side of the axis. A common centroid, as in the earlier order of halves P, N, N, P, would cancel a linear gradient across the pair. In this channel it gave DP 0.27 fF and DN 0.59 fF to CLK, because the outer halves lie beside the latch devices and the inner ones beside the clock inverter, which fails the 0.3 fF of the symmetry test.
 
@@ -60,7 +60,16 @@ The placer in `mobile_bridge/layout/cell.py` draws any circuit's nests by the sa
 | OUTP/OUTN | 0.136 fF | CLK |
 | INP/INN | 0.156 fF | TAIL, 1.16 fF against 1.00 fF |
 
-The greedy channel before it gave QP 10.3 fF to TAILG against 0.8 fF on QN, and INP 8.6 fF to CLK and 5.7 fF to HOLD against under 0.1 fF on INN.
+The couplings that the probe of the greedy channel named, on the same extraction:
+
+| net | to P side | to N side | greedy channel of 131ca7b |
+|---|---|---|---|
+| TAILG | QP 0.942 fF | QN 0.835 fF | QP 10.3 fF, QN 0.8 fF |
+| TAIL | QP 0.374 fF | QN 0.346 fF | QP 0.1 fF, QN 5.3 fF |
+| CLK | INP 0.135 fF | INN 0.136 fF | INP 8.6 fF, INN under 0.1 fF |
+| CLKB | INP 0.035 fF | INN 0.035 fF | INP under 0.1 fF, INN 6.3 fF |
+| HOLD | INP 0 | INN 0 | INP 5.7 fF, INN under 0.1 fF |
+| READY | INP 0.034 fF, QP 1.137 fF | INN 0.035 fF, QN 1.034 fF | unequal in the order first tried |
 
 ## Results on the schematic
 
@@ -101,7 +110,7 @@ The bench has these limits, and `signoff/pending` lists each.
 
 - The latch's own noise. The trnoise sources model the preamplifier at its integration operating point. The sizing's latch term, 47 uV at slow_hot from `latch_noise.sp`, added in quadrature to the bench's figure, gives the total in the datasheet.
 - The linear interpolation between noise samples removes about 0.47 dt / T of the white variance that an integration of length T sees, 4 % of the variance at slow_hot, where take-over comes about 6 ns after CLK.
-- The offset of the extracted comparator is 12.9 LSB at slow_hot, against -0.11 LSB on the schematic. QP carries 30.7 fF of wiring and QN 27.6 fF, and OUTP 8.8 fF against 3.5 fF for OUTN. At fast_cold the rising CLK pulls QP down by 240 mV and QN by 110 mV through the precharge devices, in a waveform saved from one run. The bench centres its levels on the offset, so the noise figure does not see it, but the converter loses that much of its range before CDS.
+- The inputs come from ideal sources, so coupling onto an input does not move the balance. The offset bench below puts them on the DAC's top plates. The bench centres its levels on the offset it finds, so an offset does not enter the noise figure.
 - ngspice fills the pool that trnoise draws from when it starts, from its own seed, before `.spiceinit` or the deck can set `rndseed`. Two runs of the bench therefore differ. Two runs at fast_cold started together gave 0.1424 and 0.1422 LSB, where other pairs differ by far more, so the seed seems to come from the clock. The count, levels and order of the decisions are fixed.
 - The decisions run as transients of 210 each, about 5 us, a CDS measurement or two. The 1/f noise of each transient starts afresh, so the bench holds none below about 200 kHz, the band that CDS removes from the converter's codes. We first split the run because single runs of 2000 had stopped with a timestep too small 36 to 42 us in. The split did not cure that.
 
@@ -111,7 +120,7 @@ The bench has these limits, and `signoff/pending` lists each.
 
 ## Where ngspice stops
 
-ngspice 45 stops the bench with a timestep too small on QP during a regeneration, 2.6 to 2.9 ns after a CLK edge at fast_cold and 5.1 ns after one at tt, where the latch resolves at those corners. On the extracted comparator 9 of 12 runs of 2000 decisions stopped at fast_cold, 1 of 4 at tt, and none of 7 at slow_hot, two of them in CI. We tried the trapezoidal rule and Gear, 1 Gohm from every node to ground with up to 100 Newton iterations a step, an RC of 1 kohm and 80 fF on each input, the clock moved by a quarter of a noise sample, and the step capped at 50 ps, which stopped at the first CLK edge instead. A noiseless run of 210 decisions at fast_cold went through. signoff voids a run on any ngspice error, so it can't judge the noise row at every corner with this bench.
+ngspice 45 stops the bench with a timestep too small on QP during a regeneration, 2.6 to 2.9 ns after a CLK edge at fast_cold and 5.1 ns after one at tt, where the latch resolves at those corners. On the extracted comparator 9 of 12 runs of 2000 decisions stopped at fast_cold, 1 of 4 at tt, and none of 7 at slow_hot, two of them in CI. We tried the trapezoidal rule and Gear, 1 Gohm from every node to ground with up to 100 Newton iterations a step, an RC of 1 kohm and 80 fF on each input, the clock moved by a quarter of a noise sample, and the step capped at 50 ps, which stopped at the first CLK edge instead. A noiseless run of 210 decisions at fast_cold went through. signoff voids a run on any ngspice error, so it can't judge the noise row at every corner with this bench. On the channel in mirror order of 845d785 one run at fast_cold went through, and one at tt stopped 2.03 us into its eighth transient with the timestep too small on CLKB (`signoff sim`, one run each).
 
 The bench is therefore named `comparator_noise`, and `signoff/cdc.toml` holds two rows of our own on it at slow_hot, the corner the noise is sized for: `comparator_noise` with the noise row's limit, and `resolve`. The locked noise row has no bench named `noise` and stays in `signoff/pending` with the reason. `doc/datasheet.md` gives the runs that went through at tt and fast_cold.
 
@@ -137,7 +146,7 @@ Every offset is in LSB of the 4x setting, 2 VDD / 4096 at the corner's supply, a
 
 Every decision of the bench is near balance. On the noise bench ngspice stepped 80 to 260 ps without a cap across a regeneration whose time constant is about 20 ps at fast_cold, and a run that went through gave wrong decisions, since the trapezoidal rule flips the sign of a growing mode at steps of several time constants. We chose the cap by halving, on noiseless decisions 0.1 and 0.01 LSB either side of the offset, and took the largest cap whose decisions and resolve times (within 1 %) match the next halving. The offset of each corner and case came from a bisection at 12.5 ps, 11 decisions over 1 LSB about the deck's figure.
 
-Run: scratch copies of the deck on the netlists of `signoff sim signoff/cdc.toml offset`, one for each corner and case, with the cap as below. Each cell gives the decision and the resolve time, where 0 is OUTP low.
+Run: scratch copies of the deck on the netlists of `signoff sim signoff/cdc.toml offset` of 8968fd6, which still had the greedy channel, one for each corner and case, with the cap as below. The offsets in the table are that channel's. Each cell gives the decision and the resolve time, where 0 is OUTP low.
 
 | corner | case | offset at 12.5 ps | cap | -0.1 LSB | -0.01 LSB | +0.01 LSB | +0.1 LSB |
 |---|---|---|---|---|---|---|---|
@@ -176,6 +185,8 @@ At 100 ps the decision 0.01 LSB above the offset comes out low in every case. At
 
 The cap halved once more holds the figures. Run: the deck of `signoff sim` at 12.5 ps, by hand on its netlists. At slow_hot all twelve figures of the 25 ps run came back, the offsets to the last digit, the resolve times within 0.03 % and the energies within 0.05 %. At fast_cold the 4x offsets came back to the last digit and the 1x offsets rose by one step of the bisection, 0.008 LSB. The resolve times were within 0.1 % and the energies within 0.3 %. tt was not run at 12.5 ps.
 
+On the channel in mirror order of 845d785 we halved the cap once more at tt and fast_cold (`signoff sim` of a copy of the deck at 12.5 ps, one run each). Every offset came back to the last digit, the resolve times within 0.07 % and the energies within 0.1 %. The step cap was not chosen again on this channel.
+
 ## Sign-off
 
-`signoff run signoff/cdc.toml` passes drc, lvs, pex and lef on the comparator, and our own noise and resolve rows at slow_hot. It reports 2175 um2 and 175 fF of wiring capacitance. The `starved_tail` fault draws the tail at a quarter of its width. In the two CI runs of this change it failed the `comparator_noise` row with 2.0 LSB, every decision unresolved. Monte Carlo of the comparator is not run. The four offset rows fail at every corner on the present layout, by 1.5 to 11.6 LSB (`doc/datasheet.md`), and stand in `signoff/pending`.
+`signoff run signoff/cdc.toml` passes drc, lvs, pex and lef on the comparator, our own noise and resolve rows at slow_hot, and the four offset rows at the three corners. It reports 2778 um2, 53.08 x 52.34 um, and 271 fF of wiring capacitance, 133 fF of it to VSS. The greedy channel of 131ca7b, which had no shields, was 2175 um2 with 175 fF, 37 fF of it to VSS. The extra area is the six shields, the free rows between tracks, the four NMOS devices of the split NANDs and the fingers split about the axis. The `starved_tail` fault draws the tail at a quarter of its width and fails the `comparator_noise` row. Monte Carlo of the comparator is not run.

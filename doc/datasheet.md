@@ -20,42 +20,44 @@ The comparator of the SAR converter, after "Low Power Versatile All-Dynamic Sens
 
 ### Noise, resolve time and energy
 
-Run: `signoff run signoff/cdc.toml` on the extracted comparator, bench `comparator_noise` (`benches/noise.sp`), at the lowest 4x common mode of each corner. The noise is the probit sigma of 2000 decisions within the 18 ns window, in LSB of 2 VDD / 4096 at the corner's supply. The resolve time is the slower of two noiseless decisions 0.1 LSB either side of the offset. The energy is VDDA times the charge from the CLK edge to the end of the reset that follows, the larger of the same two decisions. The offset is the noiseless balance point.
+Run: `signoff run signoff/cdc.toml` in the CI run of 845d785 at slow_hot, and `signoff sim signoff/cdc.toml comparator_noise` of the same commit at tt and fast_cold, on the extracted comparator, bench `comparator_noise` (`benches/noise.sp`), at the lowest 4x common mode of each corner. The noise is the probit sigma of 2000 decisions within the 18 ns window, in LSB of 2 VDD / 4096 at the corner's supply. The resolve time is the slower of two noiseless decisions 0.1 LSB either side of the offset. The energy is VDDA times the charge from the CLK edge to the end of the reset that follows, the larger of the same two decisions. The offset is the noiseless balance point. The inputs come from ideal sources, and the Offset section below gives the offsets on the DAC's top plates.
 
 | corner | noise | resolve time | energy a decision | offset |
 |---|---|---|---|---|
-| tt | 0.115 and 0.142 LSB, two earlier runs | 5.26 ns | 1.50 pJ | 11.3 LSB |
-| slow_hot | 0.205 LSB | 8.95 ns | 1.31 pJ | 12.9 LSB |
-| fast_cold | 0.131 and 0.142 LSB, runs by hand | 3.16 ns | 1.67 pJ | 11.2 LSB |
+| tt | stopped after 1470 decisions | 5.18 ns | 1.51 pJ | -0.050 LSB |
+| slow_hot | 0.175 LSB | 8.81 ns | 1.31 pJ | -0.060 LSB |
+| fast_cold | 0.110 LSB | 3.11 ns | 1.69 pJ | -0.050 LSB |
 
-The specification's noise row is 0.3 LSB rms. The bench drives the preamplifier's noise only. With the latch's own noise of 47 uV at slow_hot from `latch_noise.sp` added in quadrature, the slow_hot figure becomes 0.224 LSB. ngspice draws trnoise from a pool that a deck cannot seed, so each run gives a different figure. Earlier runs at slow_hot, of versions of the bench that differed in integration options and in splitting the decisions, gave 0.162 to 0.169 LSB.
+The specification's noise row is 0.3 LSB rms. The bench drives the preamplifier's noise only. With the latch's own noise of 47 uV at slow_hot from `latch_noise.sp` added in quadrature, the slow_hot figure becomes 0.197 LSB. ngspice draws trnoise from a pool that a deck cannot seed, so each run gives a different figure.
 
-signoff judges the bench at slow_hot only, since ngspice stops it with a timestep too small in most runs at fast_cold and in some at tt (`doc/comparator.md`, section Where ngspice stops). The slow_hot row is from a local run of the committed deck. The two CI runs of the same deck gave 0.204 and 0.178 LSB, and the two CI runs of the cdac commits 0.185 and 0.224 LSB (0.241 LSB with the latch term). The resolve time, energy and offset at tt are from the same run, whose noiseless decisions went through before its noisy ones stopped. The tt noise comes from two earlier signoff runs, one with the decisions in a single transient and one with 1 Gohm shunts; they differ more than two runs should, and we have not found why. The fast_cold figures are from an earlier signoff run (resolve, energy, offset) and from runs of the deck by hand on the signoff netlist, one with Gear and one with the shunts.
+signoff judges the bench at slow_hot only, since ngspice stops it with a timestep too small in some runs at fast_cold and tt (`doc/comparator.md`, section Where ngspice stops). In the tt run it stopped 2.03 us into the eighth transient, with the timestep too small on CLKB, after the noiseless decisions had gone through. The fast_cold run went through. On the greedy channel of 131ca7b the bench gave 0.162 to 0.224 LSB at slow_hot over nine runs, 0.115 and 0.142 LSB in two runs at tt and 0.131 and 0.142 LSB in two at fast_cold, with offsets of 11 to 13 LSB and resolve times of 8.95 ns at slow_hot, 5.26 ns at tt and 3.16 ns at fast_cold.
 
-The energy on the schematic, from `make review` (resolve, 40 ns clock period), was 0.98 pC or 1.06 pJ at slow_hot. The extracted comparator takes 24 % more at slow_hot; its wiring adds 175 fF.
+The energy on the schematic, from `make review` (resolve, 40 ns clock period), was 0.98 pC or 1.06 pJ at slow_hot. The extracted comparator takes 1.31 pJ at slow_hot, 24 % more, the same as on the greedy channel although its wiring has grown from 175 to 271 fF.
 
 ### Offset
 
-The extracted comparator balances 11 to 13 LSB away from zero at the lowest 4x common mode (table above), against -0.11 LSB on the schematic. The latch nodes and the outputs carry unequal wiring, so it comes from the layout. CDS cancels it, at the cost of that much input range.
-
-On the top plates of the extracted cdac, with HOLD falling before CLK rises as in a conversion, the balance moves with the load. Run: `signoff sim signoff/cdc.toml offset` at each corner on the extracted comparator and cdac of 8968fd6, step cap 25 ps, one corner at a time on one core. Offsets are in LSB of 2 VDD / 4096 at the corner's supply, and the rows hold them within -1 and +1 LSB.
+Run: `signoff run signoff/cdc.toml` in the CI run of 845d785, bench `offset` (`benches/offset.sp`) on the extracted comparator and cdac, step cap 25 ps. Runs of `signoff sim` by hand on the same layout gave the same figures. The bench bisects for the balance point with the inputs sampled onto the top plates of the extracted cdac, HOLD falling before CLK rises as in a conversion (`doc/comparator.md`, Offset bench). Offsets are in LSB of 2 VDD / 4096 at the corner's supply, on both loads, and our own rows hold them within -1 and +1 LSB. The resolve time is the slower of two noiseless decisions 0.1 LSB either side of the offset, and the energy the larger VDDA energy of the two, from the CLK edge to the end of the 6 ns reset that follows.
 
 | corner | load | common mode | offset | resolve time | energy a decision |
 |---|---|---|---|---|---|
-| tt | 4x | lowest 4x, 0.140 V | 10.176 LSB | 5.34 ns | 1.514 pJ |
-| tt | 4x | highest 1x, 0.535 V | 8.207 LSB | 8.55 ns | 1.455 pJ |
-| tt | 1x | lowest 4x, 0.140 V | 5.293 LSB | 5.35 ns | 1.516 pJ |
-| tt | 1x | highest 1x, 0.535 V | 3.301 LSB | 8.64 ns | 1.455 pJ |
-| slow_hot | 4x | lowest 4x, 0.126 V | 12.566 LSB | 9.12 ns | 1.321 pJ |
-| slow_hot | 4x | highest 1x, 0.481 V | 11.254 LSB | 14.61 ns | 1.264 pJ |
-| slow_hot | 1x | lowest 4x, 0.126 V | 8.051 LSB | 9.13 ns | 1.320 pJ |
-| slow_hot | 1x | highest 1x, 0.481 V | 6.746 LSB | 14.74 ns | 1.263 pJ |
-| fast_cold | 4x | lowest 4x, 0.154 V | 9.949 LSB | 3.23 ns | 1.716 pJ |
-| fast_cold | 4x | highest 1x, 0.588 V | 7.816 LSB | 4.93 ns | 1.668 pJ |
-| fast_cold | 1x | lowest 4x, 0.154 V | 4.637 LSB | 3.23 ns | 1.715 pJ |
-| fast_cold | 1x | highest 1x, 0.588 V | 2.473 LSB | 4.97 ns | 1.665 pJ |
+| tt | 4x | lowest 4x, 0.140 V | -0.043 LSB | 5.26 ns | 1.524 pJ |
+| tt | 4x | highest 1x, 0.535 V | -0.043 LSB | 8.45 ns | 1.460 pJ |
+| tt | 1x | lowest 4x, 0.140 V | -0.098 LSB | 5.27 ns | 1.524 pJ |
+| tt | 1x | highest 1x, 0.535 V | -0.113 LSB | 8.54 ns | 1.459 pJ |
+| slow_hot | 4x | lowest 4x, 0.126 V | -0.051 LSB | 8.96 ns | 1.328 pJ |
+| slow_hot | 4x | highest 1x, 0.481 V | -0.051 LSB | 14.40 ns | 1.264 pJ |
+| slow_hot | 1x | lowest 4x, 0.126 V | -0.098 LSB | 8.98 ns | 1.328 pJ |
+| slow_hot | 1x | highest 1x, 0.481 V | -0.121 LSB | 14.54 ns | 1.261 pJ |
+| fast_cold | 4x | lowest 4x, 0.154 V | -0.035 LSB | 3.19 ns | 1.721 pJ |
+| fast_cold | 4x | highest 1x, 0.588 V | -0.043 LSB | 4.88 ns | 1.669 pJ |
+| fast_cold | 1x | lowest 4x, 0.154 V | -0.090 LSB | 3.19 ns | 1.720 pJ |
+| fast_cold | 1x | highest 1x, 0.588 V | -0.113 LSB | 4.93 ns | 1.666 pJ |
 
-Every row fails on this layout. The 1x load moves the balance by -4.5 to -5.3 LSB against the 4x load at the same corner and common mode. If that is coupling onto one top plate, which goes as one over its capacitance, it is about -6 to -7 LSB at 1x and -1.5 to -1.8 LSB at 4x, and the comparator itself accounts for 9.6 to 14.1 LSB (an estimate from the two loads, not a separate run). The highest common mode lowers the offset by 1.3 to 2.2 LSB. At slow_hot a decision 0.1 LSB from the offset at the highest 1x common mode takes 14.6 to 14.7 ns of the 18 ns window.
+The bisection ends within 0.004 LSB, so the figures come in steps of 0.0078 LSB. The 1x load balances 0.05 to 0.07 LSB below the 4x load. If that is coupling onto one top plate more than the other, which goes as one over the top plate's capacitance, it is about 0.09 LSB on the 1x load and a quarter of that on the 4x load (an estimate from the two loads, not a separate run).
+
+At slow_hot a decision 0.1 LSB from the offset at the highest 1x common mode takes 14.4 to 14.5 ns of the 18 ns window, which `signoff/pending` lists. At the lowest 4x common mode it takes 8.96 ns on the 4x load, against the 8.81 ns of the noise bench's ideal sources.
+
+The greedy channel, in `signoff sim` runs of the bench on 8968fd6, which has the layout of 131ca7b, balanced 2.5 to 12.6 LSB from zero, with the 1x load 4.5 to 5.3 LSB below the 4x load (finding P1 and P2 in `doc/design_review.rst`).
 
 ### Hold
 
