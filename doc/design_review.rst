@@ -56,9 +56,10 @@ with the issue that brings it; until then its rows stay in ``signoff/pending``.
        noise is 0.44 LSB.
      - The tail is a 1 um long PMOS in saturation, and the integration capacitance is sized at
        slow_hot and the lowest 4x common mode.
-     - The noise bench at the lowest 4x common mode, judged by signoff at slow_hot: 0.205 LSB rms
-       against the row of 0.3 LSB (``doc/datasheet.md``). ngspice stops it in most runs at
-       fast_cold and in some at tt, so the locked row stays in ``signoff/pending``.
+     - The noise bench at the lowest 4x common mode, judged by signoff at slow_hot: 0.167 to
+       0.178 LSB rms in three CI runs of the channel in mirror order, against the row of 0.3 LSB
+       (``doc/datasheet.md``). ngspice stops it in some runs at fast_cold and tt, so the locked row
+       stays in ``signoff/pending``.
    * - R5
      - serious
      - The noise equation holds no tail current, so a starved tail does not raise sigma, and a

@@ -73,18 +73,18 @@ The couplings that the probe of the greedy channel named, on the same extraction
 
 ## Results on the schematic
 
-`make review` runs `benches/review/resolve.sp` on the generated netlist at each corner with a 0.1 LSB input. The charge is taken from VDDA over one whole clock period of 40 ns, reset included.
+`make review` runs `benches/review/resolve.sp` on the generated netlist at each corner with a 0.1 LSB input. The charge is taken from VDDA over one whole clock period of 40 ns, reset included. Run: `make review` on f5dfe04, whose netlist has the split NANDs and fingers of the Layout section.
 
 | corner | setting and common mode | resolve time | peak of DP | charge a decision |
 |---|---|---|---|---|
 | tt | 4x, lowest, 0.140 V | 4.5 ns | 0.61 V | 1.02 pC |
 | tt | 4x, highest, 0.458 V | 6.3 ns | 0.59 V | 0.98 pC |
 | tt | 1x, highest, 0.535 V | 7.2 ns | 0.56 V | 0.94 pC |
-| slow_hot | 4x, lowest, 0.126 V | 7.5 ns | 0.55 V | 0.98 pC |
-| slow_hot | 4x, highest, 0.412 V | 10.5 ns | 0.53 V | 0.94 pC |
+| slow_hot | 4x, lowest, 0.126 V | 7.5 ns | 0.56 V | 0.99 pC |
+| slow_hot | 4x, highest, 0.412 V | 10.5 ns | 0.53 V | 0.95 pC |
 | slow_hot | 1x, highest, 0.481 V | 12.2 ns | 0.51 V | 0.90 pC |
-| fast_cold | 4x, lowest, 0.154 V | 2.7 ns | 0.65 V | 1.03 pC |
-| fast_cold | 4x, highest, 0.504 V | 3.7 ns | 0.62 V | 1.00 pC |
+| fast_cold | 4x, lowest, 0.154 V | 2.7 ns | 0.65 V | 1.04 pC |
+| fast_cold | 4x, highest, 0.504 V | 3.7 ns | 0.63 V | 1.01 pC |
 | fast_cold | 1x, highest, 0.588 V | 4.1 ns | 0.60 V | 0.96 pC |
 
 The input is 0.1 LSB of the setting, and the common modes follow eq. 4.5 at each corner's supply. The comparator window at slow_hot is 18 ns. A 0.1 LSB input resolves in less than half of it at the lowest common mode, where the noise bench runs, but not at the highest common modes, where the tail has little headroom. This stands in `signoff/pending` as a weakness.
@@ -93,7 +93,7 @@ The input is 0.1 LSB of the setting, and the common modes follow eq. 4.5 at each
 
 The sizing expects DP to reach the take-over level of 0.39 V 4.5 ns after CLK rises at slow_hot and the lowest 4x common mode, with 104 uA of tail current. `make review` (resolve, slow_hot) gives 6.0 ns, and `takeover.sp` in `benches/characterise`, which takes take-over where the latch nodes have fallen 0.1 V, gives 5.99 ns. The supply current during integration is 104 uA as sized, but DP is still at 15 mV 1 ns after CLK, while the tail node, which holds the sources of both 37.1 um pair devices, charges. The sizing leaves that delay out.
 
-The sizing report estimates 0.72 pJ a decision at slow_hot from the integration capacitors alone, charged to 0.556 V. The simulation gives 0.98 pC at 1.08 V, or 1.06 pJ. The rest is the latch precharge and the logic, which the estimate leaves out. Ten decisions at 1.2 V cost 11 to 12 pJ, more than the specification's stretch row of 10 pJ for the whole converter.
+The sizing report estimates 0.72 pJ a decision at slow_hot from the integration capacitors alone, charged to 0.556 V. The simulation gives 0.99 pC at 1.08 V, or 1.07 pJ. The rest is the latch precharge and the logic, which the estimate leaves out. Ten decisions at 1.2 V cost 11 to 12 pJ, more than the specification's stretch row of 10 pJ for the whole converter.
 
 ## Noise bench
 
@@ -106,11 +106,12 @@ The sizing report estimates 0.72 pJ a decision at slow_hot from the integration 
 
 The amplitudes follow from the density by two formulas. Linear interpolation of independent samples of rms A every dt gives a one-sided density of 2 A^2 dt, and ngspice's 1/f generator gives A^2 / (pi f). The post script checks the deck's amplitudes against them on every run. `test_trnoise_carries_the_density` in tests/test_noise.py drives the formulas through ngspice and averages the sources over 20 ns windows. The white and 1/f variances come out within its tolerances of 12 % and 15 % of the hand values.
 
+The inputs come from ideal sources, so coupling onto an input does not move the balance, and the offset bench below puts them on the DAC's top plates instead. The bench centres its levels on the offset it finds, so an offset does not enter the noise figure.
+
 The bench has these limits, and `signoff/pending` lists each.
 
 - The latch's own noise. The trnoise sources model the preamplifier at its integration operating point. The sizing's latch term, 47 uV at slow_hot from `latch_noise.sp`, added in quadrature to the bench's figure, gives the total in the datasheet.
 - The linear interpolation between noise samples removes about 0.47 dt / T of the white variance that an integration of length T sees, 4 % of the variance at slow_hot, where take-over comes about 6 ns after CLK.
-- The inputs come from ideal sources, so coupling onto an input does not move the balance. The offset bench below puts them on the DAC's top plates. The bench centres its levels on the offset it finds, so an offset does not enter the noise figure.
 - ngspice fills the pool that trnoise draws from when it starts, from its own seed, before `.spiceinit` or the deck can set `rndseed`. Two runs of the bench therefore differ. Two runs at fast_cold started together gave 0.1424 and 0.1422 LSB, where other pairs differ by far more, so the seed seems to come from the clock. The count, levels and order of the decisions are fixed.
 - The decisions run as transients of 210 each, about 5 us, a CDS measurement or two. The 1/f noise of each transient starts afresh, so the bench holds none below about 200 kHz, the band that CDS removes from the converter's codes. We first split the run because single runs of 2000 had stopped with a timestep too small 36 to 42 us in. The split did not cure that.
 

@@ -32,7 +32,7 @@ The specification's noise row is 0.3 LSB rms. The bench drives the preamplifier'
 
 signoff judges the bench at slow_hot only, since ngspice stops it with a timestep too small in some runs at fast_cold and tt (`doc/comparator.md`, section Where ngspice stops). In the tt run it stopped 2.03 us into the eighth transient, with the timestep too small on CLKB, after the noiseless decisions had gone through. The fast_cold run went through. On the greedy channel of 131ca7b the bench gave 0.162 to 0.224 LSB at slow_hot over nine runs, 0.115 and 0.142 LSB in two runs at tt and 0.131 and 0.142 LSB in two at fast_cold, with offsets of 11 to 13 LSB and resolve times of 8.95 ns at slow_hot, 5.26 ns at tt and 3.16 ns at fast_cold.
 
-The energy on the schematic, from `make review` (resolve, 40 ns clock period), was 0.98 pC or 1.06 pJ at slow_hot. The extracted comparator takes 1.31 pJ at slow_hot, 24 % more, the same as on the greedy channel although its wiring has grown from 175 to 271 fF.
+The energy on the schematic, from `make review` on f5dfe04 (resolve, 40 ns clock period), is 0.99 pC or 1.07 pJ at slow_hot. The extracted comparator takes 1.31 pJ at slow_hot, 22 % more, the same as on the greedy channel although its wiring has grown from 175 to 271 fF.
 
 ### Offset
 
@@ -61,7 +61,7 @@ The greedy channel, in `signoff sim` runs of the bench on 8968fd6, which has the
 
 ### Hold
 
-Run: `tests/test_hold.py`, on the schematic, HOLD high and CLK low, with the tail node held at VSS. The pair current is leakage only.
+Run: `tests/test_hold.py`, on the schematic of f5dfe04 (its pair_current read by hand), HOLD high and CLK low, with the tail node held at VSS. The pair current is leakage only.
 
 | corner | common mode | pair current |
 |---|---|---|
@@ -72,22 +72,22 @@ Run: `tests/test_hold.py`, on the schematic, HOLD high and CLK low, with the tai
 
 ### On the schematic
 
-Run: `make review`, resolve deck, 0.1 LSB input. These common modes lie outside the noise bench.
+Run: `make review` on f5dfe04, resolve deck, 0.1 LSB input. These common modes lie outside the noise bench.
 
 | corner | setting and common mode | resolve time | charge a decision |
 |---|---|---|---|
 | tt | 4x, highest, 0.458 V | 6.3 ns | 0.98 pC |
 | tt | 1x, highest, 0.535 V | 7.2 ns | 0.94 pC |
-| slow_hot | 4x, highest, 0.412 V | 10.5 ns | 0.94 pC |
+| slow_hot | 4x, highest, 0.412 V | 10.5 ns | 0.95 pC |
 | slow_hot | 1x, highest, 0.481 V | 12.2 ns | 0.90 pC |
-| fast_cold | 4x, highest, 0.504 V | 3.7 ns | 1.00 pC |
+| fast_cold | 4x, highest, 0.504 V | 3.7 ns | 1.01 pC |
 | fast_cold | 1x, highest, 0.588 V | 4.1 ns | 0.96 pC |
 
 At slow_hot both highest common modes take more than half of the 18 ns window. `signoff/pending` lists this as a weakness.
 
 ### Noise equation
 
-Run: `make check`, on the schematic at slow_hot with the 1/f part off.
+Run: `make check` on 131ca7b, on the schematic at slow_hot with the 1/f part off. It has not been run on the netlist with the split NANDs, whose preamplifier is unchanged.
 
 | integration capacitance a side | noise equation | bench, white only | bench over equation |
 |---|---|---|---|
