@@ -7,7 +7,7 @@ BIN = $(VENV)/bin
 TOOL = $(BIN)/mobile-bridge
 INSTALLED = $(VENV)/installed
 
-.PHONY: all views size test signoff review characterise check clean distclean
+.PHONY: all views size test signoff review characterise crossings check clean distclean FORCE
 
 REVIEW = build/review
 NGSPICE = PDK=ihp-sg13g2 OMP_NUM_THREADS=1 ngspice -b
@@ -48,6 +48,23 @@ review: views
 		(cd $(REVIEW) && $(NGSPICE) resolve.sp > resolve_$$corner.log) || exit 1; \
 	done
 	cd $(REVIEW) && grep -H -E "^(cr_bank_lift|resolve_s|takeover_s|dp_peak_v|dp_at_3ns_v|decision_charge_c|integration_current_a)" *.log | uniq
+
+# Offset, resolve and DAC settling at every crossing of the ranges, outside CI; each run is a target
+# of its own, so make -j runs them side by side. The table goes into doc/datasheet.md, naming the
+# commit. About 40 minutes on two cores.
+CROSSINGS = ss_wcs_cold ss_wcs_hot ss_bcs_cold ss_bcs_hot sf_wcs_cold sf_wcs_hot sf_bcs_cold sf_bcs_hot \
+	fs_wcs_cold fs_wcs_hot fs_bcs_cold fs_bcs_hot ff_wcs_cold ff_wcs_hot
+CROSSING_RUNS = $(foreach bench,offset settling,$(foreach corner,$(CROSSINGS),build/crossings/$(bench)_$(corner).txt))
+
+crossings: $(CROSSING_RUNS)
+	$(BIN)/python -m mobile_bridge.measure.crossings --run "$$(git rev-parse --short HEAD)$$(git diff --quiet HEAD || echo ' with local changes')"
+
+build/crossings/%.txt: views FORCE
+	mkdir -p build/crossings
+	$(SIGNOFF) sim signoff/crossings.toml $(firstword $(subst _, ,$*)) --corner $(patsubst $(firstword $(subst _, ,$*))_%,%,$*) \
+		--out build/crossings/$* > $@ || { rm -f $@; exit 1; }
+
+FORCE:
 
 # Sizing constants against the decks in benches/characterise, about 6 minutes
 characterise: $(INSTALLED)

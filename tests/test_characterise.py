@@ -4,10 +4,12 @@ import pytest
 
 from mobile_bridge.check import characterise
 from mobile_bridge.check.characterise import (CharacteriseError, Comparison, check_latch, check_netlist,
-                                              compare, netlist_text, parse_figures, probe_netlist, worst)
+                                              compare, compare_tail, netlist_text, parse_figures, parse_tail,
+                                              probe_netlist, worst)
 from mobile_bridge.kit import load_kit
 from mobile_bridge.netlist.comparator import comparator_circuit
 from mobile_bridge.sizing.comparator import size_comparator
+from mobile_bridge.sizing.tail import read_tail_table
 from mobile_bridge.spec import load_spec
 
 DEFAULT = Path(__file__).parents[1] / "specs" / "cdc.toml"
@@ -68,7 +70,7 @@ def test_a_figure_printed_twice_fails():
 
 def test_an_empty_output_fails():
     with pytest.raises(CharacteriseError, match="no figure"):
-        parse_figures("tail.sp", "")
+        parse_figures("crossing.sp", "")
 
 
 # COMPARISON
@@ -135,7 +137,7 @@ def test_the_committed_netlist_matches_the_sizing(sizing):
 
 def test_a_stale_netlist_fails(sizing, tmp_path):
     path = tmp_path / "comparator.spice"
-    path.write_text(netlist_text(sizing).replace("l=1u", "l=2u"))
+    path.write_text(netlist_text(sizing).replace("l=0.5u", "l=2u"))
     with pytest.raises(CharacteriseError, match="does not match"):
         check_netlist(path, sizing)
 
@@ -153,12 +155,81 @@ def test_a_run_without_ngspice_fails(tmp_path, monkeypatch):
         characterise.run_deck("tail.sp", tmp_path / "run", load_kit())
 
 
-def test_the_tail_deck_runs(tmp_path):
-    figures = characterise.run_deck("tail.sp", tmp_path, load_kit())
-    assert figures["tail_current_density"] == pytest.approx(figures["tail_current"] / 7.63, rel=1e-5)
+def test_the_tail_deck_repeats_the_committed_table(tmp_path):
+    comparisons = compare("tail.sp", characterise.run_tail(tmp_path, load_kit()))
+    assert len(comparisons) == 4 * 27
+    assert max(abs(comparison.deviation) for comparison in comparisons) < 1e-3
 
 
 def test_the_driver_deck_meets_the_dac_constants(tmp_path):
-    comparisons = compare("driver.sp", characterise.run_deck("driver.sp", tmp_path, load_kit()))
+    text = characterise.run_deck("driver.sp", tmp_path, load_kit())
+    comparisons = compare("driver.sp", parse_figures("driver.sp", text))
     assert {comparison.constant for comparison in comparisons} == {"DRIVER_N_OHM_UM", "DRIVER_P_OHM_UM"}
     assert not any(comparison.off for comparison in comparisons)
+
+
+# TAIL TABLE RUNS
+
+TAIL = """\
+Doing analysis at TEMP = -40.000000 and TNOM = 27.000000
+tail_common_mode_0 = 0
+tail_current_density_0 = 3.45063E-05
+tail_common_mode_1 = 0.025
+tail_current_density_1 = 3.40523E-05
+tail_common_mode_2 = 0.05
+tail_current_density_2 = 3.34656E-05
+"""
+
+
+def test_a_tail_run_is_read_index_by_index():
+    grid, currents = parse_tail(TAIL, "slow_cold")
+    assert grid == [0, 0.025, 0.05]
+    assert currents == pytest.approx([34.5063e-6, 34.0523e-6, 33.4656e-6])
+
+
+@pytest.mark.parametrize(
+    "old, new",
+    [
+        ("tail_current_density_1 = 3.40523E-05\n", ""),
+        ("tail_common_mode_0 = 0\n", ""),
+        ("tail_current_density_2 = 3.34656E-05", "tail_current_density_2 = 3.3x"),
+        ("tail_current_density_2 = 3.34656E-05", "tail_current_density_2 = nan"),
+        ("tail_common_mode_2 = 0.05", "tail_common_mode_3 = 0.05"),
+        ("tail_common_mode_1 = 0.025\n", "tail_common_mode_1 = 0.025\ntail_common_mode_1 = 0.025\n"),
+    ],
+    ids=["missing_current", "missing_common_mode", "garbled", "not_finite", "skipped_index", "twice"],
+)
+def test_a_broken_tail_run_fails(old, new):
+    with pytest.raises(CharacteriseError, match="slow_cold"):
+        parse_tail(TAIL.replace(old, new), "slow_cold")
+
+
+def test_an_empty_tail_run_fails():
+    with pytest.raises(CharacteriseError, match="pair up"):
+        parse_tail("", "tt")
+
+
+def tail_results(scale=1.0, point=None, index=None):
+    table = read_tail_table()
+    results = {}
+    for item in table.points:
+        currents = list(item.density)
+        if item.name == point:
+            currents[index] *= scale
+        results[item.name] = (list(table.common_mode_v), currents)
+    return results
+
+
+@pytest.mark.parametrize("ratio, off", [(1.051, True), (1.049, False), (0.949, True), (0.951, False)])
+def test_a_table_entry_just_past_five_percent_is_flagged(ratio, off):
+    comparisons = compare_tail(tail_results(ratio, "slow_cold", 19), read_tail_table())
+    assert any(comparison.off for comparison in comparisons) is off
+    assert worst(comparisons).constant == "tail slow_cold 0.475 V"
+
+
+def test_a_tail_run_on_other_common_modes_fails():
+    results = tail_results()
+    grid, currents = results["tt"]
+    results["tt"] = ([value + 0.001 for value in grid], currents)
+    with pytest.raises(CharacteriseError, match="common modes differ"):
+        compare_tail(results, read_tail_table())

@@ -271,8 +271,9 @@ def test_nodes_that_stay_on_one_side_share_a_row(drawn):
 # OTHER SIZES
 
 @pytest.mark.parametrize("change", [
-    pytest.param(lambda devices: {"pair_w": 2 * devices.pair_w, "integration_side": 2 * devices.integration_side},
-                 id="pair_and_mim_doubled"),
+    # The MIMs grow three times, past the width of the PMOS row, so that they set the cell's width
+    pytest.param(lambda devices: {"pair_w": 2 * devices.pair_w, "integration_side": 3 * devices.integration_side},
+                 id="pair_doubled_mim_tripled"),
     pytest.param(lambda devices: {"pair_fingers": 13, "pair_w": 33.8}, id="odd_pair"),
     pytest.param(lambda devices: {"load_w": 2.0, "load_l": 0.5, "load_fingers": 2}, id="latch_load"),
 ])
@@ -338,7 +339,7 @@ def with_sides(**sides):
     pytest.param(with_mims("integrate_p"), "integrate_n", id="mim_left_out"),
     pytest.param(with_mims("integrate_p", "integrate_n", "integrate_p"), "integrate_p", id="mim_twice"),
     pytest.param(in_pmos("tail", Slot("tail", 0)), "tail", id="no_fingers"),
-    pytest.param(in_pmos("tail", Slot("tail", 2)), "tail", id="too_many_fingers"),
+    pytest.param(in_pmos("tail", Slot("tail", 3)), "tail", id="too_many_fingers"),
     pytest.param(in_pmos("tail", Slot("tail", 1.0)), "tail", id="float_fingers"),
     pytest.param(in_pmos("tail", Slot("tail", "1")), "tail", id="text_fingers"),
     pytest.param(in_pmos("tail", Slot("tail", True)), "tail", id="boolean_fingers"),

@@ -12,6 +12,7 @@ from mobile_bridge.sizing.block import size_block
 from mobile_bridge.spec import load_spec
 
 ROOT = Path(__file__).parents[1]
+LIMITS = tomllib.loads((ROOT / "signoff" / "cdc.limits.toml").read_text())
 DECK = ROOT / "benches" / "offset.sp"
 CASES = ["4x_low", "4x_high", "1x_low", "1x_high"]
 
@@ -137,12 +138,30 @@ def test_every_transient_takes_the_step_cap():
 
 def test_rows_hold_every_printed_offset():
     config = tomllib.loads((ROOT / "signoff" / "cdc.toml").read_text())
-    rows = {row["figure"]: row for row in config["spec"] if row["figure"].startswith("offset.")}
+    rows = {row["figure"]: row for row in config["spec"] if row["figure"].startswith("offset.offset_")}
     assert sorted(rows) == sorted(f"offset.offset_{case}_lsb" for case in CASES)
     for row in rows.values():
         assert (row["min"], row["max"], row["unit"], row["cell"]) == (-1, 1, "LSB", "comparator")
         assert "corners" not in row
     assert [bench["cell"] for bench in config["bench"] if bench["name"] == "offset"] == ["comparator"]
+
+
+def test_resolve_rows_hold_both_common_modes_and_the_crossing():
+    config = tomllib.loads((ROOT / "signoff" / "cdc.toml").read_text())
+    rows = [row for row in config["spec"] if row["figure"].startswith("offset.resolve_")]
+    assert sorted(row["figure"] for row in rows) == sorted(2 * [f"offset.resolve_{case}_ns" for case in CASES])
+    for row in rows:
+        assert (row["max"], row["unit"], row["cell"]) == (9, "ns", "comparator")
+        assert "min" not in row
+    everywhere = [row for row in rows if "corners" not in row]
+    cold = [row for row in rows if "corners" in row]
+    assert len(everywhere) == len(cold) == 4
+    assert all("at" not in row for row in everywhere)
+    for row in cold:
+        assert row["corners"] == ["slow_hot"]
+        assert row["at"] == {"temp": [-40, 125]}
+    slow_hot = next(corner for corner in config.get("corner", []) + LIMITS["corner"] if corner["name"] == "slow_hot")
+    assert (slow_hot["process"], slow_hot["vdd"], slow_hot["cap"]) == ("ss", 1.08, "wcs")
 
 
 # DECK ON STAND-INS

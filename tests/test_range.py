@@ -28,11 +28,11 @@ BUILT = [
 ]
 
 REFUSED = {
-    "bits_past_area": ["limits.area_um2_max: the MIMs alone need 142,946 um2", "specification's 60,000 um2"],
+    "bits_past_area": ["limits.area_um2_max: the MIMs alone need 138,630 um2", "specification's 60,000 um2"],
     "thermometer_none": [
-        "limits.area_um2_max: the MIMs alone need 76,494 um2", "specification's 60,000 um2",
+        "limits.area_um2_max: the MIMs alone need 76,349 um2", "specification's 60,000 um2",
         "6.554 um2, bound by mismatch"],
-    "cr_largest_past_area": ["limits.area_um2_max: the MIMs alone need 60,007 um2", "specification's 60,000 um2"],
+    "cr_largest_past_area": ["limits.area_um2_max: the MIMs alone need 60,096 um2", "specification's 60,000 um2"],
     "cr_below_mim": ["bridge.cr_step_pf: 0.002 pF is below the kit's smallest MIM of 0.00217 pF"],
     "cr_eight_steps": ["bridge.cr_max_pf: must be at most 7 steps", "(8 steps)"],
     "supply_below": ["supply.vdd_min: must be at least 1.08 V", "got 1.07"],
@@ -83,7 +83,7 @@ def test_most_bits_split_the_integration_capacitor(tmp_path):
     netlist = (out / "views" / "comparator.spice").read_text()
     for name in ("integrate_p_1", "integrate_p_2", "integrate_n_1", "integrate_n_2"):
         assert f"XC{name} " in netlist
-    assert "2 MIMs of 58.35 x 58.35 um in parallel" in (out / "sizing.md").read_text()
+    assert "2 MIMs of 55.99 x 55.99 um in parallel" in (out / "sizing.md").read_text()
 
 
 def test_fewest_bits_report_their_clamps(tmp_path):
@@ -91,8 +91,10 @@ def test_fewest_bits_report_their_clamps(tmp_path):
     assert status == 0
     report = (out / "sizing.md").read_text()
     assert "clamped at the kit's smallest legal size" in report
-    assert "- pair: 0.01 um in 2 fingers is drawn 0.6 um" in report
     assert "- tail: 0.01 um in 1 finger is drawn 0.3 um" in report
+
+    # the pair is sized from the clamped tail's current, so it needs no clamp of its own
+    assert "- pair:" not in report
 
 
 @pytest.mark.parametrize("name, words", REFUSED.items(), ids=list(REFUSED))

@@ -39,13 +39,19 @@ TOP_PLATE_PARASITIC = 0.2
 # comparator device facts at slow_hot
 GM_ID = 16.1
 GAMMA = 1.24
-TAKEOVER_GAIN = 5.09
+TAKEOVER_GAIN = 5.53
 LATCH_UNIT = 31.7e-15
-TAKEOVER_LEVEL = 0.39
+TAKEOVER_LEVEL = 0.47
 PAIR_VSG = 0.51
+PAIR_DENSITY = 1.41e-6
 LOGIC_AND_SETTLING = 12e-9
 INTEGRATION_SHARE = 0.25
 LATCH_SHARE = 0.25
+LATCH_SCALE_MIN = 5
+
+# the slow-cold crossing
+CROSSING_TAKEOVER_LEVEL = 0.54
+CROSSING_SHARE = 0.16
 
 CS_MIN = 1.5e-12
 CR_STEP = 2.5e-12
@@ -232,63 +238,120 @@ def test_comparator_hand_calculation(sizing):
     assert sizing.vcm == pytest.approx(0.125911, rel=1e-5)
     assert sizing.headroom == pytest.approx(1.08 - vcm - PAIR_VSG, rel=1e-6)
 
-    # latch scale 2 gives 57.85 uV, over the 52.73 uV allowed, so scale 3 at 47.23 uV
+    # latch scale 2 gives 53.25 uV, over the 52.73 uV allowed, so the noise needs scale 3 at 43.48 uV,
+    # and the latch is drawn at the least of five, 33.68 uV
     latch_allowed = math.sqrt(LATCH_SHARE) * target
     scale_two = math.sqrt(KT_HOT / (2 * LATCH_UNIT)) / TAKEOVER_GAIN
     scale_three = math.sqrt(KT_HOT / (3 * LATCH_UNIT)) / TAKEOVER_GAIN
+    scale_five = math.sqrt(KT_HOT / (5 * LATCH_UNIT)) / TAKEOVER_GAIN
     assert scale_two > latch_allowed >= scale_three
-    assert sizing.latch_scale == 3
-    assert sizing.latch_capacitance == pytest.approx(95.1e-15, rel=1e-9)
-    assert sizing.latch_sigma == pytest.approx(scale_three, rel=1e-9)
-    assert sizing.latch_sigma == pytest.approx(47.234e-6, rel=1e-4)
+    assert sizing.latch_scale == LATCH_SCALE_MIN == 5
+    assert sizing.latch_capacitance == pytest.approx(158.5e-15, rel=1e-9)
+    assert sizing.latch_sigma == pytest.approx(scale_five, rel=1e-9)
+    assert sizing.latch_sigma == pytest.approx(33.676e-6, rel=1e-4)
 
-    # noise capacitance 602.37 fF
+    # noise capacitance 493.56 fF
     swing = TAKEOVER_GAIN / GM_ID
-    preamp_allowed_squared = target**2 - scale_three**2
+    preamp_allowed_squared = target**2 - scale_five**2
     noise_c = 4 * KT_HOT * GAMMA / (GM_ID * swing * preamp_allowed_squared)
-    assert sizing.swing == pytest.approx(0.3161491, rel=1e-6)
+    assert sizing.swing == pytest.approx(0.3434783, rel=1e-6)
     assert sizing.noise_capacitance == pytest.approx(noise_c, rel=1e-6)
-    assert sizing.noise_capacitance == pytest.approx(602.37e-15, rel=1e-4)
+    assert sizing.noise_capacitance == pytest.approx(493.56e-15, rel=1e-4)
 
-    # exact side 19.986 um, drawn at 19.99 um for 602.60 fF
+    # exact side 18.086 um, drawn at 18.09 um for 493.77 fF
     a, b = MIM_AREA, 4 * MIM_FRINGE
     exact_side = (-b + math.sqrt(b * b + 4 * a * noise_c)) / (2 * a)
-    assert exact_side == pytest.approx(19.986, abs=1e-3)
-    assert sizing.devices.integration_side == 19.99
-    capacitance = MIM_AREA * 19.99 * 19.99 + MIM_FRINGE * 4 * 19.99
+    assert exact_side == pytest.approx(18.086, abs=1e-3)
+    assert sizing.devices.integration_side == 18.09
+    capacitance = MIM_AREA * 18.09 * 18.09 + MIM_FRINGE * 4 * 18.09
     assert sizing.integration_capacitance == pytest.approx(capacitance, rel=1e-9)
-    assert sizing.integration_capacitance == pytest.approx(602.599e-15, rel=1e-6)
+    assert sizing.integration_capacitance == pytest.approx(493.767e-15, rel=1e-6)
 
-    # preamplifier 94.28 uV and latch 47.23 uV make 105.45 uV, 0.19997 LSB
+    # preamplifier 99.93 uV and latch 33.68 uV make 105.45 uV, 0.19996 LSB
     preamp = math.sqrt(4 * KT_HOT * GAMMA / (GM_ID * capacitance * swing))
-    total = math.sqrt(preamp**2 + scale_three**2)
+    total = math.sqrt(preamp**2 + scale_five**2)
     assert sizing.preamp_sigma == pytest.approx(preamp, rel=1e-6)
-    assert sizing.preamp_sigma == pytest.approx(94.283e-6, rel=1e-4)
+    assert sizing.preamp_sigma == pytest.approx(99.927e-6, rel=1e-4)
     assert sizing.sigma == pytest.approx(total, rel=1e-6)
     assert sizing.sigma_lsb == pytest.approx(total / LSB, rel=1e-6)
-    assert sizing.sigma_lsb == pytest.approx(0.19997, rel=1e-4)
+    assert sizing.sigma_lsb == pytest.approx(0.19996, rel=1e-4)
 
-    # 300 ns over 10 bits less 12 ns leaves 18 ns, a quarter of it to reach 0.39 V
+    # 300 ns over 10 bits less 12 ns leaves 18 ns, a quarter of it to reach 0.47 V at slow_hot
     window = 300e-9 / 10 - LOGIC_AND_SETTLING
     integration_time = INTEGRATION_SHARE * window
     assert sizing.window == pytest.approx(18e-9, rel=1e-9)
     assert sizing.integration_time == pytest.approx(4.5e-9, rel=1e-9)
-    side_current = capacitance * TAKEOVER_LEVEL / integration_time
-    assert sizing.side_current == pytest.approx(side_current, rel=1e-6)
-    assert sizing.tail_current == pytest.approx(2 * side_current, rel=1e-6)
-    assert sizing.tail_current == pytest.approx(104.45e-6, rel=1e-4)
+    hot = 2 * capacitance * TAKEOVER_LEVEL / integration_time
+    assert sizing.hot_tail_current == pytest.approx(hot, rel=1e-6)
+    assert sizing.hot_tail_current == pytest.approx(103.14e-6, rel=1e-4)
+
+    # 0.16 of the window, 2.88 ns, to reach 0.54 V at the slow-cold crossing
+    assert sizing.crossing_time == pytest.approx(2.88e-9, rel=1e-9)
+    crossing = 2 * capacitance * CROSSING_TAKEOVER_LEVEL / (CROSSING_SHARE * window)
+    assert sizing.crossing_tail_current == pytest.approx(crossing, rel=1e-6)
+    assert sizing.crossing_tail_current == pytest.approx(185.16e-6, rel=1e-4)
 
     assert sizing.binding == "noise at slow_hot, lowest 4x common mode"
+
+
+def test_tail_hand_calculation(sizing):
+    # highest 1x common mode, Cs 25 pF and Cr 17.5 pF against the 2.664 pF DAC
+    ccore = 2**BITS * square_mim(1.15) * (1 + TOP_PLATE_PARASITIC)
+    high = (25e-12 + 17.5e-12) / 2 / (25e-12 + 17.5e-12 + ccore + 2.5e-12) * 1.08
+    assert sizing.high_vcm == pytest.approx(high, rel=1e-6)
+    assert sizing.high_vcm == pytest.approx(0.481498, rel=1e-5)
+
+    # The committed table at slow_cold gives 10.789 and 8.9302 uA/um at 0.475 and 0.5 V, and at
+    # slow_hot 26.016 and 25.552 uA/um at 0.125 and 0.15 V.
+    crossing_density = 10.789e-6 + (high - 0.475) / 0.025 * (8.9302e-6 - 10.789e-6)
+    hot_density = 26.016e-6 + (sizing.vcm - 0.125) / 0.025 * (25.552e-6 - 26.016e-6)
+    assert crossing_density == pytest.approx(10.3058e-6, rel=1e-4)
+    assert hot_density == pytest.approx(25.9991e-6, rel=1e-4)
+
+    # the crossing asks for 17.97 um, the hot point for 3.97 um; 17.98 um in two fingers on a 20 nm step
+    assert sizing.crossing_tail_current / crossing_density == pytest.approx(17.967, abs=1e-3)
+    assert sizing.hot_tail_current / hot_density == pytest.approx(3.967, abs=1e-3)
+    assert sizing.tail_binding == "the slow-cold crossing at the highest 1x common mode"
+    assert (sizing.devices.tail_w, sizing.devices.tail_l, sizing.devices.tail_fingers) == (17.98, 0.5, 2)
+
+    # the drawn tail carries 467.46 uA at slow_hot, which keeps 1.41 uA/um in 165.77 um a side,
+    # drawn as 56 fingers of 2.97 um
+    assert sizing.tail_current == pytest.approx(17.98 * hot_density, rel=1e-6)
+    assert sizing.tail_current == pytest.approx(467.46e-6, rel=1e-4)
+    assert sizing.side_current / PAIR_DENSITY == pytest.approx(165.77, abs=0.01)
+    assert (sizing.devices.pair_w, sizing.devices.pair_fingers) == (166.32, 56)
+
+
+def test_operating_points(sizing):
+    points = {(item.point, item.common_mode): item for item in sizing.operating_points}
+    assert len(points) == 8
+    assert {point for point, _ in points} == {"tt", "slow_hot", "fast_cold", "slow_cold"}
+
+    # the point that sets the tail carries the current it asked for, within the drawn width's step
+    crossing = points[("slow_cold", "highest 1x")]
+    assert crossing.tail_current == pytest.approx(sizing.crossing_tail_current, rel=2e-3)
+    hot = points[("slow_hot", "lowest 4x")]
+    assert hot.tail_current == pytest.approx(sizing.tail_current, rel=1e-9)
+    assert hot.pair_density == pytest.approx(hot.tail_current / 2 / 166.32, rel=1e-9)
+    assert hot.pair_density == pytest.approx(1.4053e-6, rel=1e-4)
+
+    # common modes are shares of each point's supply
+    assert points[("tt", "lowest 4x")].vcm == pytest.approx(sizing.vcm / 1.08 * 1.2, rel=1e-9)
+    assert points[("fast_cold", "highest 1x")].vcm == pytest.approx(sizing.high_vcm / 1.08 * 1.32, rel=1e-9)
+
+    # the most current at fast_cold and the lowest common mode, the least at the crossing
+    assert max(points.values(), key=lambda item: item.tail_current) is points[("fast_cold", "lowest 4x")]
+    assert min(points.values(), key=lambda item: item.tail_current) is crossing
 
 
 def test_sigma_functions_at_one_point():
     # 1 pF at 27 C, and scale 2 at -40 C
     kt = BOLTZMANN * 300.15
     assert comparator.preamp_sigma(27.0, 1e-12) == pytest.approx(
-        math.sqrt(4 * kt * 1.24 / (16.1 * 1e-12 * (5.09 / 16.1))), rel=1e-9
+        math.sqrt(4 * kt * 1.24 / (16.1 * 1e-12 * (5.53 / 16.1))), rel=1e-9
     )
     kt = BOLTZMANN * 233.15
-    assert comparator.latch_sigma(-40.0, 2) == pytest.approx(math.sqrt(kt / 63.4e-15) / 5.09, rel=1e-9)
+    assert comparator.latch_sigma(-40.0, 2) == pytest.approx(math.sqrt(kt / 63.4e-15) / 5.53, rel=1e-9)
 
 
 # COMPARATOR JUST PAST THE LIMIT
@@ -296,21 +359,21 @@ def test_sigma_functions_at_one_point():
 def test_one_step_smaller_mim_misses_the_budget(sizing):
     assert sizing.sigma <= sizing.target_sigma
 
-    # 19.98 um gives 602.00 fF, under the 602.37 fF needed
-    side = 19.99 - 2 * GRID
+    # 18.08 um gives 493.22 fF, under the 493.56 fF needed
+    side = 18.09 - 2 * GRID
     capacitance = MIM_AREA * side * side + MIM_FRINGE * 4 * side
-    assert capacitance == pytest.approx(601.997e-15, rel=1e-6)
+    assert capacitance == pytest.approx(493.222e-15, rel=1e-6)
     preamp = math.sqrt(4 * KT_HOT * GAMMA / (GM_ID * capacitance * (TAKEOVER_GAIN / GM_ID)))
-    latch = math.sqrt(KT_HOT / (3 * LATCH_UNIT)) / TAKEOVER_GAIN
+    latch = math.sqrt(KT_HOT / (5 * LATCH_UNIT)) / TAKEOVER_GAIN
     assert math.hypot(preamp, latch) > 0.2 * LSB
     assert comparator.preamp_sigma(125.0, capacitance) == pytest.approx(preamp, rel=1e-9)
 
 
-# At scale 1 the latch gives 81.81 uV. The noise capacitance reaches the 2.168 fF of the smallest MIM
-# at a budget of sqrt(4 kT gamma / (5.09 x 2.168 fF) + latch^2), 2.9849 LSB.
-LATCH_AT_ONE = math.sqrt(KT_HOT / LATCH_UNIT) / TAKEOVER_GAIN
+# A loose budget still gets the latch of five units, 33.68 uV. The noise capacitance reaches the
+# 2.168 fF of the smallest MIM at a budget of sqrt(4 kT gamma / (5.53 x 2.168 fF) + latch^2), 2.8606 LSB.
+LATCH_AT_FIVE = math.sqrt(KT_HOT / (5 * LATCH_UNIT)) / TAKEOVER_GAIN
 KIT_MINIMUM_BUDGET = math.sqrt(4 * KT_HOT * GAMMA / (GM_ID * (TAKEOVER_GAIN / GM_ID) * square_mim(1.15))
-                               + LATCH_AT_ONE**2) / LSB
+                               + LATCH_AT_FIVE**2) / LSB
 
 
 @pytest.mark.parametrize(
@@ -323,9 +386,9 @@ KIT_MINIMUM_BUDGET = math.sqrt(4 * KT_HOT * GAMMA / (GM_ID * (TAKEOVER_GAIN / GM
     ids=["noise_past", "kit_minimum_past", "very_loose"],
 )
 def test_comparator_binding_for_loose_budget(spec, kit, budget, binding, side):
-    assert KIT_MINIMUM_BUDGET == pytest.approx(2.9849, rel=1e-4)
+    assert KIT_MINIMUM_BUDGET == pytest.approx(2.8606, rel=1e-4)
     loose = comparator.size_comparator(with_budget(spec, comparator_noise_lsb=budget), kit)
-    assert loose.latch_scale == 1
+    assert loose.latch_scale == LATCH_SCALE_MIN
     assert loose.binding == binding
     assert loose.devices.integration_side == side
     assert loose.sigma <= loose.target_sigma
@@ -404,32 +467,36 @@ def test_narrowest_finger(kit):
     assert kit.narrowest_finger == 0.3
 
 
-def test_one_bit_clamps_pair_and_tail(spec, kit):
-    # 2.168 fF charged to 0.39 V in a quarter of 288 ns takes 11.7 nA a side
+def test_one_bit_clamps_the_tail(spec, kit):
+    # 2.168 fF charged to 0.54 V in 0.16 of 288 ns at the crossing takes 50.8 nA, a tail of 0.01 um;
+    # the narrowest tail then carries 3.08 uA a side at slow_hot, which the pair takes in 2.2 um
     one = replace(spec, adc=replace(spec.adc, bits=1, thermometer_bits=0))
     sizing = comparator.size_comparator(one, kit)
     assert sizing.window == pytest.approx(288e-9, rel=1e-9)
-    assert sizing.side_current == pytest.approx(square_mim(1.15) * TAKEOVER_LEVEL / 72e-9, rel=1e-6)
-    assert sizing.devices.pair_w == 0.6 and sizing.devices.pair_fingers == 2
+    assert sizing.crossing_tail_current == pytest.approx(
+        2 * square_mim(1.15) * CROSSING_TAKEOVER_LEVEL / (CROSSING_SHARE * 288e-9), rel=1e-6)
     assert sizing.devices.tail_w == 0.3 and sizing.devices.tail_fingers == 1
-    assert [clamp.split(":")[0] for clamp in sizing.clamps] == ["pair", "tail"]
+    assert [clamp.split(":")[0] for clamp in sizing.clamps] == ["tail"]
+    assert sizing.side_current == pytest.approx(3.0812e-6, rel=1e-4)
+    assert sizing.devices.pair_w == 2.2 and sizing.devices.pair_fingers == 2
 
 
 def test_default_clamps_nothing(sizing):
     assert sizing.clamps == ()
-    assert sizing.devices.tail_fingers == sizing.devices.cross_fingers == sizing.devices.precharge_fingers == 1
+    assert sizing.devices.tail_fingers == 2
+    assert sizing.devices.cross_fingers == sizing.devices.precharge_fingers == 1
     assert sizing.devices.integration_count == 1
 
 
 def test_latch_scale_for_a_tight_budget(spec, kit):
-    # 0.05 LSB leaves 13.18 uV to the latch, kT / (31.7 fF (13.18 uV x 5.09)^2) = 38.51 units, so 39
+    # 0.05 LSB leaves 13.18 uV to the latch, kT / (31.7 fF (13.18 uV x 5.53)^2) = 32.63 units, so 33
     tight = comparator.size_comparator(with_budget(spec, comparator_noise_lsb=0.05), kit)
     allowed = 0.5 * 0.05 * LSB
     exact = KT_HOT / (LATCH_UNIT * (allowed * TAKEOVER_GAIN) ** 2)
-    assert exact == pytest.approx(38.51, abs=0.01)
-    assert tight.latch_scale == math.ceil(exact) == 39
-    assert comparator.latch_sigma(125.0, 38) > allowed >= comparator.latch_sigma(125.0, 39)
-    assert tight.devices.cross_n_w == 39.0 and tight.devices.cross_fingers == 4
+    assert exact == pytest.approx(32.63, abs=0.01)
+    assert tight.latch_scale == math.ceil(exact) == 33
+    assert comparator.latch_sigma(125.0, 32) > allowed >= comparator.latch_sigma(125.0, 33)
+    assert tight.devices.cross_n_w == 33.0 and tight.devices.cross_fingers == 4
 
 
 # MIM AREA OF THE BLOCK
@@ -450,8 +517,8 @@ def test_mim_area_hand_calculation(spec, kit):
     assert areas["attenuation"] == pytest.approx(2 * (26.15 + 52.36) * 67.72, rel=1e-9)
 
     # the comparator's MIMs as drawn
-    assert areas["comparator"] == pytest.approx(2 * 19.99**2, rel=1e-9)
-    assert sum(areas.values()) == pytest.approx(26222.18, abs=0.01)
+    assert areas["comparator"] == pytest.approx(2 * 18.09**2, rel=1e-9)
+    assert sum(areas.values()) == pytest.approx(26077.48, abs=0.01)
 
 
 def with_area_limit(spec, area):
@@ -465,9 +532,9 @@ def test_area_bound(spec, kit, margin, refused):
     if not refused:
         assert block.size_block(limited, kit).total_mim_area_um2 == floor
         return
-    with pytest.raises(BoundError, match=r"^limits.area_um2_max: the MIMs alone need 26,222 um2 \(Cr banks 11,647, "
-                                         r"core DAC 3,143, attenuation 10,633, comparator 799\), above the "
-                                         r"specification's 26,222 um2; the DAC unit is 1.322 um2, bound by kit "
+    with pytest.raises(BoundError, match=r"^limits.area_um2_max: the MIMs alone need 26,077 um2 \(Cr banks 11,647, "
+                                         r"core DAC 3,143, attenuation 10,633, comparator 654\), above the "
+                                         r"specification's 26,077 um2; the DAC unit is 1.322 um2, bound by kit "
                                          r"minimum MIM$"):
         block.size_block(limited, kit)
 

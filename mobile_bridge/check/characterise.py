@@ -13,6 +13,7 @@ from ..kit import KitError, load_kit
 from ..netlist.comparator import comparator_circuit
 from ..sizing import cdac as cdac_sizing
 from ..sizing import comparator
+from ..sizing import tail as tail_table
 from ..spec import SpecError, load_spec
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -20,6 +21,9 @@ BENCHES = Path("benches/characterise")
 SPEC = Path("specs/cdc.toml")
 NETLIST = "comparator.spice"
 COMMAND = "python3 -m mobile_bridge.check.characterise netlist"
+TABLE_COMMAND = "python3 -m mobile_bridge.check.characterise table"
+TAIL_DECK = "tail.sp"
+TAIL_LENGTH = 0.5  # as drawn in the tail deck
 SPICEINIT = "libs.tech/ngspice/.spiceinit"
 TIMEOUT = 600
 TOLERANCE = 0.05
@@ -33,7 +37,7 @@ FIGURES = {
     "pair.sp": ("pair_current_density", "pair_gm_id", "pair_vsg", "pair_density_at_gm_id_16"),
     "pair_noise.sp": ("pair_drain_current", "pair_noise_gm_id", "pair_gamma_at_10mhz",
                       "pair_gamma_at_100mhz", "pair_flicker_corner", "pair_gamma"),
-    "tail.sp": ("tail_current", "tail_current_density"),
+    "crossing.sp": ("crossing_takeover_delay", "crossing_resolve", "crossing_takeover_level"),
     "takeover.sp": ("takeover_gain", "takeover_input_offset", "takeover_input", "takeover_delay",
                     "takeover_dp", "takeover_dn", "takeover_level", "end_dp", "end_dn", "end_level"),
     "driver.sp": ("driver_n_ohm_um", "driver_p_ohm_um"),
@@ -50,7 +54,7 @@ CONSTANTS = {
         "pair_vsg": "PAIR_VSG",
     },
     "pair_noise.sp": {"pair_gamma": "PAIR_GAMMA"},
-    "tail.sp": {"tail_current_density": "TAIL_CURRENT_DENSITY"},
+    "crossing.sp": {"crossing_takeover_level": "CROSSING_TAKEOVER_LEVEL"},
     "takeover.sp": {
         "takeover_gain": "TAKEOVER_GAIN",
         "takeover_level": "TAKEOVER_LEVEL",
@@ -64,6 +68,10 @@ CONSTANTS = {
 MODULES = {"driver.sp": cdac_sizing}
 
 LINE = re.compile(r"^\s*([a-z][a-z0-9_]*)\s*=(.*)$")
+TAIL_LINE = re.compile(r"^tail_(common_mode|current_density)_([0-9]+)$")
+
+# Every deck that `run` knows, the tail table's deck last
+DECKS = tuple(FIGURES) + (TAIL_DECK,)
 
 
 class CharacteriseError(Exception):
@@ -149,7 +157,51 @@ def parse_figures(deck, text):
     return found
 
 
+def parse_tail(text, point):
+    """Common modes and tail densities of one run of the tail deck, index by index."""
+    columns = {"common_mode": {}, "current_density": {}}
+    for line in text.splitlines():
+        match = LINE.match(line)
+        if not match:
+            continue
+        name = TAIL_LINE.match(match.group(1))
+        if not name:
+            continue
+        column, index = columns[name.group(1)], int(name.group(2))
+        try:
+            number = float(match.group(2))
+        except ValueError:
+            raise CharacteriseError(f"{TAIL_DECK} at {point}: {match.group(1)} is not a number: "
+                                    f"{line.strip()!r}") from None
+        if not math.isfinite(number):
+            raise CharacteriseError(f"{TAIL_DECK} at {point}: {match.group(1)} is not finite")
+        if index in column:
+            raise CharacteriseError(f"{TAIL_DECK} at {point}: {match.group(1)} printed twice")
+        column[index] = number
+    grid, currents = columns["common_mode"], columns["current_density"]
+    if not grid or sorted(grid) != list(range(len(grid))) or sorted(currents) != sorted(grid):
+        raise CharacteriseError(f"{TAIL_DECK} at {point}: the common modes and currents do not pair up "
+                                f"index by index from 0")
+    return [grid[index] for index in range(len(grid))], [currents[index] for index in range(len(grid))]
+
+
+def compare_tail(results, table):
+    """Each entry of a fresh tail run against the committed table."""
+    comparisons = []
+    for point in table.points:
+        grid, currents = results[point.name]
+        if len(grid) != len(table.common_mode_v) or any(
+                abs(fresh - kept) > 1e-9 for fresh, kept in zip(grid, table.common_mode_v)):
+            raise CharacteriseError(f"{TAIL_DECK} at {point.name}: its common modes differ from the table's")
+        for vcm, kept, fresh in zip(grid, point.density, currents):
+            comparisons.append(Comparison(f"{point.name} at {vcm:.3f} V", f"tail {point.name} {vcm:.3f} V",
+                                          kept, fresh))
+    return comparisons
+
+
 def compare(deck, figures):
+    if deck == TAIL_DECK:
+        return compare_tail(figures, tail_table.read_tail_table())
     return [
         Comparison(figure, constant, getattr(MODULES.get(deck, comparator), constant), figures[figure])
         for figure, constant in CONSTANTS[deck].items()
@@ -174,8 +226,8 @@ def check_latch(figures, sizing):
 
 # RUNS
 
-def run_deck(deck, folder, kit):
-    """Run one deck in folder beside the kit's .spiceinit and the probe netlist."""
+def run_deck(deck, folder, kit, corner=None):
+    """Run one deck in folder beside the kit's .spiceinit and the probe netlist, and corner.spice if given."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     try:
@@ -185,6 +237,8 @@ def run_deck(deck, folder, kit):
     (folder / ".spiceinit").write_text(spiceinit + "set num_threads=1\n")
     for name in (deck, NETLIST):
         shutil.copy(ROOT / BENCHES / name, folder / name)
+    if corner is not None:
+        (folder / "corner.spice").write_text(corner)
 
     environment = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(kit.root.parent), OMP_NUM_THREADS="1")
     try:
@@ -197,7 +251,17 @@ def run_deck(deck, folder, kit):
     (folder / f"{Path(deck).stem}.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0:
         raise CharacteriseError(f"{deck}: ngspice ended with status {result.returncode}")
-    return parse_figures(deck, result.stdout)
+    return result.stdout
+
+
+def run_tail(folder, kit):
+    """The tail deck at every point of the table, as common modes and densities by point."""
+    results = {}
+    for name, process, vdd, temp_c in tail_table.POINTS:
+        corner = f".lib cornerMOSlv.lib mos_{process}\n.temp {temp_c:g}\n.param supply={vdd:g}\n"
+        text = run_deck(TAIL_DECK, Path(folder) / name, kit, corner)
+        results[name] = parse_tail(text, name)
+    return results
 
 
 def characterise(decks, folder):
@@ -208,7 +272,10 @@ def characterise(decks, folder):
 
     results = {}
     for deck in decks:
-        figures = run_deck(deck, folder, kit)
+        if deck == TAIL_DECK:
+            results[deck] = run_tail(folder, kit)
+            continue
+        figures = parse_figures(deck, run_deck(deck, folder, kit))
         if deck == "latch_noise.sp":
             check_latch(figures, sizing)
         results[deck] = figures
@@ -219,6 +286,10 @@ def report(results):
     lines = []
     for deck, figures in results.items():
         lines.append(f"{deck}")
+        if deck == TAIL_DECK:
+            for point, (grid, currents) in figures.items():
+                lines += [f"  {point} {vcm:.3f} V = {value * 1e6:.5g} uA/um" for vcm, value in zip(grid, currents)]
+            continue
         lines += [f"  {name} = {value:.6g}" for name, value in figures.items()]
     lines += ["", f"{'constant':24} {'sizing':>10} {'deck':>10} {'change':>8}"]
     for deck, figures in results.items():
@@ -232,17 +303,31 @@ def report(results):
     return "\n".join(lines)
 
 
+def write_table(scratch=None):
+    kit = load_kit(load_spec(ROOT / SPEC).block.kit)
+    with tempfile.TemporaryDirectory() as temporary:
+        results = run_tail(scratch or temporary, kit)
+    grids = {tuple(grid) for grid, _ in results.values()}
+    if len(grids) != 1:
+        raise CharacteriseError(f"{TAIL_DECK}: the points swept different common modes")
+    currents = {name: values for name, (_, values) in results.items()}
+    text = tail_table.table_text(kit.name, TAIL_LENGTH, grids.pop(), currents, TABLE_COMMAND)
+    tail_table.TAIL_TABLE.write_text(text)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m mobile_bridge.check.characterise")
     commands = parser.add_subparsers(dest="command", required=True)
     commands.add_parser("netlist", help=f"write {BENCHES / NETLIST} from the sizing")
+    table = commands.add_parser("table", help=f"run {TAIL_DECK} and write {tail_table.TAIL_TABLE.name}")
+    table.add_argument("--scratch", help="folder for the runs, a temporary one if not given")
     run = commands.add_parser("run", help="run the decks and compare them with the sizing constants")
-    run.add_argument("decks", nargs="*", help=f"some of {', '.join(FIGURES)}; all if none is given")
+    run.add_argument("decks", nargs="*", help=f"some of {', '.join(DECKS)}; all if none is given")
     run.add_argument("--scratch", help="folder for the runs, a temporary one if not given")
     arguments = parser.parse_args(argv)
 
-    decks = getattr(arguments, "decks", None) or list(FIGURES)
-    unknown = [deck for deck in decks if deck not in FIGURES]
+    decks = getattr(arguments, "decks", None) or list(DECKS)
+    unknown = [deck for deck in decks if deck not in DECKS]
     if unknown:
         parser.error(f"no deck {', '.join(unknown)}")
 
@@ -252,12 +337,15 @@ def main(argv=None):
             sizing = comparator.size_comparator(spec, load_kit(spec.block.kit))
             (ROOT / BENCHES / NETLIST).write_text(netlist_text(sizing))
             return 0
+        if arguments.command == "table":
+            write_table(arguments.scratch)
+            return 0
         if arguments.scratch:
             results = characterise(decks, arguments.scratch)
         else:
             with tempfile.TemporaryDirectory() as folder:
                 results = characterise(decks, folder)
-    except (CharacteriseError, SpecError, KitError, OSError) as error:
+    except (CharacteriseError, SpecError, KitError, OSError, tail_table.TailTableError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 2
 

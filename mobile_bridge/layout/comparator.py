@@ -39,19 +39,19 @@ def comparator_placement(circuit):
     if pair.fingers % 2 == 0:
         half = pair.fingers // 2
         left = [Slot("pair_n", half), Slot("pair_p", half)]
-        right = [Slot("pair_p", half, mirror=True), Slot("pair_n", half, mirror=True)]
+        right_pair = [Slot("pair_p", half, mirror=True), Slot("pair_n", half, mirror=True)]
     else:
         left = [Slot("pair_p")]
-        right = [Slot("pair_n", mirror=True)]
+        right_pair = [Slot("pair_n", mirror=True)]
 
     # The clock inverter, the tail enable and the hold device have no partner, so a finger of each
     # sits on either side of the axis, which keeps CLK, CLKB, TAILG and HOLD symmetric about it
     pmos_halves = ["enable_up_c", "clock_up"]
     nmos_halves = ["hold", "enable_down_c", "clock_down"]
 
-    left = [Slot(name, 1) for name in pmos_halves] + left + [Slot(first) for first, _ in pmos_pairs]
-    right = [Slot(name, 1, mirror=True) for name in pmos_halves] + right
-    right += [Slot(second, mirror=True) for _, second in pmos_pairs]
+    left = [Slot(name, 1) for name in pmos_halves] + [Slot(first) for first, _ in pmos_pairs] + left
+    right = [Slot(name, 1, mirror=True) for name in pmos_halves] + [Slot(second, mirror=True) for _, second in pmos_pairs]
+    right += right_pair
     pmos = Row(left=tuple(reversed(left)), middle=Slot("tail"), right=tuple(right))
 
     left = [Slot(name, 1) for name in nmos_halves] + [Slot(first) for first, _ in nmos_pairs]

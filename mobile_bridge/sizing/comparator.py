@@ -5,6 +5,7 @@ from ..spec import BoundError
 from . import bridge, dac
 from .comparator_devices import ComparatorDevices
 from .physics import BOLTZMANN, kelvin
+from .tail import TAIL_TABLE, TailTableError, read_tail_table
 
 # DEVICE FACTS AT SLOW_HOT
 #
@@ -15,22 +16,23 @@ PAIR_GM_ID = 16.1               # gm/ID at the current density below
 PAIR_CURRENT_DENSITY = 1.41e-6  # A per um of width
 PAIR_VSG = 0.51                 # V at that density, 0.45 V source to body
 PAIR_GAMMA = 1.24               # white drain noise 4 kT gamma gm from .noise at that point
-TAIL_CURRENT_DENSITY = 13.7e-6  # A per um of a 1 um long PMOS, gate at VSS, 0.45 V across it
 
 # LATCH FACTS AT SLOW_HOT
 #
 # The latch takes over when the preamplifier outputs reach about an NMOS threshold. Its gain
 # from the comparator input to the latch input, found by offset referral (an offset in series
-# with one latch gate, bisected against the input), is 5.09; divided by gm/ID it gives the
-# effective integration swing. The latch's own noise behaves as kT on an effective capacitance
-# that grows with the latch scale, 31.7 fF a unit at scale 3, from the kit's channel noise of the
-# six latch devices summed over a linearised decision. The unit value falls as the latch grows
-# (28.3 fF at scale 4 and 26.4 fF at scale 5 in earlier runs of the deck), so it holds only at
-# the scale the sizing picks. The sum leaves out 1/f noise, which the noise bench will include.
-TAKEOVER_GAIN = 5.09
+# with one latch gate, bisected against the input), is 5.53; divided by gm/ID it gives the
+# effective integration swing. Gain and levels were read by takeover.sp on the comparator that
+# these values size, and they move with the tail current, since a faster preamplifier carries DP
+# and DN further before the latch answers. The latch's own noise behaves as kT on an effective
+# capacitance that grows with the latch scale, 31.7 fF a unit at scale 3, from the kit's channel
+# noise of the six latch devices summed over a linearised decision. The unit value falls as the
+# latch grows (28.3 fF at scale 4 and 26.4 fF at scale 5 in earlier runs of the deck), so it holds
+# only at scale 3. The sum leaves out 1/f noise, which the noise bench will include.
+TAKEOVER_GAIN = 5.53
 LATCH_UNIT_CAPACITANCE = 31.7e-15
-TAKEOVER_LEVEL = 0.39           # V on DP and DN when the latch starts to pull QP and QN
-END_LEVEL = 0.556               # V on DP and DN when the released tail stops them
+TAKEOVER_LEVEL = 0.47           # V on DP and DN when the latch starts to pull QP and QN
+END_LEVEL = 0.748               # V on DP and DN when the released tail stops them
 
 # TIMING
 #
@@ -41,8 +43,30 @@ END_LEVEL = 0.556               # V on DP and DN when the released tail stops th
 LOGIC_AND_SETTLING = 12e-9
 INTEGRATION_SHARE = 0.25
 
+# CROSSING
+#
+# The tail has its least headroom at the highest 1x common mode with ss devices at 1.08 V and
+# -40 C, the slow-cold crossing, where the cold pair's source-gate voltage leaves the tail in triode.
+# The tail table (tail.toml, from benches/characterise/tail.sp) gives the tail's current there and
+# at the lowest 4x common mode at slow_hot, and the wider of the two tails that each point needs is
+# drawn. The latch takes over later when cold, at 0.54 V on DP and DN (crossing.sp).
+#
+# The share is what the cell needs, not what the MIM alone suggests. By the MIM, 0.16 of the window
+# is 2.9 ns to take-over, where crossing.sp finds 4.8 ns on the schematic, since the tail node
+# charges first, the pair's drains load DP and DN and the tail current falls as they rise. The
+# extracted cell on the 1x top plates then resolves 0.1 LSB in 7.8 ns (offset bench), inside half
+# the window.
+CROSSING_TAKEOVER_LEVEL = 0.54
+CROSSING_SHARE = 0.16
+CROSSING = "slow_cold"
+
 # Latch noise may take a quarter of the noise power, the preamplifier the rest.
 LATCH_SHARE = 0.25
+
+# The latch is drawn at five units at least, more than its noise share needs at the default
+# specification, for speed at the crossing. On the extracted cell on the 1x top plates at ss, 1.08 V
+# and -40 C, READY followed DP's 0.5 V by 2.7 ns with three units and by 2.2 ns with five.
+LATCH_SCALE_MIN = 5
 
 MIN_PAIR_FINGER = 3.0
 
@@ -71,6 +95,12 @@ class ComparatorSizing:
     integration_capacitance: float
     noise_capacitance: float
     headroom: float
+    high_vcm: float
+    crossing_time: float
+    hot_tail_current: float
+    crossing_tail_current: float
+    tail_binding: str
+    operating_points: tuple
     side_current: float
     tail_current: float
     energy: float
@@ -99,7 +129,17 @@ def latch_sigma(temp_c, scale, gain=TAKEOVER_GAIN):
     return math.sqrt(BOLTZMANN * kelvin(temp_c) / capacitance) / gain
 
 
-def size_comparator(spec, kit):
+@dataclass(frozen=True)
+class OperatingPoint:
+    """Tail current and the pair's current density at one point of the tail table and one common mode."""
+    point: str
+    common_mode: str
+    vcm: float
+    tail_current: float
+    pair_density: float
+
+
+def size_comparator(spec, kit, table=TAIL_TABLE):
     hot = max(spec.corners, key=lambda corner: corner.temp_c)
     vdda = spec.supply.vdd_min
     sensitivity = max(spec.adc.sensitivities)
@@ -118,6 +158,7 @@ def size_comparator(spec, kit):
     scale = max(1, math.ceil(round(exact, 9)))
     while latch_sigma(hot.temp_c, scale) > latch_allowed:
         scale += 1
+    scale = max(scale, LATCH_SCALE_MIN)
     latch = latch_sigma(hot.temp_c, scale)
     preamp_allowed = math.sqrt(target ** 2 - latch ** 2)
     swing = TAKEOVER_GAIN / PAIR_GM_ID
@@ -140,22 +181,46 @@ def size_comparator(spec, kit):
             f"settling, {spec.adc.bits * LOGIC_AND_SETTLING * 1e9:g} ns in all")
     window = window_ps * 1e-12
     integration_time = INTEGRATION_SHARE * window
-    side_current = capacitance * TAKEOVER_LEVEL / integration_time
-    tail_current = 2 * side_current
+    crossing_time = CROSSING_SHARE * window
     headroom = vdda - (vcm + PAIR_VSG)
 
+    # TAIL
+    # Each point asks for the current that charges both sides to its take-over level in its time.
+    # Common modes are looked up as shares of the supply, since the table's points sit at the
+    # kit's supply extremes.
+    tail = _tail_table(table, kit)
+    low_share = vcm / vdda
+    high_vcm = bridge.highest_common_mode(spec, min(spec.adc.sensitivities) * ccore, vdda).vcm
+    high_share = high_vcm / vdda
+    hot_needed = 2 * capacitance * TAKEOVER_LEVEL / integration_time
+    crossing_needed = 2 * capacitance * CROSSING_TAKEOVER_LEVEL / crossing_time
+    hot_density = _density(tail, "slow_hot", low_share)
+    crossing_density = _density(tail, CROSSING, high_share)
+    if crossing_density <= 0:
+        raise BoundError(
+            f"bridge: the highest 1x common mode of {high_vcm:.3f} V leaves the tail no current at the "
+            f"slow-cold crossing (ss, {vdda:g} V, -40 C)")
+    hot_w, crossing_w = hot_needed / hot_density, crossing_needed / crossing_density
+    tail_binding = "slow_hot at the lowest 4x common mode"
+    if crossing_w > hot_w:
+        tail_binding = "the slow-cold crossing at the highest 1x common mode"
+
     # DEVICES
+    # The pair keeps its current density at slow_hot and the lowest 4x common mode, whichever point
+    # sets the tail, so that gm / ID and the noise stay where the noise sizing put them.
     clamps = []
     narrowest = kit.narrowest_finger
+    tail_w, tail_fingers = _fingers("tail", _grid(max(hot_w, crossing_w)), narrowest, clamps)
+    tail_current = tail_w * hot_density
+    side_current = tail_current / 2
     pair_w = _grid(side_current / PAIR_CURRENT_DENSITY)
     pair_fingers = 2 * max(1, math.ceil(pair_w / MIN_PAIR_FINGER / 2))
     pair_w, pair_fingers = _fingers("pair", pair_w, narrowest, clamps, pair_fingers)
-    tail_w, tail_fingers = _fingers("tail", _grid(tail_current / TAIL_CURRENT_DENSITY), narrowest, clamps)
     cross_w, cross_fingers = _fingers("cross", 1.0 * scale, narrowest, clamps)
     precharge_w, precharge_fingers = _fingers("precharge", max(0.5, _grid(scale / 3)), narrowest, clamps)
 
     devices = ComparatorDevices(
-        tail_w=tail_w, tail_l=1.0, tail_fingers=tail_fingers,
+        tail_w=tail_w, tail_l=tail.tail_l_um, tail_fingers=tail_fingers,
         hold_w=1.0, hold_l=0.13,
         pair_w=pair_w, pair_l=0.13, pair_fingers=pair_fingers,
         clear_w=1.0, clear_l=0.13,
@@ -167,6 +232,15 @@ def size_comparator(spec, kit):
         logic_n_w=0.5, logic_p_w=1.0, logic_l=0.13,
     )
 
+    # CURRENT AND DENSITY AT EVERY POINT
+    shares = (("lowest 4x", low_share), ("highest 1x", high_share))
+    operating = []
+    for point in tail.points:
+        for common_mode, share in shares:
+            current = tail_w * _density(tail, point.name, share)
+            operating.append(OperatingPoint(point=point.name, common_mode=common_mode, vcm=share * point.vdd,
+                                            tail_current=current, pair_density=current / 2 / pair_w))
+
     # both sides charge on past the take-over level until the resolved latch releases the tail
     energy = 2 * capacitance * END_LEVEL * vdda
     return ComparatorSizing(
@@ -175,9 +249,25 @@ def size_comparator(spec, kit):
         swing=swing, preamp_sigma=preamp_sigma(hot.temp_c, capacitance), latch_sigma=latch,
         latch_scale=scale, latch_capacitance=scale * LATCH_UNIT_CAPACITANCE,
         integration_capacitance=capacitance, noise_capacitance=noise_c, headroom=headroom,
+        high_vcm=high_vcm, crossing_time=crossing_time, hot_tail_current=hot_needed,
+        crossing_tail_current=crossing_needed, tail_binding=tail_binding, operating_points=tuple(operating),
         side_current=side_current, tail_current=tail_current, energy=energy, binding=binding,
         clamps=tuple(clamps), devices=devices,
     )
+
+
+def _tail_table(path, kit):
+    tail = read_tail_table(path)
+    if tail.kit != kit.name:
+        raise TailTableError(f"{path}: the tail table was read on {tail.kit}, not on {kit.name}")
+    return tail
+
+
+def _density(tail, point, share):
+    try:
+        return tail.density(point, share)
+    except TailTableError as error:
+        raise BoundError(str(error)) from None
 
 
 def _fingers(name, width, narrowest, clamps, fingers=None):

@@ -2,6 +2,7 @@ from dataclasses import fields
 
 from . import cdac as cdac_sizing
 from . import dac
+from .comparator import CROSSING_TAKEOVER_LEVEL, PAIR_CURRENT_DENSITY, PAIR_GM_ID, TAKEOVER_LEVEL
 
 
 def sizing_report(spec, kit, block, command):
@@ -59,6 +60,9 @@ def sizing_report(spec, kit, block, command):
         f"| tail current | {comparator.tail_current * 1e6:.4g} uA |",
         f"| energy a decision, estimate | {comparator.energy * 1e12:.3g} pJ |",
         "",
+    ]
+    lines += _tail(comparator)
+    lines += [
         "## Comparator devices",
         "",
         "| size | value |",
@@ -135,6 +139,34 @@ def _cdac(kit, cdac):
                          f"{item.switch_fingers} |")
         lines += [""]
     return lines
+
+
+def _tail(comparator):
+    devices = comparator.devices
+    lines = [
+        "## Tail and input pair",
+        "",
+        f"The tail's gate sits at VSS while the comparator integrates, so its current follows the headroom that "
+        f"the pair leaves it. Two points ask for a tail. At slow_hot and the lowest 4x common mode both sides "
+        f"must reach take-over ({TAKEOVER_LEVEL:g} V) in {comparator.integration_time * 1e9:.2g} ns, "
+        f"{comparator.hot_tail_current * 1e6:.4g} uA. At the slow-cold crossing (ss, 1.08 V, -40 C) and the "
+        f"highest 1x common mode of {comparator.high_vcm:.3f} V they must reach the cold take-over "
+        f"({CROSSING_TAKEOVER_LEVEL:g} V) in {comparator.crossing_time * 1e9:.2g} ns, "
+        f"{comparator.crossing_tail_current * 1e6:.4g} uA. The tail is drawn "
+        f"{devices.tail_w:g} um wide and {devices.tail_l:g} um long for the wider of the two, set by "
+        f"{comparator.tail_binding}. The pair is then widened to "
+        f"{devices.pair_w:g} um a side so that its current density at slow_hot and the lowest 4x common mode "
+        f"stays at {PAIR_CURRENT_DENSITY * 1e6:g} uA/um, where gm / ID is {PAIR_GM_ID:g}.",
+        "",
+        "Currents from the tail table, with the pair's drains at 0.2 V:",
+        "",
+        "| point | common mode | Vcm (V) | tail current (uA) | pair density (uA/um) |",
+        "|---|---|---|---|---|",
+    ]
+    for item in comparator.operating_points:
+        lines.append(f"| {item.point} | {item.common_mode} | {item.vcm:.3f} | {item.tail_current * 1e6:.4g} | "
+                     f"{item.pair_density * 1e6:.3g} |")
+    return lines + [""]
 
 
 def _mims(devices):

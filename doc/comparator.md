@@ -21,9 +21,35 @@ HOLD and CLK are never high together, since that would turn on both the tail and
 
 ## Sizing
 
-The noise equation is solved at slow_hot and the lowest common mode of the 4x setting, where the pair has the least gm / ID headroom. The sizing counts the latch's noise as kT on an effective latch capacitance, referred to the input through the gain of 5.09 from the comparator input to the latch input at take-over (second review, case 2). It scales the latch until the latch takes a quarter of the noise power, then sizes the integration capacitors from the rest. The device facts it uses come from the decks in `benches/characterise/`.
+The noise equation is solved at slow_hot and the lowest common mode of the 4x setting, where the pair has the least gm / ID headroom. The sizing counts the latch's noise as kT on an effective latch capacitance, referred to the input through the gain of 5.53 from the comparator input to the latch input at take-over (second review, case 2). It scales the latch until the latch takes a quarter of the noise power, draws it at five units at least, and sizes the integration capacitors from the rest. The device facts it uses come from the decks in `benches/characterise/`.
 
-At the default specification this gives 603 fF a side for 0.200 LSB at slow_hot, a latch of three units and 104 uA of tail current.
+At the default specification this gives 494 fF a side for 0.200 LSB at slow_hot, a latch of five units where the noise needs three, a tail 17.98 um wide and 0.5 um long, and a pair of 166.3 um a side. The tail carries 467 uA at slow_hot and the lowest 4x common mode.
+
+### Tail and the slow-cold crossing
+
+The tail's gate sits at VSS while the comparator integrates, so the tail is a switch whose current follows the headroom that the pair leaves it, VDDA less the common mode and the pair's source-gate voltage. The headroom is least at the highest 1x common mode (0.481 V) with ss devices at 1.08 V and -40 C, where the cold pair's source-gate voltage leaves the tail in triode. A tail sized for slow_hot alone drew 44 uA there against 104 uA sized, and the extracted comparator took 23.4 ns to resolve 0.1 LSB on the 1x top plates, past the 18 ns window (offset bench, `signoff sim` on 1a51905 at ss, wcs, 1.08 V, -40 C).
+
+The sizing now asks two points for a tail and draws the wider.
+
+| point | common mode | take-over level | time to reach it | tail current asked |
+|---|---|---|---|---|
+| slow_hot | lowest 4x, 0.126 V | 0.47 V | a quarter of the window, 4.5 ns | 103 uA |
+| slow-cold crossing | highest 1x, 0.481 V | 0.54 V | 0.16 of the window, 2.9 ns | 185 uA |
+
+The tail table (`mobile_bridge/sizing/tail.toml`, from `benches/characterise/tail.sp`) gives the tail's current per um at each point, with the pair in place. The crossing sets the tail, at 17.98 um. The pair is then widened with the tail, so that the current the tail carries at slow_hot and the lowest 4x common mode keeps its density of 1.41 uA/um. gm / ID stays at 16.1 there, and the noise sizing holds as before. `doc/sizing.md` gives the tail current and the pair's density at both common modes at each corner and at the crossing.
+
+The crossing's share of the window is set by the cell, not by the MIM alone. By the MIM, 2.9 ns takes both sides to 0.54 V. On the schematic `crossing.sp` finds take-over 4.8 ns after CLK, since the tail node charges first, the pair's drains load DP and DN and the tail current falls as DP and DN rise. The latch was raised from three units to five for the same reason. On the extracted cell on the 1x top plates at the crossing READY followed DP's 0.5 V by 2.7 ns with three units and by 2.2 ns with five (a probe deck on the extracted cells, not committed).
+
+We chose this remedy from the candidates of design review P9 by probes on the schematic at the crossing (decks in a scratch folder, not committed).
+
+- A wider tail alone would carry three to four times its current at the lowest 4x common mode and push the pair towards strong inversion, with about a fifth more noise (review estimate).
+- A pair in its own n-well tied to its sources recovers only 6 to 26 mV, since at the highest common mode the sources already sit within 0.1 V of VDDA.
+- A tail gate biased to keep the tail in saturation needs a drain-source voltage of about four thermal voltages, 80 mV when cold, where the crossing leaves 90 mV, and a bias generator of its own.
+- A lower sampled common mode needs the DAC and the logic to shift both top plates after sampling, which the sar_logic and adc cells do not have yet.
+- Widening the pair with the tail keeps the pair's density at the noise point and costs only area, input capacitance and charge. Scaling both by 1, 2, 3 and 4 on the schematic at the crossing gave 20.1, 11.9, 9.3 and 8.1 ns with ideal input sources.
+- A 0.5 um tail carries the same current as a 1 um tail twice as wide with a quarter of the gate area, so the tail enable drives it without a larger NAND. On the schematic at the crossing it resolved in 7.2 ns against 8.1 ns for the 1 um tail.
+
+The cost is charge and load. The wider pair puts 166 um of gate on each top plate, and when the pair turns on it lifts the common mode of the 1x top plates by 25 mV, which the offset bench includes. The tail carries 1.43 mA at fast_cold and the lowest 4x common mode. A decision takes 1.98 pJ at slow_hot, 2.28 pJ at tt and 2.60 pJ at fast_cold on the 4x top plates at the lowest 4x common mode, against 1.33, 1.52 and 1.72 pJ before (offset bench, `doc/datasheet.md`). DP and DN now run on to 0.74 V before the released tail stops them, against 0.55 V, since the preamplifier is faster while the latch is not.
 
 At other specifications the sizing clamps devices at the kit's narrowest finger, splits wide devices into fingers of at most 10 um and draws an integration capacitor past MIM.g as equal MIMs in parallel. `doc/specifications.md` gives the accepted ranges, the bounds and the cases at their ends.
 
@@ -44,32 +70,33 @@ The placer in `mobile_bridge/layout/cell.py` draws any circuit's nests by the sa
 
 - Each nest lies between two VSS shield tracks. The shields span the cell and come down on Metal3 to the VSS rail beyond the last device on each side. No net without a partner runs beside a mirror net, and a VSS shield runs on each side of the input pair.
 - The two tracks of a pair share one span, symmetric about the axis, so that every vertical that crosses one of them also crosses the other. A nest whose left nets lie left of the axis is drawn on one row instead, each left net the mirror image of its partner.
-- The nets without a partner (HOLD, CLK, READY, TAILG, ENM1, TAIL and CLKB) lie between the integration nodes and the other nests. They and the latch nest run two pitches apart, since at the least space two long Metal4 tracks couple about 0.27 fF a micrometre. In a trial of this channel with every track at the least space, QP carried 46 fF of wiring and the resolve decisions of the noise bench took 9.39 ns at slow_hot, past our own row of 9 ns. As drawn, QP carries 33 fF and they take 8.81 ns. A lone pair keeps its tracks on neighbouring rows, where its two sets of verticals differ in length by one pitch only.
+- The nets without a partner (HOLD, CLK, READY, TAILG, ENM1, TAIL and CLKB) lie between the integration nodes and the other nests. They and the latch nest run two pitches apart, since at the least space two long Metal4 tracks couple about 0.27 fF a micrometre. In a trial of this channel with every track at the least space, QP carried 46 fF of wiring and the resolve decisions of the noise bench took 9.39 ns at slow_hot, past the row of 9 ns then. With the tracks apart QP carried 33 fF and they took 8.81 ns. A lone pair keeps its tracks on neighbouring rows, where its two sets of verticals differ in length by one pitch only.
 - Devices with a partner sit at mirror positions. The clock inverter, the tail enable and the hold device have none, so each is drawn as two fingers, one either side of the axis. Only the tail stays whole, on the axis.
-- The input pair is split in halves, and each side holds one half of each input device, with the P halves the mirror image of the N halves. Each input then sees the same neighbours, but the two centroids lie 2.56 um either side of the axis. A common centroid, as in the earlier order of halves P, N, N, P, would cancel a linear gradient across the pair. In this channel it gave DP 0.27 fF and DN 0.59 fF to CLK, because the outer halves lie beside the latch devices and the inner ones beside the clock inverter, which fails the 0.3 fF of the symmetry test.
+- In the PMOS row the latch, output, READY and enable devices sit next to the axis, and the halves of the input pair outside them. The pair is 166 um a side, and with its halves next to the axis the cross-coupled PMOS sat beyond them, 35 um out, which gave QP 40 fF of wiring. With the latch devices inside, QP carries 33 fF, as before the pair grew, and DP 83 fF, since the pair's drains now lie at the ends of the row.
+- The input pair is split in halves, and each side holds one half of each input device, with the P halves the mirror image of the N halves. Each input then sees the same neighbours, but the two centroids lie 7.92 um either side of the axis, 2.56 um before the pair grew. A common centroid, as in the earlier order of halves P, N, N, P, would cancel a linear gradient across the pair. In this channel it gave DP 0.27 fF and DN 0.59 fF to CLK, because the outer halves lie beside the latch devices and the inner ones beside the clock inverter, which fails the 0.3 fF of the symmetry test.
 
 `tests/test_symmetry.py` reads signoff's extracted netlist and holds each pair's coupling to every third net equal within 10 % or 0.3 fF, whichever is larger, with a third net that has a partner compared with its partner. On the default specification the largest differences are these (`signoff extract signoff/cdc.toml comparator`).
 
 | pair | largest difference | third net |
 |---|---|---|
-| DP/DN | 0.025 fF | QP/QN |
-| XP/XN | 0.034 fF | HOLD |
-| RDYMP/RDYMN | 0.030 fF | HOLD |
-| ENM2P/ENM2N | 0.032 fF | CLK |
-| QP/QN | 0.158 fF | VSS, 4.78 fF against 4.93 fF |
-| OUTP/OUTN | 0.136 fF | CLK |
-| INP/INN | 0.156 fF | TAIL, 1.16 fF against 1.00 fF |
+| DP/DN | 0.049 fF | INP/INN, 2.49 fF against 2.44 fF |
+| XP/XN | 0.036 fF | CLK |
+| RDYMP/RDYMN | 0.035 fF | CLK |
+| ENM2P/ENM2N | 0.035 fF | CLK |
+| QP/QN | 0.175 fF | CLK, 1.09 fF against 0.91 fF |
+| OUTP/OUTN | 0.165 fF | CLK |
+| INP/INN | 0.049 fF | DP/DN |
 
 The couplings that the probe of the greedy channel named, on the same extraction:
 
 | net | to P side | to N side | greedy channel of 131ca7b |
 |---|---|---|---|
-| TAILG | QP 0.942 fF | QN 0.835 fF | QP 10.3 fF, QN 0.8 fF |
-| TAIL | QP 0.374 fF | QN 0.346 fF | QP 0.1 fF, QN 5.3 fF |
-| CLK | INP 0.135 fF | INN 0.136 fF | INP 8.6 fF, INN under 0.1 fF |
-| CLKB | INP 0.035 fF | INN 0.035 fF | INP under 0.1 fF, INN 6.3 fF |
+| TAILG | QP 0.867 fF | QN 0.759 fF | QP 10.3 fF, QN 0.8 fF |
+| TAIL | QP 0.188 fF | QN 0.184 fF | QP 0.1 fF, QN 5.3 fF |
+| CLK | INP 0.102 fF | INN 0.103 fF | INP 8.6 fF, INN under 0.1 fF |
+| CLKB | INP 0.034 fF | INN 0.035 fF | INP under 0.1 fF, INN 6.3 fF |
 | HOLD | INP 0 | INN 0 | INP 5.7 fF, INN under 0.1 fF |
-| READY | INP 0.034 fF, QP 1.137 fF | INN 0.035 fF, QN 1.034 fF | unequal in the order first tried |
+| READY | INP 0.034 fF, QP 1.089 fF | INN 0.035 fF, QN 1.014 fF | unequal in the order first tried |
 
 ## Results on the schematic
 

@@ -54,42 +54,59 @@ Sized for noise at slow_hot (1.08 V, 125 C) and the lowest common mode at the hi
 | noise budget | 105.5 uV rms (0.2 LSB) |
 | lowest input common mode | 0.126 V |
 | pair headroom VDDA - (Vcm + VSG) | 0.444 V |
-| take-over gain | 5.09 |
-| effective swing | 316 mV |
-| latch scale | 3 |
-| latch noise | 47.2 uV rms |
-| capacitance the noise needs | 602.4 fF a side |
-| integration capacitance drawn | 602.6 fF a side |
-| preamplifier noise | 94.3 uV rms |
-| comparator noise | 105.5 uV rms, 0.200 LSB |
+| take-over gain | 5.53 |
+| effective swing | 343 mV |
+| latch scale | 5 |
+| latch noise | 33.7 uV rms |
+| capacitance the noise needs | 493.6 fF a side |
+| integration capacitance drawn | 493.8 fF a side |
+| preamplifier noise | 99.9 uV rms |
+| comparator noise | 105.4 uV rms, 0.200 LSB |
 | comparator window a bit | 18.0 ns |
 | integration time | 4.5 ns |
-| tail current | 104.5 uA |
-| energy a decision, estimate | 0.724 pJ |
+| tail current | 467.5 uA |
+| energy a decision, estimate | 0.798 pJ |
+
+## Tail and input pair
+
+The tail's gate sits at VSS while the comparator integrates, so its current follows the headroom that the pair leaves it. Two points ask for a tail. At slow_hot and the lowest 4x common mode both sides must reach take-over (0.47 V) in 4.5 ns, 103.1 uA. At the slow-cold crossing (ss, 1.08 V, -40 C) and the highest 1x common mode of 0.481 V they must reach the cold take-over (0.54 V) in 2.9 ns, 185.2 uA. The tail is drawn 17.98 um wide and 0.5 um long for the wider of the two, set by the slow-cold crossing at the highest 1x common mode. The pair is then widened to 166.32 um a side so that its current density at slow_hot and the lowest 4x common mode stays at 1.41 uA/um, where gm / ID is 16.1.
+
+Currents from the tail table, with the pair's drains at 0.2 V:
+
+| point | common mode | Vcm (V) | tail current (uA) | pair density (uA/um) |
+|---|---|---|---|---|
+| tt | lowest 4x | 0.140 | 793.8 | 2.39 |
+| tt | highest 1x | 0.535 | 442.1 | 1.33 |
+| slow_hot | lowest 4x | 0.126 | 467.5 | 1.41 |
+| slow_hot | highest 1x | 0.481 | 258.6 | 0.777 |
+| fast_cold | lowest 4x | 0.154 | 1287 | 3.87 |
+| fast_cold | highest 1x | 0.588 | 755.2 | 2.27 |
+| slow_cold | lowest 4x | 0.126 | 562.5 | 1.69 |
+| slow_cold | highest 1x | 0.481 | 185.3 | 0.557 |
 
 ## Comparator devices
 
 | size | value |
 |---|---|
-| tail_w | 7.63 um |
-| tail_l | 1 um |
-| tail_fingers | 1 |
+| tail_w | 17.98 um |
+| tail_l | 0.5 um |
+| tail_fingers | 2 |
 | hold_w | 1 um |
 | hold_l | 0.13 um |
-| pair_w | 37.1 um |
+| pair_w | 166.32 um |
 | pair_l | 0.13 um |
-| pair_fingers | 14 |
+| pair_fingers | 56 |
 | clear_w | 1 um |
 | clear_l | 0.13 um |
-| integration_side | 19.99 um |
+| integration_side | 18.09 um |
 | integration_count | 1 |
-| drive_w | 6 um |
-| drive_fingers | 3 |
+| drive_w | 10 um |
+| drive_fingers | 5 |
 | latch_l | 0.13 um |
-| cross_n_w | 3 um |
-| cross_p_w | 3 um |
+| cross_n_w | 5 um |
+| cross_p_w | 5 um |
 | cross_fingers | 1 |
-| precharge_w | 1 um |
+| precharge_w | 1.67 um |
 | precharge_fingers | 1 |
 | load_w | 0 um |
 | load_l | 1 um |
@@ -107,6 +124,6 @@ The dielectric area of the MIMs is a floor under the block's area, since MIMs ca
 | Cr banks | 11,647 |
 | core DAC | 3,143 |
 | attenuation | 10,633 |
-| comparator | 799 |
-| all MIMs | 26,222 |
+| comparator | 654 |
+| all MIMs | 26,077 |
 | specification's limit | 60,000 |

@@ -57,8 +57,8 @@ Each case in `tests/cases/range/` holds only the tables it changes from `specs/c
 | temperature_below, temperature_above | -41 C, 126 C | refused by the schema |
 | cr_smallest | one step of 2.2 fF | builds |
 | cr_below_mim | one step of 2 fF | refused, below the smallest MIM |
-| cr_largest | 7 steps of 9.7 pF | builds |
-| cr_largest_past_area | 7 steps of 9.75 pF | refused, 60,007 um2 of MIMs |
+| cr_largest | 7 steps of 9.75 pF | builds |
+| cr_largest_past_area | 7 steps of 9.8 pF | refused, 60,096 um2 of MIMs |
 | cr_eight_steps | 8 steps of 2.5 pF | refused by the schema |
 | conversion_shortest | 121 ns for ten bits | builds, with a window of 0.1 ns |
 | conversion_no_window | 120 ns for ten bits | refused, no comparator window |

@@ -1,6 +1,6 @@
 # Characterisation decks
 
-The comparator sizing takes its device and latch facts from these decks, and the DAC sizing its driver resistance. Each deck measures one fact at slow_hot, with the kit's `mos_ss` models at 125 C and 1.08 V, and prints it as `name = value` lines. The two decks that simulate the whole comparator also use `cap_wcs` for the MIM, as the slow_hot corner of the review benches does.
+The comparator sizing takes its device and latch facts from these decks, and the DAC sizing its driver resistance. Most decks measure one fact at slow_hot, with the kit's `mos_ss` models at 125 C and 1.08 V, and print it as `name = value` lines. The decks that simulate the whole comparator also use `cap_wcs` for the MIM, as the slow_hot corner of the review benches does. `crossing.sp` runs at the slow-cold crossing instead, ss at 1.08 V and -40 C. `tail.sp` gives a table rather than a fact.
 
 ## Running them
 
@@ -10,7 +10,17 @@ We run all six decks and compare them with the constants in the sizing with
 python3 -m mobile_bridge.check.characterise run
 ```
 
-It copies each deck, `comparator.spice` and the kit's `.spiceinit` (with `set num_threads=1` added) into a temporary folder, or into the folder given with `--scratch`, and runs `ngspice -b` there, one deck at a time. Names of decks after `run` limit it to those. It fails when a figure is missing or is not a number, when `comparator.spice` no longer matches the sizing, and when the latch scale written into the latch deck differs from the sizing's or the deck's impulse responses miss the reading gain by more than 5 %. The widths written into `pair.sp`, `pair_noise.sp` and `tail.sp` are not checked against the sizing. It exits with status 1 when a constant is more than 5 % away from its figure, and with status 2 when a deck cannot run.
+It copies each deck, `comparator.spice` and the kit's `.spiceinit` (with `set num_threads=1` added) into a temporary folder, or into the folder given with `--scratch`, and runs `ngspice -b` there, one deck at a time. Names of decks after `run` limit it to those. It fails when a figure is missing or is not a number, when `comparator.spice` no longer matches the sizing, and when the latch scale written into the latch deck differs from the sizing's or the deck's impulse responses miss the reading gain by more than 5 %. The widths written into `pair.sp`, `pair_noise.sp` and `tail.sp` are not checked against the sizing. It exits with status 1 when a constant or a table entry is more than 5 % away from its figure, and with status 2 when a deck cannot run.
+
+### The tail table
+
+`mobile_bridge/sizing/tail.toml` holds the tail's current per um of its width against the input common mode, from 0 to 0.65 V in steps of 25 mV, at four points: tt (1.2 V, 27 C), slow_hot (ss, 1.08 V, 125 C), fast_cold (ff, 1.32 V, -40 C) and the slow-cold crossing (ss, 1.08 V, -40 C). The sizing reads the tail's current at slow_hot and at the crossing from it, and its report gives the current and the pair's density at every point. We write it with
+
+```
+python3 -m mobile_bridge.check.characterise table
+```
+
+which runs `tail.sp` once at each point, with the point's models, temperature and supply in a `corner.spice` beside it, and writes the file. `run tail.sp` runs the deck again and compares every entry with the committed table.
 
 By hand, with `PDK=ihp-sg13g2` and `PDK_ROOT` set, copy the kit's `.spiceinit` beside the deck, add `set num_threads=1` to it and run `ngspice -b pair.sp`. The latch deck is the slowest, at about five minutes for the three-unit latch, so the helper allows each deck 10 minutes before it gives up.
 
@@ -22,14 +32,15 @@ By hand, with `PDK=ihp-sg13g2` and `PDK_ROOT` set, copy the kit's `.spiceinit` b
 |---|---|
 | `pair.sp` | one side of the input pair (37.1 um, 14 fingers, L 0.13 um), body 0.45 V above the source, drain at 0.3 V, swept in gate voltage |
 | `pair_noise.sp` | drain current noise of the same device at 1.41 uA/um, as gamma = S / (4 kT gm) |
-| `tail.sp` | current of the tail device (7.63 um, L 1 um), gate at VSS, 0.45 V from source to drain |
+| `tail.sp` | current of the tail (17.3 um, L 0.5 um, gate at VSS) feeding both halves of the pair (160 um each, drains at 0.2 V), per um of tail, swept over the common mode |
 | `takeover.sp` | offset referral gain from the comparator input to the latch input, and DP and DN at take-over and at the end of the window |
+| `crossing.sp` | DP and DN at take-over at the slow-cold crossing and the highest 1x common mode, with a 0.1 LSB input |
 | `latch_noise.sp` | the latch's own noise referred to its input, and the effective capacitance a latch unit |
 | `driver.sp` | on-resistance of a 1 um NMOS and PMOS at L 0.13 um, gate fully on from 1.08 V, 50 mV across the channel |
 
 ## Results
 
-These are the values of our last run of `python3 -m mobile_bridge.check.characterise run` on the default specification, at slow_hot. It took 6.3 minutes, most of it in the latch deck.
+These are the values of our last run, `python3 -m mobile_bridge.check.characterise run pair.sp pair_noise.sp takeover.sp crossing.sp driver.sp tail.sp`, on the comparator of the default specification with the tail sized for the slow-cold crossing. It took 28 s. The latch deck was left out, since it no longer finishes on this netlist (`signoff/pending`), so its row comes from the run on the netlist of 131ca7b, whose latch had three units.
 
 | deck | figure | value | sizing constant | constant value | change |
 |---|---|---|---|---|---|
@@ -37,38 +48,41 @@ These are the values of our last run of `python3 -m mobile_bridge.check.characte
 | `pair.sp` | `pair_density_at_gm_id_16` | 1.460 uA/um | PAIR_CURRENT_DENSITY | 1.41 uA/um | +3.5 % |
 | `pair.sp` | `pair_vsg` at 1.41 uA/um | 0.510 V | PAIR_VSG | 0.51 V | 0.0 % |
 | `pair_noise.sp` | `pair_gamma` | 1.240 | PAIR_GAMMA | 1.24 | 0.0 % |
-| `tail.sp` | `tail_current_density` | 13.71 uA/um | TAIL_CURRENT_DENSITY | 13.7 uA/um | +0.1 % |
-| `takeover.sp` | `takeover_gain` | 5.085 | TAKEOVER_GAIN | 5.09 | -0.1 % |
-| `takeover.sp` | `takeover_level` | 0.392 V | TAKEOVER_LEVEL | 0.39 V | +0.4 % |
-| `takeover.sp` | `end_level` | 0.554 V | END_LEVEL | 0.556 V | -0.3 % |
-| `latch_noise.sp` | `latch_unit_capacitance` | 31.7 fF | LATCH_UNIT_CAPACITANCE | 31.7 fF | +0.1 % |
-
-The driver deck was added later and run alone with `python3 -m mobile_bridge.check.characterise run driver.sp`.
-
-| deck | figure | value | sizing constant | constant value | change |
-|---|---|---|---|---|---|
+| `takeover.sp` | `takeover_gain` | 5.526 | TAKEOVER_GAIN | 5.53 | -0.1 % |
+| `takeover.sp` | `takeover_level` | 0.470 V | TAKEOVER_LEVEL | 0.47 V | 0.0 % |
+| `takeover.sp` | `end_level` | 0.743 V | END_LEVEL | 0.748 V | -0.7 % |
+| `crossing.sp` | `crossing_takeover_level` | 0.547 V | CROSSING_TAKEOVER_LEVEL | 0.54 V | +1.4 % |
 | `driver.sp` | `driver_n_ohm_um` | 1137 ohm um | DRIVER_N_OHM_UM | 1137 ohm um | 0.0 % |
 | `driver.sp` | `driver_p_ohm_um` | 2914 ohm um | DRIVER_P_OHM_UM | 2914 ohm um | 0.0 % |
+| `latch_noise.sp` | `latch_unit_capacitance`, 131ca7b | 31.7 fF | LATCH_UNIT_CAPACITANCE | 31.7 fF | +0.1 % |
 
-The other figures of the first run are these.
+Every entry of the tail table came back within 0.01 %. The take-over facts moved when the tail grew for the crossing. On the comparator with the tail of 104 uA, sized for slow_hot alone, the same deck gave a gain of 5.085, take-over at 0.392 V and an end level of 0.554 V. A faster preamplifier carries DP and DN further before the latch answers, which raises the gain, and the sizing was repeated once with the new values, after which they held within 1 %.
+
+The other figures of the run are these.
 
 | deck | figure | value |
 |---|---|---|
 | `pair_noise.sp` | `pair_drain_current` | 52.3 uA |
 | `pair_noise.sp` | `pair_gamma_at_10mhz`, `pair_gamma_at_100mhz` | 1.964, 1.312 |
 | `pair_noise.sp` | `pair_flicker_corner` | 5.8 MHz |
-| `tail.sp` | `tail_current` | 104.6 uA |
-| `takeover.sp` | `takeover_input_offset` | -57.7 uV |
-| `takeover.sp` | `takeover_delay` from the CLK edge | 5.99 ns |
-| `takeover.sp` | `takeover_dp`, `takeover_dn` | 0.3915 V, 0.3918 V |
-| `takeover.sp` | `end_dp`, `end_dn` | 0.5544 V, 0.5544 V |
+| `takeover.sp` | `takeover_input_offset` | 0.07 uV |
+| `takeover.sp` | `takeover_delay` from the CLK edge | 2.09 ns |
+| `takeover.sp` | `takeover_dp`, `takeover_dn` | 0.4701 V, 0.4704 V |
+| `takeover.sp` | `end_dp`, `end_dn` | 0.7426 V, 0.7426 V |
+| `crossing.sp` | `crossing_takeover_delay` from the CLK edge | 4.76 ns |
+| `crossing.sp` | `crossing_resolve`, READY at half the supply | 5.66 ns |
+
+From the run on 131ca7b, with a three-unit latch:
+
+| deck | figure | value |
+|---|---|---|
 | `latch_noise.sp` | `latch_balance_offset` | 294 uV |
 | `latch_noise.sp` | `latch_read_gain` at `latch_read_time` | -100 at 8.39 ns |
 | `latch_noise.sp` | `latch_referral_check` | 1.002 |
 | `latch_noise.sp` | `latch_sigma` | 240 uV |
 | `latch_noise.sp` | `latch_capacitance` at scale 3 | 95.2 fF |
 
-The unit capacitance depends on the latch scale. Earlier runs of the same deck on sizings with four and five latch units gave 28.3 fF and 26.4 fF a unit, so the sizing constant holds only for the scale that it picks, three.
+The unit capacitance depends on the latch scale. Earlier runs of the same deck on sizings with four and five latch units gave 28.3 fF and 26.4 fF a unit, so the sizing constant holds only at three units. The latch is now drawn at five units for speed at the crossing. If 26.4 fF still holds there, the latch's noise is 1.10 times the sizing's 33.7 uV, 36.9 uV, and the comparator's 0.200 LSB at slow_hot becomes 0.202 LSB.
 
 ## Notes on the methods
 
@@ -76,7 +90,7 @@ The unit capacitance depends on the latch scale. Earlier runs of the same deck o
 
 - The density per um of the pair device does not change between 2.7 um and 3 um fingers. gm/ID at 1.41 uA/um falls from 16.5 to 15.8 as the drain goes from 0.1 V to 0.4 V, and gamma rises from 1.20 to 1.29.
 - The 1/f corner of the pair device is near 6 MHz, so the noise at 10 MHz and at 100 MHz is still above the white level. `pair_noise.sp` fits S = white + flicker / f through those two points and reports gamma of the white part.
-- The tail density depends on width. It is 15.3 uA/um at 1 um and 13.6 uA/um at 10 um, against 13.7 uA/um at the drawn 7.63 um.
+- The tail table is read with the pair in place, since at the highest common modes the pair's source-gate voltage sets the tail's drain-source voltage. The deck's pair is 9.25 times the tail's width, as in the default sizing. A sizing whose pair is another multiple of its tail would move the pair's source-gate voltage a little, and the table does not follow it.
 
 ### Take-over
 
