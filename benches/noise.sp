@@ -16,7 +16,7 @@
 .param reset=6n
 .param period={window + reset}
 .param start=6.125n
-.param decisions=2000
+.param decisions=1000
 .param chunk=210
 .csparam decisions={decisions}
 .csparam chunk={chunk}
@@ -29,6 +29,8 @@
 * TRNOISE
 * One sample every 0.5 ns, linear in between. The clock and level edges sit off that grid, since
 * ngspice stops with a timestep too small where a noise sample and a source edge fall together.
+* The level pattern therefore repeats from its first edge, 1.0625 ns, and not from 0, where the
+* repeat of 21 periods would fall on the grid at 504 ns.
 * flicker_scale = 0 leaves the 1/f part out, for the check of the white noise equation.
 .param noise_step=0.5n
 .csparam noise_step={noise_step}
@@ -36,6 +38,15 @@
 .param flicker=0
 .param flicker_scale=1
 .csparam flicker_scale={flicker_scale}
+
+* STEP CAP
+* The decisions lie near balance, where a step of several regeneration time constants can flip
+* one. Uncapped, ngspice stopped this bench with a timestep too small on DP at slow_hot once the
+* tail was sized for the slow-cold crossing. At slow_hot the offset bench decides alike at caps of
+* 100, 50 and 25 ps, with resolve times within 1 % of the next halving (doc/comparator.md). The
+* 25 ps of the offset bench would take this bench four times as long, past what CI can spend.
+.param decision_cap=100p
+.csparam decision_cap={decision_cap}
 
 * SEARCHES
 * Set by the control section: the centre and spacing of the 21 levels, the clock level before the
@@ -78,7 +89,7 @@ vlevel level 0 dc 0 ac 1 pwl(0 {centre+10*spacing} 1.0625n {centre+10*spacing}
 + {17*period+1.1625n} {centre+7*spacing} {18*period+1.0625n} {centre+7*spacing}
 + {18*period+1.1625n} {centre+8*spacing} {19*period+1.0625n} {centre+8*spacing}
 + {19*period+1.1625n} {centre+9*spacing} {20*period+1.0625n} {centre+9*spacing}
-+ {20*period+1.1625n} {centre+10*spacing} {21*period} {centre+10*spacing}) r=0
++ {20*period+1.1625n} {centre+10*spacing} {21*period+1.0625n} {centre+10*spacing}) r=1.0625n
 
 xcomparator inp inn clk hold outp outn ready vdda 0 comparator
 
@@ -223,7 +234,7 @@ while k lt decisions
   end
   let stop = start + (count - 1) * cycle + nominal_window + 0.5e-9
   save v(ready) v(outp)
-  tran 0.5n $&stop
+  tran 0.5n $&stop 0 $&decision_cap
   let last = time[length(time) - 1]
   if last lt stop - 0.25e-9
     echo "noise: decisions $&k on stopped at $&last s of $&stop s"

@@ -195,7 +195,9 @@ Review of the landed comparator
 -------------------------------
 
 Two probes on the extracted comparator of 131ca7b found that its channel, not its devices, set its
-offset. Each row gives the failing case, what we changed and the run that covers it now.
+offset (P1, P2). A crossing probe of the same commit found it too slow at the slow-cold crossing,
+and a review of the remedies found that one tail with its gate at VSS can't serve both common-mode
+ends (P5, P9). Each row gives the failing case, what we changed and the run that covers it now.
 
 .. list-table::
    :header-rows: 1
@@ -230,3 +232,26 @@ offset. Each row gives the failing case, what we changed and the run that covers
      - The offset bench (``benches/offset.sp``) with the inputs on the extracted cdac at the 1x and
        4x loads, at the lowest 4x and the highest 1x common mode: the two loads differ by 0.05 to
        0.07 LSB at each corner.
+   * - P5
+     - The specification's ranges allow ss devices at 1.08 V and -40 C, which none of the three
+       corners reaches. There a 0.1 LSB input at the highest 1x common mode (0.481 V) took 19.9 ns
+       on the schematic and 22.2 ns extracted on 131ca7b, against an 18 ns window. On 1a51905 the
+       offset bench on the 1x top plates gave 23.4 ns (``signoff sim`` at ss, wcs, 1.08 V, -40 C).
+     - The tail is sized at the slow-cold crossing as well as at slow_hot, and the latch is drawn at
+       five units (``doc/comparator.md``, Tail and the slow-cold crossing). The worst crossing is
+       now 7.75 ns, on the 1x top plates at ss, wcs, -40 C.
+     - Eight resolve rows in ``signoff/cdc.toml`` on the offset bench, both loads and common modes
+       within 9 ns at the three corners and at slow_hot at -40 C. ``make crossings`` runs all 14
+       crossings outside CI and writes the table in ``doc/datasheet.md``.
+   * - P9
+     - One tail with its gate at VSS can't serve both common-mode ends. A tail widened alone to
+       carry its current in the 35 to 66 mV left at the crossing would carry three to four times
+       that at the lowest 4x common mode and drop the pair's gm / ID from 16 to about 11 (review
+       estimate, square law).
+     - The pair is widened with the tail, so that the current the tail carries at slow_hot and the
+       lowest 4x common mode keeps its density of 1.41 uA/um. The tail table gives the tail's current
+       at every corner and common mode with the pair in place, and the sizing report prints the tail
+       current and the pair's density at both common modes at each corner and at the crossing.
+     - ``test_tail_hand_calculation``, ``test_operating_points`` (tests/test_sizing.py) and the
+       binding tests of tests/test_tail.py; the noise row at slow_hot, 0.3 LSB, on the extracted
+       comparator, which signoff judges in CI.

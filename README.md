@@ -25,8 +25,9 @@ CI (`.ci/run`) installs what it needs, runs `make test`, then runs `signoff run 
 | `make test` | builds every view and runs pytest |
 | `make signoff` | builds every view and runs `signoff run signoff/cdc.toml` |
 | `make review` | runs the review decks of `benches/review` on the built netlist at each corner |
-| `make characterise` | runs the decks behind the comparator's and the DAC drivers' sizing constants and compares them |
+| `make characterise` | runs the decks behind the comparator's and the DAC drivers' sizing constants and the tail table, and compares them |
 | `make check` | runs `mobile-bridge check` on `specs/cdc.toml` in `build/check` |
+| `make crossings` | runs the offset and DAC settling benches at the 14 crossings of the ranges, outside CI, and writes their table into `doc/datasheet.md` |
 | `make clean` | removes `build/` |
 | `make distclean` | also removes `.venv` |
 | `.venv/bin/mobile-bridge size SPEC` | writes the sizing report to `build/sizing.md` |

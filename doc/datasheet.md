@@ -20,79 +20,101 @@ The comparator of the SAR converter, after "Low Power Versatile All-Dynamic Sens
 
 ### Noise, resolve time and energy
 
-Run: `signoff run signoff/cdc.toml` in the CI run of 845d785 at slow_hot, and `signoff sim signoff/cdc.toml comparator_noise` of the same commit at tt and fast_cold, on the extracted comparator, bench `comparator_noise` (`benches/noise.sp`), at the lowest 4x common mode of each corner. The noise is the probit sigma of 2000 decisions within the 18 ns window, in LSB of 2 VDD / 4096 at the corner's supply. The resolve time is the slower of two noiseless decisions 0.1 LSB either side of the offset. The energy is VDDA times the charge from the CLK edge to the end of the reset that follows, the larger of the same two decisions. The offset is the noiseless balance point. The inputs come from ideal sources, and the Offset section below gives the offsets on the DAC's top plates.
+Run: `signoff sim signoff/cdc.toml comparator_noise --corner slow_hot` on this change (the tree of 896e481 with the noise bench capped at 100 ps and cut to 1000 decisions), on the extracted comparator at the lowest 4x common mode. The noise is the probit sigma of the decisions within the 18 ns window, in LSB of 2 VDD / 4096. The resolve time is the slower of two noiseless decisions 0.1 LSB either side of the offset, and the energy the larger VDDA energy of the same two, from the CLK edge to the end of the reset that follows. The inputs come from ideal sources. The Offset section below gives the offsets, resolve times and energies on the DAC's top plates.
 
 | corner | noise | resolve time | energy a decision | offset |
 |---|---|---|---|---|
-| tt | stopped after 1470 decisions | 5.18 ns | 1.51 pJ | -0.050 LSB |
-| slow_hot | 0.175 LSB | 8.81 ns | 1.31 pJ | -0.060 LSB |
-| fast_cold | 0.110 LSB | 3.11 ns | 1.69 pJ | -0.050 LSB |
+| slow_hot | 0.133 LSB, 1000 decisions | 3.14 ns | 1.93 pJ | -0.150 LSB |
 
-The specification's noise row is 0.3 LSB rms. The bench drives the preamplifier's noise only. With the latch's own noise of 47 uV at slow_hot from `latch_noise.sp` added in quadrature, the slow_hot figure becomes 0.197 LSB. ngspice draws trnoise from a pool that a deck cannot seed, so each run gives a different figure.
+The specification's noise row is 0.3 LSB rms. The bench drives the preamplifier's noise only. With the sizing's latch noise of 33.7 uV at slow_hot added in quadrature, the figure becomes 0.147 LSB. ngspice draws trnoise from a pool that a deck cannot seed, so each run gives a different figure. The bench was not run at tt and fast_cold on this comparator, since its step cap is shown adequate at slow_hot only (`doc/comparator.md`, section Where ngspice stops).
 
-signoff judges the bench at slow_hot only, since ngspice stops it with a timestep too small in some runs at fast_cold and tt (`doc/comparator.md`, section Where ngspice stops). In the tt run it stopped 2.03 us into the eighth transient, with the timestep too small on CLKB, after the noiseless decisions had gone through. The fast_cold run went through. On the greedy channel of 131ca7b the bench gave 0.162 to 0.224 LSB at slow_hot over nine runs, 0.115 and 0.142 LSB in two runs at tt and 0.131 and 0.142 LSB in two at fast_cold, with offsets of 11 to 13 LSB and resolve times of 8.95 ns at slow_hot, 5.26 ns at tt and 3.16 ns at fast_cold.
-
-The energy on the schematic, from `make review` on f5dfe04 (resolve, 40 ns clock period), is 0.99 pC or 1.07 pJ at slow_hot. The extracted comparator takes 1.31 pJ at slow_hot, 22 % more, the same as on the greedy channel although its wiring has grown from 175 to 271 fF.
+With the tail of 104 uA, on 845d785, the bench gave 0.175 LSB at slow_hot over 2000 decisions in CI, and by hand 0.110 LSB at fast_cold, with resolve times of 8.81 ns at slow_hot and 3.11 ns at fast_cold and 1.31 to 1.69 pJ a decision. The starved_tail copy of this change gave 2 LSB with all 1000 decisions unresolved (`signoff sim`, one run).
 
 ### Offset
 
-Run: `signoff run signoff/cdc.toml` in the CI run of 845d785, bench `offset` (`benches/offset.sp`) on the extracted comparator and cdac, step cap 25 ps. Runs of `signoff sim` by hand on the same layout gave the same figures. The bench bisects for the balance point with the inputs sampled onto the top plates of the extracted cdac, HOLD falling before CLK rises as in a conversion (`doc/comparator.md`, Offset bench). Offsets are in LSB of 2 VDD / 4096 at the corner's supply, on both loads, and our own rows hold them within -1 and +1 LSB. The resolve time is the slower of two noiseless decisions 0.1 LSB either side of the offset, and the energy the larger VDDA energy of the two, from the CLK edge to the end of the 6 ns reset that follows.
+Run: `signoff run signoff/cdc.toml` in the CI run of 896e481, bench `offset` (`benches/offset.sp`) on the extracted comparator and cdac, step cap 25 ps. The bench bisects for the balance point with the inputs sampled onto the top plates of the extracted cdac, HOLD falling before CLK rises as in a conversion (`doc/comparator.md`, Offset bench). Offsets are in LSB of 2 VDD / 4096 at the corner's supply, on both loads, and our own rows hold them within -1 and +1 LSB. The resolve time is the slower of two noiseless decisions 0.1 LSB either side of the offset, and our own rows hold it within 9 ns, half the window. The energy is the larger VDDA energy of the two, from the CLK edge to the end of the 6 ns reset that follows.
 
 | corner | load | common mode | offset | resolve time | energy a decision |
 |---|---|---|---|---|---|
-| tt | 4x | lowest 4x, 0.140 V | -0.043 LSB | 5.26 ns | 1.524 pJ |
-| tt | 4x | highest 1x, 0.535 V | -0.043 LSB | 8.45 ns | 1.460 pJ |
-| tt | 1x | lowest 4x, 0.140 V | -0.098 LSB | 5.27 ns | 1.524 pJ |
-| tt | 1x | highest 1x, 0.535 V | -0.113 LSB | 8.54 ns | 1.459 pJ |
-| slow_hot | 4x | lowest 4x, 0.126 V | -0.051 LSB | 8.96 ns | 1.328 pJ |
-| slow_hot | 4x | highest 1x, 0.481 V | -0.051 LSB | 14.40 ns | 1.264 pJ |
-| slow_hot | 1x | lowest 4x, 0.126 V | -0.098 LSB | 8.98 ns | 1.328 pJ |
-| slow_hot | 1x | highest 1x, 0.481 V | -0.121 LSB | 14.54 ns | 1.261 pJ |
-| fast_cold | 4x | lowest 4x, 0.154 V | -0.035 LSB | 3.19 ns | 1.721 pJ |
-| fast_cold | 4x | highest 1x, 0.588 V | -0.043 LSB | 4.88 ns | 1.669 pJ |
-| fast_cold | 1x | lowest 4x, 0.154 V | -0.090 LSB | 3.19 ns | 1.720 pJ |
-| fast_cold | 1x | highest 1x, 0.588 V | -0.113 LSB | 4.93 ns | 1.666 pJ |
+| tt | 4x | lowest 4x, 0.140 V | -0.105 LSB | 1.98 ns | 2.28 pJ |
+| tt | 4x | highest 1x, 0.535 V | -0.074 LSB | 2.81 ns | 2.07 pJ |
+| tt | 1x | lowest 4x, 0.140 V | -0.121 LSB | 1.99 ns | 2.27 pJ |
+| tt | 1x | highest 1x, 0.535 V | -0.082 LSB | 2.91 ns | 2.04 pJ |
+| slow_hot | 4x | lowest 4x, 0.126 V | -0.129 LSB | 3.31 ns | 1.98 pJ |
+| slow_hot | 4x | highest 1x, 0.481 V | -0.090 LSB | 4.70 ns | 1.79 pJ |
+| slow_hot | 1x | lowest 4x, 0.126 V | -0.137 LSB | 3.33 ns | 1.98 pJ |
+| slow_hot | 1x | highest 1x, 0.481 V | -0.098 LSB | 4.86 ns | 1.76 pJ |
+| slow_hot at -40 C | 4x | lowest 4x, 0.126 V | -0.082 LSB | 3.57 ns | 2.29 pJ |
+| slow_hot at -40 C | 4x | highest 1x, 0.481 V | -0.043 LSB | 6.94 ns | 1.78 pJ |
+| slow_hot at -40 C | 1x | lowest 4x, 0.126 V | -0.090 LSB | 3.62 ns | 2.29 pJ |
+| slow_hot at -40 C | 1x | highest 1x, 0.481 V | -0.051 LSB | 7.75 ns | 1.70 pJ |
+| fast_cold | 4x | lowest 4x, 0.154 V | -0.105 LSB | 1.24 ns | 2.60 pJ |
+| fast_cold | 4x | highest 1x, 0.588 V | -0.066 LSB | 1.69 ns | 2.41 pJ |
+| fast_cold | 1x | lowest 4x, 0.154 V | -0.113 LSB | 1.25 ns | 2.59 pJ |
+| fast_cold | 1x | highest 1x, 0.588 V | -0.074 LSB | 1.75 ns | 2.38 pJ |
 
-The bisection ends within 0.004 LSB, so the figures come in steps of 0.0078 LSB. The 1x load balances 0.05 to 0.07 LSB below the 4x load. If that is coupling onto one top plate more than the other, which goes as one over the top plate's capacitance, it is about 0.09 LSB on the 1x load and a quarter of that on the 4x load (an estimate from the two loads, not a separate run).
+The bisection ends within 0.004 LSB, so the figures come in steps of 0.0078 LSB. The 1x load now balances within 0.016 LSB of the 4x load, where it sat 0.05 to 0.07 LSB below it with the tail of 104 uA.
 
-At slow_hot a decision 0.1 LSB from the offset at the highest 1x common mode takes 14.4 to 14.5 ns of the 18 ns window, which `signoff/pending` lists. At the lowest 4x common mode it takes 8.96 ns on the 4x load, against the 8.81 ns of the noise bench's ideal sources.
+Halving the step cap to 12.5 ps left every offset to the last digit, the resolve times within 0.5 % and the energies within 0.5 % (`signoff sim` of a copy of the deck on 896e481, at slow_hot at -40 C and at fast_cold, one run each).
+
+Before the tail was sized for the crossing, in the CI run of 845d785, the same bench gave -0.035 to -0.121 LSB, resolve times of 3.19 to 4.93 ns at fast_cold, 5.26 to 8.54 ns at tt and 8.96 to 14.54 ns at slow_hot, and 1.26 to 1.72 pJ a decision. At slow_hot at -40 C, on 1a51905, it took 9.27 ns at the lowest 4x common mode and 23.4 ns at the highest 1x common mode on the 1x load (`signoff sim`, one run).
 
 The greedy channel, in `signoff sim` runs of the bench on 8968fd6, which has the layout of 131ca7b, balanced 2.5 to 12.6 LSB from zero, with the 1x load 4.5 to 5.3 LSB below the 4x load (finding P1 and P2 in `doc/design_review.rst`).
 
 ### Crossings
 
-<!-- crossings: generated by make crossings on (not run yet); do not edit -->
+<!-- crossings: generated by make crossings on 896e481; do not edit -->
+
+The extracted comparator on the extracted cdac (offset bench) and the extracted cdac alone (settling bench), once at each crossing at 1.08 V, from `make crossings` on 896e481. Resolve times are the slower of two decisions 0.1 LSB either side of the balance, the first after HOLD, against 9 ns. Settling is a half-scale step at 4x to a quarter LSB, against 6 ns. Offsets are in LSB of the 4x setting.
+
+| MOS | passives | temperature (C) | resolve 4x low (ns) | resolve 4x high (ns) | resolve 1x low (ns) | resolve 1x high (ns) | largest offset (LSB) | energy 4x low (pJ) | settling (ns) |
+|---|---|---|---|---|---|---|---|---|---|
+| ss | wcs | -40 | 3.57 | 6.94 | 3.62 | 7.75 | -0.090 | 2.29 | 4.11 |
+| ss | wcs | 125 | 3.31 | 4.70 | 3.33 | 4.86 | -0.137 | 1.98 | 4.89 |
+| ss | bcs | -40 | 3.36 | 6.31 | 3.40 | 7.18 | -0.098 | 2.11 | 3.40 |
+| ss | bcs | 125 | 3.09 | 4.32 | 3.11 | 4.49 | -0.145 | 1.85 | 4.04 |
+| sf | wcs | -40 | 2.67 | 4.02 | 2.69 | 4.24 | -0.113 | 2.23 | 3.50 |
+| sf | wcs | 125 | 2.57 | 3.29 | 2.58 | 3.36 | -0.168 | 2.01 | 4.20 |
+| sf | bcs | -40 | 2.50 | 3.69 | 2.52 | 3.92 | -0.121 | 2.07 | 2.89 |
+| sf | bcs | 125 | 2.40 | 3.05 | 2.41 | 3.11 | -0.184 | 1.88 | 3.47 |
+| fs | wcs | -40 | 2.72 | 4.80 | 2.75 | 5.20 | -0.105 | 2.05 | 3.68 |
+| fs | wcs | 125 | 2.61 | 3.56 | 2.62 | 3.65 | -0.160 | 1.81 | 4.43 |
+| fs | bcs | -40 | 2.54 | 4.38 | 2.57 | 4.79 | -0.113 | 1.90 | 3.05 |
+| fs | bcs | 125 | 2.44 | 3.29 | 2.45 | 3.38 | -0.168 | 1.70 | 3.66 |
+| ff | wcs | -40 | 2.10 | 3.05 | 2.12 | 3.18 | -0.113 | 2.02 | 3.14 |
+| ff | wcs | 125 | 2.05 | 2.59 | 2.06 | 2.63 | -0.184 | 1.86 | 3.84 |
+
+The slowest decision is 7.75 ns (1x high) at ss, wcs, -40 C. Every resolve time is within 9 ns.
+
 <!-- end of crossings -->
 
 ### Hold
 
-Run: `tests/test_hold.py`, on the schematic of f5dfe04 (its pair_current read by hand), HOLD high and CLK low, with the tail node held at VSS. The pair current is leakage only.
+Run: `tests/test_hold.py`, on the schematic of 896e481 (its pair_current read by hand), HOLD high and CLK low, with the tail node held at VSS. The pair current is leakage only, under the test's limit of 0.1 % of the tail current, 467 nA.
 
 | corner | common mode | pair current |
 |---|---|---|
-| tt | lowest 4x, 0.140 V | 5.8 pA |
-| tt | highest 1x, 0.535 V | 16 pA |
-| slow_hot | lowest 4x, 0.126 V | 7.6 nA |
-| slow_hot | highest 1x, 0.481 V | 7.6 nA |
+| tt | lowest 4x, 0.140 V | 26 pA |
+| tt | highest 1x, 0.535 V | 73 pA |
+| slow_hot | lowest 4x, 0.126 V | 34 nA |
+| slow_hot | highest 1x, 0.481 V | 34 nA |
 
 ### On the schematic
 
-Run: `make review` on f5dfe04, resolve deck, 0.1 LSB input. These common modes lie outside the noise bench.
+Run: `make review` on 896e481, resolve deck, 0.1 LSB input. `doc/comparator.md` gives the lowest common modes as well.
 
 | corner | setting and common mode | resolve time | charge a decision |
 |---|---|---|---|
-| tt | 4x, highest, 0.458 V | 6.3 ns | 0.98 pC |
-| tt | 1x, highest, 0.535 V | 7.2 ns | 0.94 pC |
-| slow_hot | 4x, highest, 0.412 V | 10.5 ns | 0.95 pC |
-| slow_hot | 1x, highest, 0.481 V | 12.2 ns | 0.90 pC |
-| fast_cold | 4x, highest, 0.504 V | 3.7 ns | 1.01 pC |
-| fast_cold | 1x, highest, 0.588 V | 4.1 ns | 0.96 pC |
-
-At slow_hot both highest common modes take more than half of the 18 ns window. `signoff/pending` lists this as a weakness.
+| tt | 4x, highest, 0.458 V | 1.95 ns | 1.42 pC |
+| tt | 1x, highest, 0.535 V | 2.20 ns | 1.33 pC |
+| slow_hot | 4x, highest, 0.412 V | 3.18 ns | 1.35 pC |
+| slow_hot | 1x, highest, 0.481 V | 3.60 ns | 1.26 pC |
+| fast_cold | 4x, highest, 0.504 V | 1.19 ns | 1.50 pC |
+| fast_cold | 1x, highest, 0.588 V | 1.32 ns | 1.40 pC |
 
 ### Noise equation
 
-Run: `make check` on 131ca7b, on the schematic at slow_hot with the 1/f part off. It has not been run on the netlist with the split NANDs, whose preamplifier is unchanged.
+Run: `make check` on 131ca7b, on the schematic at slow_hot with the 1/f part off. It has not been run on the netlist with the split NANDs, nor on the comparator with the tail sized for the crossing, whose integration capacitors are 494 fF.
 
 | integration capacitance a side | noise equation | bench, white only | bench over equation |
 |---|---|---|---|

@@ -31,7 +31,7 @@ MIMs can't overlap, so their dielectric area is a floor under the block's. Small
 
 ## What the sizing does at the ends
 
-- A device narrower than the kit's narrowest finger, 0.3 um (Act.a, Cnt.a and Cnt.c), is drawn at that width. The report lists every such clamp. At one bit the pair and the tail are clamped, and the tail then runs at many times its sized current.
+- A device narrower than the kit's narrowest finger, 0.3 um (Act.a, Cnt.a and Cnt.c), is drawn at that width. The report lists every such clamp. At one bit the tail is clamped and then runs at many times its sized current. The pair is sized from the clamped tail's current and needs no clamp.
 - No finger is wider than 10 um. A taller device would push the short devices of its row farther than LU.a or LU.b from the row's tie.
 - An integration capacitor larger than MIM.g (5625 um2, 75 um square) is drawn as equal MIMs in parallel, each its own instance in netlist and layout.
 - The latch scale comes from a closed form, so a very tight noise budget reaches the area bound instead of counting for ever.
@@ -42,10 +42,10 @@ Each case in `tests/cases/range/` holds only the tables it changes from `specs/c
 
 | case | changes | result |
 |---|---|---|
-| bits_fewest | 1 bit, no thermometer bits | builds, pair and tail clamped |
-| bits_most | 14 bits, 13 thermometer bits, 1x only, Cr 2.5 pF, sampling noise 0.2 LSB | builds, two MIMs a side of 58.35 um |
-| bits_past_area | the same at 15 bits | refused, 142,946 um2 of MIMs |
-| thermometer_none | 10 bits, binary DAC | refused, 76,494 um2 of MIMs with a 6.554 um2 unit bound by mismatch |
+| bits_fewest | 1 bit, no thermometer bits | builds, tail clamped |
+| bits_most | 14 bits, 13 thermometer bits, 1x only, Cr 2.5 pF, sampling noise 0.2 LSB | builds, two MIMs a side of 55.99 um |
+| bits_past_area | the same at 15 bits | refused, 138,630 um2 of MIMs |
+| thermometer_none | 10 bits, binary DAC | refused, 76,349 um2 of MIMs with a 6.554 um2 unit bound by mismatch |
 | thermometer_none_six_bits | 6 bits, binary DAC | builds |
 | thermometer_all | 10 bits, 9 thermometer bits | builds |
 | sensitivity_one | 1x only | builds |
@@ -72,7 +72,7 @@ We ran `signoff run signoff/cdc.toml --only drc,lvs` once, outside CI, on a copy
 | bits_fewest | pass, 16 s | pass, 2 s | 698 um2 |
 | bits_most | pass, 20 s | pass, 8 s | 44,483 um2 |
 
-Neither run covered pex, lef or the spec rows.
+Neither run covered pex, lef or the spec rows. Both ran on the comparator with the tail of 104 uA, before the tail was sized for the slow-cold crossing. The comparators of the same cases now have bounding boxes of 1,587 um2 and 81,572 um2 (`mobile-bridge build`), and have not been run through signoff.
 
 For the cdac cell we ran `signoff run --only drc,lvs,pex,lef` once, outside CI, with a configuration that lists cdac alone, on four built cases. All four passed.
 
@@ -89,7 +89,7 @@ The cdac of bits_most, 16,384 elements a side, builds but was not run through si
 
 These stand in `signoff/pending` as the project's own rows.
 
-- The window bound only asks for a positive window. At 121 ns for ten bits the sizing gives a 0.1 ns window, 18.8 mA of tail current and a comparator 2492 um wide. At the default specification the review run (`make review`, resolve, slow_hot, lowest 4x common mode) resolves a 0.1 LSB input at 7.5 ns, 3.0 ns after the sized take-over time, and the sizing has no term for that time.
-- The area bound counts MIMs only. bits_most passes it with 58,617 um2 of MIMs, while its comparator alone covers 44,483 um2 and its cdac, with one column and one driver for each element, 1,148,370 um2.
+- The window bound only asks for a positive window. At 121 ns for ten bits the sizing gives a 0.1 ns window, 84 mA of tail current and a comparator 10,470 um wide. The crossing's share of the window was read on the default specification's extracted cell, and no other specification's crossing is simulated.
+- The area bound counts MIMs only. bits_most passes it with 57,538 um2 of MIMs, while the bounding box of its comparator alone is 81,572 um2 and its cdac, with one column and one driver for each element, 1,148,370 um2.
 - The clear, hold and logic devices keep their default sizes. In bits_most the clear devices reset 10.2 pF a side through a 1 um NMOS, and nothing checks that reset time.
-- The latch unit capacitance of 31.7 fF was read at a latch scale of 3. bits_most sizes a latch of scale 39 with it.
+- The latch unit capacitance of 31.7 fF was read at a latch scale of 3. The default specification draws five units, and bits_most sizes a latch of scale 33 with it.
