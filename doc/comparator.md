@@ -227,4 +227,4 @@ On the channel in mirror order of 845d785 we halved the cap once more at tt and 
 
 ## Sign-off
 
-`signoff run signoff/cdc.toml` passes drc, lvs, pex and lef on the comparator, our own noise row at slow_hot, the four offset rows at the three corners, and eight resolve rows. Four hold a 0.1 LSB decision within 9 ns at each load and common mode at the three corners, and four more at slow_hot at -40 C as well as 125 C, which is the slow-cold crossing (`at = {temp = [-40, 125]}`). The slow_hot run at 125 C serves both sets. The cell is 96.3 x 53.8 um, 5181 um2, against 2778 um2 with the tail of 104 uA, and carries 442 fF of wiring capacitance, 226 fF of it to VSS (`signoff extract`). The `starved_tail` fault draws the tail at a twentieth of its width and fails the `comparator_noise` row. Monte Carlo of the comparator is not run.
+`signoff run signoff/cdc.toml` passes drc, lvs, pex and lef on the comparator, our own noise row at slow_hot, the four offset rows at the three corners, and eight resolve rows. Four hold a 0.1 LSB decision within 9 ns at each load and common mode at the three corners, and four more at slow_hot at -40 C as well as 125 C, which is the slow-cold crossing (`at = {temp = [-40, 125]}`). signoff runs slow_hot at 125 C once for each set, so the offset bench runs five times in CI. The cell is 96.3 x 53.8 um, 5181 um2, against 2778 um2 with the tail of 104 uA, and carries 442 fF of wiring capacitance, 226 fF of it to VSS (`signoff extract`). The `starved_tail` fault draws the tail at a twentieth of its width and fails the `comparator_noise` row. Monte Carlo of the comparator is not run.

@@ -24,9 +24,9 @@ Run: `signoff sim signoff/cdc.toml comparator_noise --corner slow_hot` on this c
 
 | corner | noise | resolve time | energy a decision | offset |
 |---|---|---|---|---|
-| slow_hot | 0.133 LSB, 1000 decisions | 3.14 ns | 1.93 pJ | -0.150 LSB |
+| slow_hot | 0.133 LSB by hand, 0.168 LSB in the CI run of b819b95, 1000 decisions each | 3.14 ns | 1.93 pJ | -0.150 LSB |
 
-The specification's noise row is 0.3 LSB rms. The bench drives the preamplifier's noise only. With the sizing's latch noise of 33.7 uV at slow_hot added in quadrature, the figure becomes 0.147 LSB. ngspice draws trnoise from a pool that a deck cannot seed, so each run gives a different figure. The bench was not run at tt and fast_cold on this comparator, since its step cap is shown adequate at slow_hot only (`doc/comparator.md`, section Where ngspice stops).
+The specification's noise row is 0.3 LSB rms. The bench drives the preamplifier's noise only. With the sizing's latch noise of 33.7 uV at slow_hot added in quadrature, the two figures become 0.147 and 0.180 LSB. ngspice draws trnoise from a pool that a deck cannot seed, so each run gives a different figure. The bench was not run at tt and fast_cold on this comparator, since its step cap is shown adequate at slow_hot only (`doc/comparator.md`, section Where ngspice stops).
 
 With the tail of 104 uA, on 845d785, the bench gave 0.175 LSB at slow_hot over 2000 decisions in CI, and by hand 0.110 LSB at fast_cold, with resolve times of 8.81 ns at slow_hot and 3.11 ns at fast_cold and 1.31 to 1.69 pJ a decision. The starved_tail copy of this change gave 2 LSB with all 1000 decisions unresolved (`signoff sim`, one run).
 
