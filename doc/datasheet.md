@@ -20,7 +20,7 @@ The comparator of the SAR converter, after "Low Power Versatile All-Dynamic Sens
 
 ### Noise, resolve time and energy
 
-Run: `signoff sim signoff/cdc.toml comparator_noise --corner slow_hot` on this change (the tree of 896e481 with the noise bench capped at 100 ps and cut to 1000 decisions), on the extracted comparator at the lowest 4x common mode. The noise is the probit sigma of the decisions within the 18 ns window, in LSB of 2 VDD / 4096. The resolve time is the slower of two noiseless decisions 0.1 LSB either side of the offset, and the energy the larger VDDA energy of the same two, from the CLK edge to the end of the reset that follows. The inputs come from ideal sources. The Offset section below gives the offsets, resolve times and energies on the DAC's top plates.
+Run: `signoff sim signoff/cdc.toml comparator_noise --corner slow_hot` on the tree of b819b95 before it was committed, and the CI run of b819b95, on the extracted comparator at the lowest 4x common mode. The noise is the probit sigma of the decisions within the 18 ns window, in LSB of 2 VDD / 4096. The resolve time is the slower of two noiseless decisions 0.1 LSB either side of the offset, and the energy the larger VDDA energy of the same two, from the CLK edge to the end of the reset that follows. The inputs come from ideal sources. The Offset section below gives the offsets, resolve times and energies on the DAC's top plates.
 
 | corner | noise | resolve time | energy a decision | offset |
 |---|---|---|---|---|
