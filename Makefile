@@ -7,7 +7,7 @@ BIN = $(VENV)/bin
 TOOL = $(BIN)/mobile-bridge
 INSTALLED = $(VENV)/installed
 
-.PHONY: all views size test signoff review characterise crossings check clean distclean FORCE
+.PHONY: all views size test signoff review characterise crossings noise check clean distclean FORCE
 
 REVIEW = build/review
 NGSPICE = PDK=ihp-sg13g2 OMP_NUM_THREADS=1 ngspice -b
@@ -65,6 +65,17 @@ build/crossings/%.txt: views FORCE
 		--out build/crossings/$* > $@ || { rm -f $@; exit 1; }
 
 FORCE:
+
+# Full form of the noise bench, 2016 decisions at each corner, outside CI; each corner is a target
+# of its own for make -j. About 75 minutes a corner.
+NOISE_CORNERS = tt slow_hot fast_cold
+
+noise: $(foreach corner,$(NOISE_CORNERS),build/noise/$(corner).txt)
+	grep -H -E "^noise|^row" $^
+
+build/noise/%.txt: views FORCE
+	mkdir -p build/noise
+	$(SIGNOFF) sim signoff/noise.toml noise --corner $* --out build/noise/$* > $@ || { rm -f $@; exit 1; }
 
 # Sizing constants against the decks in benches/characterise, about 6 minutes
 characterise: $(INSTALLED)

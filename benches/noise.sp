@@ -9,22 +9,51 @@
 
 * TIMING
 * The window is the comparator window a bit of the sizing report, at every corner. Each decision
-* evaluates for the window and resets for 6 ns. The decisions run in transients of 210 each, ten
-* times the 21 levels, so that each spans about 5 us, a CDS measurement or two. A transient's 1/f
-* noise starts afresh and holds nothing below about 200 kHz, the band that CDS takes out.
+* evaluates for the window and resets for 6 ns. The decisions run in transients of 63 each, three
+* passes over the 21 levels, so that each spans 1.5 us, the two conversions of a CDS measurement.
+* A transient's 1/f noise starts afresh and holds nothing below about 660 kHz. Each transient is
+* one batch of the post script's batch-means error.
 .param window=18n
 .param reset=6n
 .param period={window + reset}
 .param start=6.125n
-.param decisions=1000
-.param chunk=210
-.csparam decisions={decisions}
+.param chunk=63
 .csparam chunk={chunk}
 .csparam window={window}
 .csparam period={period}
 .csparam start={start}
 .csparam lsb={lsb}
 .csparam supply={vdd}
+
+* DECISIONS
+* CI runs the short form, which puts the decisions where the margin is least: 378 at a corner
+* above 100 C, where the noise is sized, and 126 at the others. On the levels below these give
+* about the error of 1000 and 300 decisions on levels 0.1 LSB apart, and at the 24 ps step cap they
+* are what CI can spend (doc/ci.md). The deck reads its temperature from a behavioural source at
+* the operating point. make noise runs the full form, with the count set by noise_decisions in
+* .spiceinit at every corner.
+.param hot_decisions=378
+.param cool_decisions=126
+.param hot_above=100
+.csparam hot_decisions={hot_decisions}
+.csparam cool_decisions={cool_decisions}
+.csparam hot_above={hot_above}
+btemperature temperature 0 v=temper
+
+* LEVELS
+* 21 levels 0.04 LSB apart about the offset. From 0.13 to 0.25 LSB, the sigmas of slow_hot where
+* the margin is least, the probit fit's error of sigma is within 8 % of the best equal spacing's,
+* and 18 % over at the row's 0.3 LSB. At 0.07 LSB, fast_cold's, it is 44 % over (tests/test_noise.py).
+* The 0.8 LSB span, the figure of a curve with no transition, is past the row.
+.param spacing_lsb=0.04
+.csparam spacing_lsb={spacing_lsb}
+
+* EARLY STOP
+* A run ends after the transient in which 42 decisions in a row, two passes over the levels, have
+* missed the window, and so after 63 decisions for a comparator that never resolves. The post script then gives the span of the levels as sigma. This keeps the
+* runs of a starved comparator short.
+.param stop_count=42
+.csparam stop_count={stop_count}
 
 * TRNOISE
 * One sample every 0.5 ns, linear in between. The clock and level edges sit off that grid, since
@@ -40,12 +69,13 @@
 .csparam flicker_scale={flicker_scale}
 
 * STEP CAP
-* The decisions lie near balance, where a step of several regeneration time constants can flip
-* one. Uncapped, ngspice stopped this bench with a timestep too small on DP at slow_hot once the
-* tail was sized for the slow-cold crossing. At slow_hot the offset bench decides alike at caps of
-* 100, 50 and 25 ps, with resolve times within 1 % of the next halving (doc/comparator.md). The
-* 25 ps of the offset bench would take this bench four times as long, past what CI can spend.
-.param decision_cap=100p
+* Every decision lies near balance, where a step of several regeneration time constants can flip
+* it. 25 ps is the largest of 100, 50, 25 and 12 ps whose noiseless decisions 0.1 and 0.01 LSB
+* either side of the offset match the next halving, with resolve times within 1 %, at every corner
+* (benches/step.sp, doc/comparator.md). The deck runs at 24 ps, which decides as 25 and 12 ps do in
+* the same runs, because at 25 ps ngspice stopped it with a timestep too small at the end of the
+* first level edge, four steps after its start. The offset search and the decisions both use it.
+.param decision_cap=24p
 .csparam decision_cap={decision_cap}
 
 * SEARCHES
@@ -111,7 +141,7 @@ let middle = 10
 let nominal_window = window
 let cycle = period
 let half = supply / 2
-let level_spacing = 0.1 * lsb
+let level_spacing = spacing_lsb * lsb
 let f_low = 1e5
 let f_high = 1e8
 
@@ -123,6 +153,9 @@ alterparam idle = $&supply
 alterparam force = 1
 reset
 op
+set run = "$curplot"
+setplot const
+let corner_temperature = {$run}.temperature
 noise v(density) vlevel dec 10 $&f_low 1e9
 setplot previous
 set spectrum = "$curplot"
@@ -148,9 +181,9 @@ alterparam idle = 0
 alterparam force = 1e15
 
 * OFFSET
-* Bisection on noiseless single decisions over +-20 mV, with CLK high for three windows so that a
-* slow comparator still decides; one that has not resolved by then counts as low. The post script
-* refuses an offset at either end of the search.
+* Bisection on noiseless single decisions over +-20 mV in 14 steps, 0.005 LSB wide at the end, with
+* CLK high for three windows so that a slow comparator still decides; one that has not resolved by
+* then counts as low. The post script refuses an offset at either end of the search.
 let long_window = 3 * nominal_window
 alterparam window = $&long_window
 let limit = 20e-3
@@ -159,11 +192,11 @@ let high = limit
 let step = 0
 let read = start + long_window
 let stop = read + 0.5e-9
-while step < 18
+while step < 14
   let centre = (low + high) / 2
   alterparam centre = $&centre
   reset
-  tran 0.125n $&stop
+  tran 0.125n $&stop 0 $&decision_cap
   meas tran out find v(outp) at=$&read > /dev/null
   set run = "$curplot"
   setplot const
@@ -181,44 +214,24 @@ let offset_lsb = offset / lsb
 let offset_limit_lsb = limit / lsb
 echo "offset_lsb = $&offset_lsb"
 echo "offset_limit_lsb = $&offset_limit_lsb"
-
-* RESOLVE TIME AND ENERGY
-* Noiseless decisions 0.1 LSB either side of the offset, again with CLK high for three windows. The
-* slower one is printed, and the larger VDDA energy from the CLK edge to the end of the reset that
-* follows.
-let slowest = 0
-let largest = 0
-let charge_from = start - 0.125e-9
-let charge_to = start + long_window + cycle - nominal_window
-let stop = charge_to + 0.5e-9
-foreach sign -1 1
-  let centre = offset + $sign * 0.1 * lsb
-  alterparam centre = $&centre
-  reset
-  tran 0.125n $&stop
-  meas tran resolve trig v(clk) val=$&half rise=1 targ v(ready) val=$&half rise=1 > /dev/null
-  meas tran charge integ i(vdd) from=$&charge_from to=$&charge_to > /dev/null
-  set run = "$curplot"
-  setplot const
-  let resolve = {$run}.resolve
-  let energy = -{$run}.charge * supply
-  if resolve gt slowest
-    let slowest = resolve
-  end
-  if energy gt largest
-    let largest = energy
-  end
-  destroy all
-end
-let resolve_ns = slowest * 1e9
-let energy_pj = largest * 1e12
-echo "resolve_ns = $&resolve_ns"
-echo "energy_pj = $&energy_pj"
 alterparam window = $&nominal_window
 
+* COUNT
+let decisions = cool_decisions
+if corner_temperature gt hot_above
+  let decisions = hot_decisions
+end
+if $?noise_decisions
+  let decisions = $noise_decisions
+end
+echo "decisions = $&decisions"
+echo "chunk = $&chunk"
+echo "stop_count = $&stop_count"
+
 * DECISIONS
-* Every decision is read at the end of its window, as CLK starts to fall. A transient that stops
-* short ends the decisions there, so the post script finds fewer than asked for and fails.
+* Every decision is read at the end of its window, as CLK starts to fall, and written with the
+* transient that took it. A transient that stops short ends the decisions there, so the post script
+* finds fewer than asked for and fails.
 alterparam centre = $&offset
 alterparam spacing = $&level_spacing
 alterparam white = $&white_amplitude
@@ -226,7 +239,9 @@ alterparam flicker = $&flicker_amplitude
 reset
 shell rm -f decisions.txt
 let k = 0
-let complete = 1
+let batch = 0
+let missed = 0
+let stopped_early = 0
 while k lt decisions
   let count = decisions - k
   if count gt chunk
@@ -238,7 +253,6 @@ while k lt decisions
   let last = time[length(time) - 1]
   if last lt stop - 0.25e-9
     echo "noise: decisions $&k on stopped at $&last s of $&stop s"
-    let complete = 0
     break
   end
   let j = 0
@@ -246,16 +260,28 @@ while k lt decisions
     let read = start + nominal_window + j * cycle
     meas tran ready_end find v(ready) at=$&read > /dev/null
     meas tran high_end find v(outp) at=$&read > /dev/null
-    let level_lsb = offset_lsb + 0.1 * (j - levels * floor(j / levels) - middle)
+    let level_lsb = offset_lsb + spacing_lsb * (j - levels * floor(j / levels) - middle)
     let resolved = ready_end gt half
     let high = high_end gt half
-    echo "$&k $&level_lsb $&resolved $&high" >> decisions.txt
+    if resolved
+      let missed = 0
+    else
+      let missed = missed + 1
+    end
+    echo "$&k $&batch $&level_lsb $&resolved $&high" >> decisions.txt
     let j = j + 1
     let k = k + 1
   end
   setplot const
   destroy all
+  let batch = batch + 1
+  if missed ge stop_count
+    if k lt decisions
+      let stopped_early = 1
+      break
+    end
+  end
 end
-echo "decisions = $&decisions"
+echo "stopped_early = $&stopped_early"
 .endc
 .end

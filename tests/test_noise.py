@@ -2,6 +2,7 @@ import math
 import os
 import re
 import subprocess
+import tomllib
 from pathlib import Path
 
 import pytest
@@ -27,8 +28,10 @@ noise_step = 5E-10
 flicker_scale = 1
 offset_lsb = -0.107176
 offset_limit_lsb = 37.9259
-resolve_ns = 7.47891
 decisions = 42
+chunk = 21
+stop_count = 42
+stopped_early = 0
 """
 
 
@@ -42,13 +45,21 @@ def gaussian_levels(sigma, mean=0.0, count=100000, spacing=0.1):
     return groups
 
 
+def decision_lines(count=42, chunk=21, resolved=lambda k: True, high=lambda k: k % 21 > 10):
+    return [f"{k} {k // chunk} {(k % 21 - 10) * 0.1:.4f} {int(resolved(k))} {int(high(k))}" for k in range(count)]
+
+
 def write_run(folder, log=LOG, lines=None):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "run.log").write_text(log)
     if lines is None:
-        lines = [f"{k} {(k % 21 - 10) * 0.1:.4f} 1 {int(k % 21 > 10)}" for k in range(42)]
+        lines = decision_lines()
     (folder / "decisions.txt").write_text("".join(line + "\n" for line in lines))
     return folder
+
+
+def decision(level, resolved, high, transient=0):
+    return noise.Decision(transient, level, resolved, high)
 
 
 # PROBIT FIT
@@ -118,23 +129,111 @@ def test_unresolved_decision_counts_as_wrong(level, counted):
 
 
 def test_unresolved_decisions_flatten_the_curve():
-    decisions = [((k % 21 - 10) * 0.1, False, k % 21 > 10) for k in range(2000)]
+    decisions = [decision((k % 21 - 10) * 0.1, False, k % 21 > 10) for k in range(2000)]
     result = noise.fit(noise.levels(decisions))
     assert result.sigma_lsb == pytest.approx(2.0)
 
 
 def test_levels_are_grouped_and_sorted():
-    decisions = [(0.1, True, True), (-0.1, True, False), (0.1, False, True), (0.1, True, False)]
+    decisions = [decision(0.1, True, True), decision(-0.1, True, False), decision(0.1, False, True),
+                 decision(0.1, True, False)]
     assert noise.levels(decisions) == [Level(-0.1, 1, 0), Level(0.1, 3, 1)]
+
+
+def test_transients_are_split_in_order():
+    decisions = [decision(0.0, True, True, transient) for transient in (0, 0, 1, 1, 1, 2)]
+    assert [len(batch) for batch in noise.transients(decisions)] == [2, 3, 1]
+
+
+# ERRORS
+
+def test_batch_means_error_by_hand():
+    # mean 0.2, sample variance (0.01 + 0 + 0.01) / 2 = 0.01, error sqrt(0.01 / 3)
+    assert noise.batch_means_error([0.1, 0.2, 0.3]) == pytest.approx(0.057735, rel=1e-4)
+    assert noise.batch_means_error([0.3, 0.1, 0.2]) == pytest.approx(0.057735, rel=1e-4)
+
+
+def test_batch_means_error_needs_two_transients():
+    with pytest.raises(NoiseError, match="two transients"):
+        noise.batch_means_error([0.1])
+
+
+def test_fit_error_by_hand():
+    # Levels at mean +- sigma, 1000 decisions each: each carries phi(1)^2 / (Phi(1) Phi(-1)) = 0.43851
+    # of information a decision about z, so sigma's error is sigma / sqrt(2 x 0.43851 x 1000).
+    groups = [Level(-0.1, 1000, 159), Level(0.1, 1000, 841)]
+    assert noise.fit_error(groups, 0.1, 0.0) == pytest.approx(0.1 / math.sqrt(877.02), rel=1e-3)
+
+
+def test_fit_error_shrinks_with_the_decisions():
+    few = noise.fit_error([Level(-0.1, 100, 16), Level(0.1, 100, 84)], 0.1, 0.0)
+    many = noise.fit_error([Level(-0.1, 400, 64), Level(0.1, 400, 336)], 0.1, 0.0)
+    assert few / many == pytest.approx(2.0)
+
+
+def test_fit_error_needs_a_slope():
+    with pytest.raises(NoiseError, match="do not determine"):
+        noise.fit_error([Level(0.2, 100, 50), Level(0.2, 100, 50)], 0.1, 0.2)
+
+
+def test_short_form_levels():
+    # The deck's spacing against the best equal spacing of 21 levels at each sigma
+    spacing = float(_parameter("spacing_lsb"))
+    candidates = [0.005 + 0.0005 * index for index in range(200)]
+    for sigma, allowance in ((0.07, 1.44), (0.1, 1.21), (0.13, 1.08), (0.17, 1.02), (0.2, 1.02), (0.25, 1.08),
+                             (0.3, 1.19)):
+        best = min(noise.spacing_error(candidate, sigma) for candidate in candidates)
+        assert noise.spacing_error(spacing, sigma) < allowance * best
+    limit = tomllib.loads((ROOT / "signoff" / "cdc.limits.toml").read_text())
+    row = next(row for row in limit["spec"] if row["name"] == "noise")
+    assert 20 * spacing > row["max"]
+
+
+def test_short_form_counts():
+    chunk, stop_count = int(_parameter("chunk")), int(_parameter("stop_count"))
+    assert chunk % 21 == 0
+    assert 21 <= stop_count <= chunk
+    for name in ("hot_decisions", "cool_decisions"):
+        assert int(_parameter(name)) % chunk == 0
+    assert int(_parameter("hot_decisions")) > int(_parameter("cool_decisions"))
+
+
+@pytest.mark.parametrize("name, sigmas, decisions", [("hot_decisions", (0.13, 0.15), 1000),
+                                                     ("cool_decisions", (0.07, 0.1), 300)])
+def test_short_form_matches_the_planned_error(name, sigmas, decisions):
+    # The short form against the plan's counts on levels 0.1 LSB apart, within 8 %
+    spacing, count = float(_parameter("spacing_lsb")), int(_parameter(name))
+    for sigma in sigmas:
+        short = noise.spacing_error(spacing, sigma) / math.sqrt(count)
+        planned = noise.spacing_error(0.1, sigma) / math.sqrt(decisions)
+        assert short < 1.08 * planned
 
 
 # RUN FOLDERS
 
 def test_measure_a_clean_run(tmp_path):
-    result, unresolved, count = noise.measure(write_run(tmp_path))
-    assert result.sigma_lsb == pytest.approx(0.1)
-    assert unresolved == 0
-    assert count == 21
+    result = noise.measure(write_run(tmp_path))
+    assert result.fit.sigma_lsb == pytest.approx(0.1)
+    assert result.batch_error_lsb == pytest.approx(0.0)
+    assert result.unresolved == 0
+    assert result.levels == 21
+    assert result.transients == 2
+    assert not result.stopped_early
+
+
+def test_measure_gives_the_batch_means_error(tmp_path):
+    # Two transients of 2100 decisions with sigmas of 0.1 and 0.2 LSB: the error is half their spread
+    lines = []
+    for transient, sigma in enumerate((0.1, 0.2)):
+        for group in gaussian_levels(sigma, count=100):
+            for index in range(group.decisions):
+                lines.append(f"{len(lines)} {transient} {group.input_lsb:.4f} 1 {int(index < group.high)}")
+    log = LOG.replace("decisions = 42", "decisions = 4200").replace("chunk = 21", "chunk = 2100")
+    result = noise.measure(write_run(tmp_path, log=log, lines=lines))
+    first, second = (noise.fit(gaussian_levels(sigma, count=100)).sigma_lsb for sigma in (0.1, 0.2))
+    assert result.batch_error_lsb == pytest.approx(abs(second - first) / 2)
+    assert result.batch_error_lsb == pytest.approx(0.05, rel=0.05)
+    assert 0.1 < result.fit.sigma_lsb < 0.2
 
 
 def test_missing_decisions(tmp_path):
@@ -151,9 +250,10 @@ def test_missing_log(tmp_path):
         noise.measure(folder)
 
 
-@pytest.mark.parametrize("line", ["3 0.1 1", "3 0.1 1 1 7", "3 abc 1 0", "3 0.1 2 0", "4 0.1 1 0", "3 nan 1 0"])
+@pytest.mark.parametrize("line", ["3 0 0.1 1", "3 0 0.1 1 1 7", "3 0 abc 1 0", "3 0 0.1 2 0", "4 0 0.1 1 0",
+                                  "3 0 nan 1 0", "3 2 0.1 1 0", "3 x 0.1 1 0"])
 def test_garbled_decision(tmp_path, line):
-    lines = [f"{k} 0.0 1 0" for k in range(42)]
+    lines = decision_lines()
     lines[3] = line
     with pytest.raises(NoiseError, match="line 4"):
         noise.measure(write_run(tmp_path, lines=lines))
@@ -165,13 +265,70 @@ def test_empty_decisions(tmp_path):
 
 
 def test_decision_count_must_match(tmp_path):
-    lines = [f"{k} 0.0 1 0" for k in range(41)]
     with pytest.raises(NoiseError, match="41 decisions"):
-        noise.measure(write_run(tmp_path, lines=lines))
+        noise.measure(write_run(tmp_path, lines=decision_lines(41)))
+
+
+def test_transient_must_hold_a_chunk(tmp_path):
+    lines = decision_lines(chunk=20) + []
+    with pytest.raises(NoiseError, match="transient 0 holds 20"):
+        noise.measure(write_run(tmp_path, lines=lines[:42]))
+
+
+# EARLY STOP
+
+STOPPED = LOG.replace("decisions = 42", "decisions = 84").replace("stopped_early = 0", "stopped_early = 1")
+
+
+def test_early_stop_at_its_count(tmp_path):
+    lines = decision_lines(resolved=lambda k: k < 0)
+    result = noise.measure(write_run(tmp_path, log=STOPPED, lines=lines))
+    assert result.stopped_early
+    assert result.fit.sigma_lsb == pytest.approx(2.0)
+    assert result.batch_error_lsb is None
+
+
+def test_early_stop_one_short_of_its_count(tmp_path):
+    lines = decision_lines(resolved=lambda k: k < 1)
+    with pytest.raises(NoiseError, match="41 missed decisions in a row, fewer than 42"):
+        noise.measure(write_run(tmp_path, log=STOPPED, lines=lines))
+
+
+def test_early_stop_needs_a_whole_transient(tmp_path):
+    lines = decision_lines(count=60, resolved=lambda k: k < 5)
+    with pytest.raises(NoiseError, match="says it stopped early"):
+        noise.measure(write_run(tmp_path, log=STOPPED.replace("decisions = 84", "decisions = 126"), lines=lines))
+
+
+def test_run_that_went_on_past_its_stop(tmp_path):
+    lines = decision_lines(count=63, resolved=lambda k: k >= 42)
+    with pytest.raises(NoiseError, match="went on after transient 1"):
+        noise.measure(write_run(tmp_path, log=LOG.replace("decisions = 42", "decisions = 63"), lines=lines))
+
+
+def test_run_one_short_of_its_stop_goes_on(tmp_path):
+    lines = decision_lines(count=63, resolved=lambda k: k == 0 or k >= 42)
+    result = noise.measure(write_run(tmp_path, log=LOG.replace("decisions = 42", "decisions = 63"), lines=lines))
+    assert not result.stopped_early
+    assert result.unresolved == 41
+
+
+def test_early_stop_is_a_flag(tmp_path):
+    with pytest.raises(NoiseError, match="not a run's"):
+        noise.measure(write_run(tmp_path, log=LOG.replace("stopped_early = 0", "stopped_early = 2")))
+
+
+def test_main_says_the_run_stopped_early(tmp_path, capsys):
+    lines = decision_lines(resolved=lambda k: False)
+    assert noise.main([str(write_run(tmp_path, log=STOPPED, lines=lines))]) == 0
+    output = capsys.readouterr().out
+    assert "input_lsb = 2.0000" in output
+    assert "stopped early" in output
+    assert "input_error_lsb" not in output
 
 
 @pytest.mark.parametrize("name", ["white_density", "white_amplitude", "flicker_scale", "decisions", "offset_lsb",
-                                  "offset_limit_lsb"])
+                                  "offset_limit_lsb", "chunk", "stop_count", "stopped_early"])
 def test_missing_figure(tmp_path, name):
     log = "\n".join(line for line in LOG.splitlines() if not line.startswith(name + " "))
     with pytest.raises(NoiseError, match=name):
@@ -200,7 +357,7 @@ def test_offset_at_the_end_of_its_search(tmp_path, offset):
 @pytest.mark.parametrize("offset", ["37.5", "-37.5"])
 def test_offset_inside_its_search(tmp_path, offset):
     log = LOG.replace("offset_lsb = -0.107176", f"offset_lsb = {offset}")
-    assert noise.measure(write_run(tmp_path, log=log))[0].sigma_lsb == pytest.approx(0.1)
+    assert noise.measure(write_run(tmp_path, log=log)).fit.sigma_lsb == pytest.approx(0.1)
 
 
 def test_main_fails_without_a_run(tmp_path, capsys):
@@ -210,7 +367,10 @@ def test_main_fails_without_a_run(tmp_path, capsys):
 
 def test_main_prints_the_figure(tmp_path, capsys):
     assert noise.main([str(write_run(tmp_path))]) == 0
-    assert "input_lsb = 0.1000" in capsys.readouterr().out
+    output = capsys.readouterr().out
+    assert "input_lsb = 0.1000" in output
+    assert "input_error_lsb = 0.0000" in output
+    assert "transients = 2" in output
 
 
 # TRNOISE AMPLITUDES

@@ -146,7 +146,7 @@ def run(spec, kit, block, scratch):
         if status != 0:
             raise CheckError(f"{folder.name}: ngspice ended with status {status}")
         try:
-            fit, _, _ = noise.measure(folder)
+            fit = noise.measure(folder).fit
         except noise.NoiseError as error:
             raise CheckError(f"{folder.name}: {error}") from None
         lsb = 2 * corner.vdd / 4096

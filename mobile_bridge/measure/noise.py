@@ -38,6 +38,25 @@ class Fit:
     transition: bool
 
 
+@dataclass(frozen=True)
+class Decision:
+    transient: int
+    level: float
+    resolved: bool
+    high: bool
+
+
+@dataclass(frozen=True)
+class Result:
+    fit: Fit
+    batch_error_lsb: float | None
+    fit_error_lsb: float | None
+    unresolved: int
+    levels: int
+    transients: int
+    stopped_early: bool
+
+
 # TRNOISE AMPLITUDES
 
 def white_amplitude(density, step):
@@ -59,7 +78,7 @@ def flicker_amplitude(coefficient):
 # DECISIONS
 
 def read_decisions(path):
-    """(input in LSB, resolved, high) of every decision, in the order they were taken."""
+    """Every decision with the transient that took it, in the order they were taken."""
     try:
         text = Path(path).read_text()
     except OSError as error:
@@ -68,14 +87,17 @@ def read_decisions(path):
     for number, line in enumerate(text.splitlines(), 1):
         fields = line.split()
         try:
-            index, level, resolved, high = int(fields[0]), float(fields[1]), int(fields[2]), int(fields[3])
+            index, transient, level = int(fields[0]), int(fields[1]), float(fields[2])
+            resolved, high = int(fields[3]), int(fields[4])
         except (IndexError, ValueError):
             raise NoiseError(f"{path}, line {number}: not a decision: {line!r}") from None
-        if len(fields) != 4 or index != len(decisions) or resolved not in (0, 1) or high not in (0, 1):
+        previous = decisions[-1].transient if decisions else 0
+        if (len(fields) != 5 or index != len(decisions) or transient not in (previous, previous + 1)
+                or resolved not in (0, 1) or high not in (0, 1)):
             raise NoiseError(f"{path}, line {number}: not a decision: {line!r}")
         if not math.isfinite(level):
             raise NoiseError(f"{path}, line {number}: level is not finite: {line!r}")
-        decisions.append((level, bool(resolved), bool(high)))
+        decisions.append(Decision(transient, level, bool(resolved), bool(high)))
     if not decisions:
         raise NoiseError(f"{path} holds no decisions")
     return decisions
@@ -92,11 +114,65 @@ def outcome(level, resolved, high):
 
 def levels(decisions):
     counts = {}
-    for level, resolved, high in decisions:
-        key = round(level, 9)
+    for decision in decisions:
+        key = round(decision.level, 9)
         total, highs = counts.get(key, (0, 0))
-        counts[key] = (total + 1, highs + outcome(level, resolved, high))
+        counts[key] = (total + 1, highs + outcome(decision.level, decision.resolved, decision.high))
     return [Level(level, total, highs) for level, (total, highs) in sorted(counts.items())]
+
+
+def transients(decisions):
+    batches = {}
+    for decision in decisions:
+        batches.setdefault(decision.transient, []).append(decision)
+    return [batches[key] for key in sorted(batches)]
+
+
+def missed_in_a_row(decisions):
+    """Decisions at the end of the list that did not resolve within their window."""
+    count = 0
+    for decision in reversed(decisions):
+        if decision.resolved:
+            break
+        count += 1
+    return count
+
+
+def check_count(decisions, figures):
+    """The run took what it asked for, or stopped early where the stop count allows.
+
+    Every transient but the last holds a whole chunk. A run stops early at the end of the first
+    transient after which the stop count of decisions in a row has missed the window, and not
+    before."""
+    needed = ("decisions", "chunk", "stop_count", "stopped_early")
+    missing = [name for name in needed if name not in figures]
+    if missing:
+        raise NoiseError(f"the run printed no {', '.join(missing)}")
+    asked, chunk, stop_count = figures["decisions"], figures["chunk"], figures["stop_count"]
+    stopped = figures["stopped_early"]
+    if stopped not in (0, 1) or chunk < 1 or stop_count < 1:
+        raise NoiseError(f"stopped_early = {stopped:g}, chunk = {chunk:g} and stop_count = {stop_count:g} "
+                         "are not a run's")
+    batches = transients(decisions)
+    for number, batch in enumerate(batches[:-1]):
+        if len(batch) != chunk:
+            raise NoiseError(f"transient {number} holds {len(batch)} decisions, not {chunk:g}")
+        taken = [decision for earlier in batches[:number + 1] for decision in earlier]
+        if missed_in_a_row(taken) >= stop_count:
+            raise NoiseError(f"the run went on after transient {number}, which ended {missed_in_a_row(taken)} "
+                             f"missed decisions in a row")
+    if len(batches[-1]) > chunk:
+        raise NoiseError(f"transient {len(batches) - 1} holds {len(batches[-1])} decisions, more than {chunk:g}")
+    if not stopped:
+        if len(decisions) != asked:
+            raise NoiseError(f"{DECISIONS} holds {len(decisions)} decisions, the run asked for {asked:g}")
+        return False
+    if len(decisions) >= asked or len(batches[-1]) != chunk:
+        raise NoiseError(f"the run says it stopped early after {len(decisions)} of {asked:g} decisions")
+    if missed_in_a_row(decisions) < stop_count:
+        raise NoiseError(f"the run stopped early with {missed_in_a_row(decisions)} missed decisions in a row, "
+                         f"fewer than {stop_count:g}")
+    return True
 
 
 # PROBIT FIT
@@ -194,6 +270,46 @@ def _newton(groups):
     raise NoiseError(f"probit fit: no convergence in {NEWTON_STEPS} steps")
 
 
+# ERRORS
+
+def information(groups, sigma, mean):
+    """Expected information of the levels about (mean, sigma), summed over their decisions."""
+    matrix = [[0.0, 0.0], [0.0, 0.0]]
+    for group in groups:
+        z = (group.input_lsb - mean) / sigma
+        p = min(max(0.5 * math.erfc(-z / math.sqrt(2)), 1e-300), 1 - 1e-16)
+        weight = group.decisions * (math.exp(-z * z / 2) / math.sqrt(2 * math.pi)) ** 2 / (p * (1 - p))
+        gradient = (1 / sigma, z / sigma)
+        for row in range(2):
+            for column in range(2):
+                matrix[row][column] += weight * gradient[row] * gradient[column]
+    return matrix
+
+
+def fit_error(groups, sigma, mean):
+    """Standard error of sigma that the binomial spread alone gives, mean fitted alongside."""
+    matrix = information(groups, sigma, mean)
+    determinant = matrix[0][0] * matrix[1][1] - matrix[0][1] * matrix[1][0]
+    if determinant <= 0:
+        raise NoiseError("the levels do not determine sigma")
+    return math.sqrt(matrix[0][0] / determinant)
+
+
+def spacing_error(spacing, sigma, count=21):
+    """Relative error of sigma a decision over equally spaced levels centred on the mean."""
+    groups = [Level(spacing * (index - (count - 1) / 2), 1, 0) for index in range(count)]
+    return fit_error(groups, sigma, 0.0) * math.sqrt(count) / sigma
+
+
+def batch_means_error(values):
+    """Standard error of a mean over independent batches, from their spread."""
+    if len(values) < 2:
+        raise NoiseError("a batch-means error needs two transients or more")
+    mean = sum(values) / len(values)
+    spread = sum((value - mean) ** 2 for value in values) / (len(values) - 1)
+    return math.sqrt(spread / len(values))
+
+
 # RUN LOG
 
 def read_figures(path):
@@ -248,27 +364,47 @@ def measure(folder):
     check_amplitudes(figures)
     check_offset(figures)
     decisions = read_decisions(folder / DECISIONS)
-    if len(decisions) != figures["decisions"]:
-        raise NoiseError(f"{DECISIONS} holds {len(decisions)} decisions, the run asked for {figures['decisions']:g}")
+    stopped = check_count(decisions, figures)
     groups = levels(decisions)
+    batches = transients(decisions)
+    unresolved = sum(1 for decision in decisions if not decision.resolved)
+    if stopped:
+        span = groups[-1].input_lsb - groups[0].input_lsb
+        middle = (groups[-1].input_lsb + groups[0].input_lsb) / 2
+        return Result(Fit(span, middle, False), None, None, unresolved, len(groups), len(batches), True)
+
     result = fit(groups)
-    unresolved = sum(1 for _, resolved, _ in decisions if not resolved)
-    return result, unresolved, len(groups)
+    if not result.transition:
+        return Result(result, None, None, unresolved, len(groups), len(batches), False)
+    sigmas = []
+    for number, batch in enumerate(batches):
+        batch_fit = fit(levels(batch))
+        if not batch_fit.transition:
+            raise NoiseError(f"transient {number} has no rising transition, so the batch-means error can't be taken")
+        sigmas.append(batch_fit.sigma_lsb)
+    return Result(result, batch_means_error(sigmas), fit_error(groups, result.sigma_lsb, result.mean_lsb),
+                  unresolved, len(groups), len(batches), False)
 
 
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     folder = argv[0] if argv else os.environ.get("SIGNOFF_DIR", ".")
     try:
-        result, unresolved, count = measure(folder)
+        result = measure(folder)
     except NoiseError as error:
         print(f"noise: {error}", file=sys.stderr)
         return 1
-    print(f"input_lsb = {result.sigma_lsb:.4f}")
-    print(f"fit_mean_lsb = {result.mean_lsb:.4f}")
-    print(f"unresolved = {unresolved}")
-    print(f"levels = {count}")
-    if not result.transition:
+    print(f"input_lsb = {result.fit.sigma_lsb:.4f}")
+    if result.batch_error_lsb is not None:
+        print(f"input_error_lsb = {result.batch_error_lsb:.4f}")
+        print(f"fit_error_lsb = {result.fit_error_lsb:.4f}")
+    print(f"fit_mean_lsb = {result.fit.mean_lsb:.4f}")
+    print(f"unresolved = {result.unresolved}")
+    print(f"levels = {result.levels}")
+    print(f"transients = {result.transients}")
+    if result.stopped_early:
+        print("note: the run stopped early, its last decisions missed the window; sigma is the span of the levels")
+    elif not result.fit.transition:
         print("note: no rising transition across the levels; sigma is their span")
     return 0
 
