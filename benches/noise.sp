@@ -43,15 +43,16 @@ btemperature temperature 0 v=temper
 * LEVELS
 * 21 levels 0.04 LSB apart about the offset. From 0.13 to 0.25 LSB, the sigmas of slow_hot where
 * the margin is least, the probit fit's error of sigma is within 8 % of the best equal spacing's,
-* and 18 % over at the row's 0.3 LSB. At 0.07 LSB, fast_cold's, it is 44 % over (tests/test_noise.py).
-* The 0.8 LSB span, the figure of a curve with no transition, is past the row.
+* and 18 % over at the row's 0.3 LSB. At 0.07 LSB, fast_cold's, it is 44 % over
+* (tests/test_noise.py). The 0.8 LSB span, the figure of a curve with no transition, is past the
+* row.
 .param spacing_lsb=0.04
 .csparam spacing_lsb={spacing_lsb}
 
 * EARLY STOP
 * A run ends after the transient in which 42 decisions in a row, two passes over the levels, have
-* missed the window, and so after 63 decisions for a comparator that never resolves. The post script then gives the span of the levels as sigma. This keeps the
-* runs of a starved comparator short.
+* missed the window, and so after 63 decisions for a comparator that never resolves. The post
+* script then gives the span of the levels as sigma.
 .param stop_count=42
 .csparam stop_count={stop_count}
 
@@ -181,10 +182,11 @@ alterparam idle = 0
 alterparam force = 1e15
 
 * OFFSET
-* Bisection on noiseless single decisions over +-20 mV in 14 steps, 0.005 LSB wide at the end, with
-* CLK high for three windows so that a slow comparator still decides; one that has not resolved by
-* then counts as low. The post script refuses an offset at either end of the search.
-let long_window = 3 * nominal_window
+* Bisection on noiseless single decisions over +-20 mV in 12 steps, 0.02 LSB wide at the end, half
+* the level spacing, with CLK high for two windows so that a slow comparator still decides. One
+* that has not resolved by then counts as low. The post script refuses an offset at either end of
+* the search.
+let long_window = 2 * nominal_window
 alterparam window = $&long_window
 let limit = 20e-3
 let low = -limit
@@ -192,7 +194,7 @@ let high = limit
 let step = 0
 let read = start + long_window
 let stop = read + 0.5e-9
-while step < 14
+while step < 12
   let centre = (low + high) / 2
   alterparam centre = $&centre
   reset

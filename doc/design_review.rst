@@ -56,10 +56,9 @@ with the issue that brings it; until then its rows stay in ``signoff/pending``.
        noise is 0.44 LSB.
      - The tail is a 1 um long PMOS in saturation, and the integration capacitance is sized at
        slow_hot and the lowest 4x common mode.
-     - The noise bench at the lowest 4x common mode, judged by signoff at slow_hot: 0.167 to
-       0.178 LSB rms in three CI runs of the channel in mirror order, against the row of 0.3 LSB
-       (``doc/datasheet.md``). ngspice stops it in some runs at fast_cold and tt, so the locked row
-       stays in ``signoff/pending``.
+     - The specification's noise row on the noise bench at the lowest 4x common mode, judged by
+       signoff at tt, slow_hot and fast_cold: R4_PLACEHOLDER against the row of 0.3 LSB
+       (``doc/datasheet.md``).
    * - R5
      - serious
      - The noise equation holds no tail current, so a starved tail does not raise sigma, and a
@@ -67,9 +66,9 @@ with the issue that brings it; until then its rows stay in ``signoff/pending``.
      - The evaluate window is the comparator window a bit of the sizing report, 18 ns. A decision
        not resolved at its end counts as wrong, and a curve with no rising transition gives the
        span of its levels as sigma. The nominal comparator resolves 0.1 LSB in at most half the
-       window, held by our own row ``resolve``. The fault draws the tail at a quarter of its
-       width.
-     - The ``starved_tail`` fault in ``signoff/cdc.toml``, on the ``comparator_noise`` row.
+       window, held by the resolve rows on the offset bench. The fault draws the tail at a twentieth
+       of its width.
+     - The ``starved_tail`` fault in ``signoff/cdc.toml``, on the specification's noise row.
        ``test_flat_curve_gives_the_span``,
        ``test_falling_curve_gives_the_span`` and ``test_unresolved_decisions_flatten_the_curve``
        (tests/test_noise.py).
@@ -195,7 +194,8 @@ Review of the landed comparator
 -------------------------------
 
 Two probes on the extracted comparator of 131ca7b found that its channel, not its devices, set its
-offset (P1, P2). A crossing probe of the same commit found it too slow at the slow-cold crossing,
+offset (P1, P2), and that the noise bench's steps were too long for the latch and its runs too long
+for CI (P3, P4). A crossing probe of the same commit found it too slow at the slow-cold crossing,
 and a review of the remedies found that one tail with its gate at VSS can't serve both common-mode
 ends (P5, P9). Each row gives the failing case, what we changed and the run that covers it now.
 
@@ -232,6 +232,23 @@ ends (P5, P9). Each row gives the failing case, what we changed and the run that
      - The offset bench (``benches/offset.sp``) with the inputs on the extracted cdac at the 1x and
        4x loads, at the lowest 4x and the highest 1x common mode: the two loads differ by 0.05 to
        0.07 LSB at each corner.
+   * - P3
+     - The decision transients let ngspice step 80 to 260 ps across a regeneration with a time
+       constant of about 20 ps at fast_cold. A Newton iterate went to NaN on QP and ngspice stopped
+       with a timestep too small in 4 of 32 transients, and a completed run of 420 decisions at
+       fast_cold gave 0.997 LSB from an S-curve with P(high) 0.85 at -1 LSB.
+     - The offset search and the decisions are capped at 24 ps, under the 25 ps that halving chose
+       (P6). The level pattern repeats from its first edge, off the 0.5 ns noise grid. The bench is
+       named ``noise``, so the specification's row judges it at every corner.
+     - The noise row at tt, slow_hot and fast_cold in CI, and the step-halving table in
+       ``doc/comparator.md`` (Where ngspice stops). STOP_COUNT_PLACEHOLDER
+   * - P4
+     - 13 to 15 CPU-minutes a corner at slow_hot without the cap and its fault as much again.
+       Three corners and the fault in full form would take about an hour on two cores.
+     - A short form in CI, 378 decisions at slow_hot and 126 at tt and fast_cold on levels
+       0.04 LSB apart, with an early stop after 42 missed decisions in a row. ``make noise`` runs
+       the full form of 2016 decisions at each corner outside CI.
+     - The CI time table in ``doc/ci.md``. CI_PLACEHOLDER
    * - P5
      - The specification's ranges allow ss devices at 1.08 V and -40 C, which none of the three
        corners reaches. There a 0.1 LSB input at the highest 1x common mode (0.481 V) took 19.9 ns
@@ -255,3 +272,40 @@ ends (P5, P9). Each row gives the failing case, what we changed and the run that
      - ``test_tail_hand_calculation``, ``test_operating_points`` (tests/test_sizing.py) and the
        binding tests of tests/test_tail.py; the noise row at slow_hot, 0.3 LSB, on the extracted
        comparator, which signoff judges in CI.
+
+Review of the changed comparator items
+--------------------------------------
+
+One reviewer read the plan's Layout, Crossings and noise bench items and worked cases by hand. Four
+findings held. P7, HOLD beside one input, is mended by the shields in row P2, and P9 stands in the
+table above. These two are the noise bench's.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 32 32
+
+   * - Finding
+     - Failing case
+     - Fix
+     - Covered by
+   * - P6
+     - The linearised latch y' = y / tau at h = 5 tau: the trapezoidal rule gives a factor of -2.33
+       a step where the circuit grows 148 times, so a 100 ps cap does not show convergence at
+       fast_cold, where tau is about 20 ps. At h = 2 tau the factor has its pole.
+     - The cap is chosen by halving 100, 50, 25 and 12 ps on noiseless decisions 0.1 and 0.01 LSB
+       either side of the offset at each corner (``benches/step.sp``). At 100 ps every decision at
+       fast_cold came out inverted, and at 50 ps none resolved within the window. From 25 ps down
+       every decision matched and the resolve times lay within 0.45 % of those at 12 ps.
+     - The step-halving table in ``doc/comparator.md`` (Where ngspice stops), with runs at 24 and
+       6 ps beside the four caps.
+   * - P8
+     - The noise row at three corners, ``starved_tail`` at every point again and resolve rows on
+       the noise bench would run it ten times, about 68 minutes of CI. Five slow_hot runs of 2000
+       decisions spread 1.9 times the binomial error, so a short form that prints the binomial
+       error understates its spread.
+     - The resolve rows read the offset bench. The short form puts its decisions where the margin
+       is least, a fault run stops early, and the post script prints the batch-means error across
+       transients beside the binomial one.
+     - ``test_batch_means_error_by_hand``, ``test_early_stop_at_its_count``,
+       ``test_early_stop_one_short_of_its_count`` and ``test_short_form_levels``
+       (tests/test_noise.py), and the CI time table in ``doc/ci.md``.

@@ -126,23 +126,54 @@ The sizing report estimates 0.80 pJ a decision at slow_hot from the integration 
 
 ## Noise bench
 
-`benches/noise.sp` measures the noise row on the extracted comparator at the lowest 4x common mode. signoff runs it as the bench `comparator_noise`, and `mobile_bridge/measure/noise.py` turns the run into `comparator_noise.input_lsb`.
+`benches/noise.sp` measures the noise row on the extracted comparator at the lowest 4x common mode. signoff runs it as the bench `noise`, so the specification's noise row judges it at tt, slow_hot and fast_cold, and `mobile_bridge/measure/noise.py` turns each run into `noise.input_lsb`.
 
 1. `.noise` at the integration operating point. Resistors hold DP and DN at 0.195 V, half the take-over level, and the tail gate at VSS, with CLK high. The output is the difference of the two currents into DP and DN, so the input-referred density is that of the differential input. It is fitted as white + K / f through 100 kHz and 100 MHz.
-2. A noiseless bisection finds the offset, with CLK high for three windows so that a slow comparator still decides, and two such decisions 0.1 LSB either side of it give the resolve time (`comparator_noise.resolve_ns`, the slower) and the VDDA energy over one whole period (`comparator_noise.energy_pj`, the larger).
-3. 1000 decisions, 18 ns of evaluation and 6 ns of reset each, over 21 levels 0.1 LSB apart and centred on the offset, in transients of 210 with the step capped at 100 ps. Decision k takes level k mod 21, so a slow drift falls on every level alike. Each input carries an independent trnoise source with half the density, sampled every 0.5 ns with ngspice's 1/f generator for the K / f part.
-4. Each decision is read at the end of its window. One that has not raised READY by then counts as wrong, that is high for a negative input and low for the rest. The post script fits P(high) = Phi((x - mean) / sigma) by maximum likelihood and prints sigma in LSB of 2 VDD / 4096. A curve with no rising transition gives the span of the levels, 2 LSB.
+2. A noiseless bisection of 12 decisions over +-20 mV finds the offset to 0.02 LSB, half the level spacing, with CLK high for two windows so that a slow comparator still decides.
+3. The decisions, 18 ns of evaluation and 6 ns of reset each, over 21 levels 0.04 LSB apart and centred on the offset, in transients of 63 with the step capped at 24 ps (Where ngspice stops). Decision k of a transient takes level k mod 21, so a slow drift falls on every level alike. Each input carries an independent trnoise source with half the density, sampled every 0.5 ns, with ngspice's 1/f generator for the K / f part.
+4. Each decision is read at the end of its window. One that has not raised READY by then counts as wrong, that is high for a negative input and low for the rest. The post script fits P(high) = Phi((x - mean) / sigma) by maximum likelihood and prints sigma in LSB of 2 VDD / 4096. A curve with no rising transition gives the span of the levels, 0.8 LSB.
+
+The resolve times and energies come from the offset bench below, which runs both common modes and both loads without noise, so they add no noise runs.
+
+### Short and full form
+
+| form | where | decisions | transients | run by |
+|---|---|---|---|---|
+| short | slow_hot | 378 | 6 | `signoff run signoff/cdc.toml`, CI |
+| short | tt, fast_cold | 126 | 2 | `signoff run signoff/cdc.toml`, CI |
+| full | every corner | 2016 | 32 | `make noise`, with `signoff/noise.toml` |
+
+The deck reads its corner's temperature from a behavioural source at the operating point and takes the long count above 100 C. The full form sets `noise_decisions` in `.spiceinit`. The short form puts its decisions where the margin is least, at slow_hot, the corner the noise is sized for.
+
+The levels sit where the probit fit learns most. From the fit's expected information, 21 levels 0.04 LSB apart give an error of sigma within 8 % of the best equal spacing for sigmas of 0.13 to 0.25 LSB, and 18 % over at the row's 0.3 LSB. At 0.1 LSB apart, as before, the error a decision was 1.5 to 1.6 times larger, so 378 decisions now carry about the error that 870 to 920 did on the old levels, and 126 the error of 300 (`test_short_form_matches_the_planned_error`). The span of 0.8 LSB stays past the row, so a curve that loses its transition fails.
+
+A run ends early once 42 decisions in a row, two passes over the levels, have missed the window. The deck checks this at the end of each transient, so a comparator that never resolves costs one transient of 63 decisions. The post script then gives the span of the levels as sigma, and it refuses a run that stopped with fewer misses in a row or went on past them.
+
+### Errors
+
+The post script prints two errors of sigma beside it.
+
+| figure | what it is |
+|---|---|
+| `input_error_lsb` | batch-means error: the spread of the sigmas fitted to each transient alone, over the square root of their count |
+| `fit_error_lsb` | binomial error of the fit over all decisions, from the expected information at the fitted mean and sigma |
+
+The design review found five slow_hot runs of 2000 decisions spread 1.9 times the binomial error (P8). Each transient draws its noise afresh, 1/f included, so transients are independent batches, and their spread holds what the binomial error leaves out. With two transients at tt and fast_cold the batch-means error has one degree of freedom, and the datasheet gives both errors.
+
+### Amplitudes
 
 The amplitudes follow from the density by two formulas. Linear interpolation of independent samples of rms A every dt gives a one-sided density of 2 A^2 dt, and ngspice's 1/f generator gives A^2 / (pi f). The post script checks the deck's amplitudes against them on every run. `test_trnoise_carries_the_density` in tests/test_noise.py drives the formulas through ngspice and averages the sources over 20 ns windows. The white and 1/f variances come out within its tolerances of 12 % and 15 % of the hand values.
 
 The inputs come from ideal sources, so coupling onto an input does not move the balance, and the offset bench below puts them on the DAC's top plates instead. The bench centres its levels on the offset it finds, so an offset does not enter the noise figure.
 
+### Limits
+
 The bench has these limits, and `signoff/pending` lists each.
 
 - The latch's own noise. The trnoise sources model the preamplifier at its integration operating point. The sizing's latch term, 33.7 uV at slow_hot for five units, added in quadrature to the bench's figure, gives the total in the datasheet.
-- The linear interpolation between noise samples removes about 0.47 dt / T of the white variance that an integration of length T sees. At slow_hot take-over now comes about 2.1 ns after CLK, so it removes about 11 % of the variance, where it removed 4 % with the tail of 104 uA.
-- ngspice fills the pool that trnoise draws from when it starts, from its own seed, before `.spiceinit` or the deck can set `rndseed`. Two runs of the bench therefore differ. Two runs at fast_cold started together gave 0.1424 and 0.1422 LSB, where other pairs differ by far more, so the seed seems to come from the clock. The count, levels and order of the decisions are fixed.
-- The decisions run as transients of 210 each, about 5 us, a CDS measurement or two. The 1/f noise of each transient starts afresh, so the bench holds none below about 200 kHz, the band that CDS removes from the converter's codes. We first split the run because single runs of 2000 had stopped with a timestep too small 36 to 42 us in. The split did not cure that.
+- The linear interpolation between noise samples removes about 0.47 dt / T of the white variance that an integration of length T sees. At slow_hot take-over comes about 2.1 ns after CLK, so it removes about 11 % of the variance.
+- ngspice fills the pool that trnoise draws from when it starts, from its own seed, before `.spiceinit` or the deck can set `rndseed`. Two runs of the bench therefore differ. The count, levels and order of the decisions are fixed.
+- A transient spans 1.5 us, the two conversions of a CDS measurement, and its 1/f noise starts afresh. The bench holds none below about 660 kHz. CDS passes the band from about 100 kHz up, and the part between 100 and 660 kHz, K ln 6.6, is 3.4 % of sigma squared at slow_hot.
 
 ## Noise equation check
 
@@ -150,17 +181,40 @@ The bench has these limits, and `signoff/pending` lists each.
 
 ## Where ngspice stops
 
-ngspice 45 stops the bench with a timestep too small on QP during a regeneration, 2.6 to 2.9 ns after a CLK edge at fast_cold and 5.1 ns after one at tt, where the latch resolves at those corners. On the extracted comparator 9 of 12 runs of 2000 decisions stopped at fast_cold, 1 of 4 at tt, and none of 7 at slow_hot, two of them in CI. We tried the trapezoidal rule and Gear, 1 Gohm from every node to ground with up to 100 Newton iterations a step, an RC of 1 kohm and 80 fF on each input, the clock moved by a quarter of a noise sample, and the step capped at 50 ps, which stopped at the first CLK edge instead. A noiseless run of 210 decisions at fast_cold went through. signoff voids a run on any ngspice error, so it can't judge the noise row at every corner with this bench. On the channel in mirror order of 845d785 one run at fast_cold went through, and one at tt stopped 2.03 us into its eighth transient with the timestep too small on CLKB (`signoff sim`, one run each).
+Without a step cap ngspice stepped 80 to 260 ps across a regeneration and stopped the bench with a timestep too small, on QP at fast_cold and tt and, once the tail was sized for the slow-cold crossing, on DP at slow_hot. Runs that went through gave wrong decisions. The stops came from the bench, not the comparator. The trapezoidal rule takes a growing mode y' = y / tau by a factor of (1 + h / 2 tau) / (1 - h / 2 tau) a step, which has its pole at h = 2 tau and flips sign beyond it, so a step of several time constants settles a near-balanced decision by the integrator (design review P6).
 
-The bench is therefore named `comparator_noise`, and `signoff/cdc.toml` holds a row of our own on it at slow_hot, the corner the noise is sized for, with the noise row's limit. The locked noise row has no bench named `noise` and stays in `signoff/pending` with the reason. The resolve rows come from the offset bench, which adds no noise runs. `doc/datasheet.md` gives the runs that went through at tt and fast_cold.
+We chose the cap by halving. `benches/step.sp` (`signoff sim signoff/noise.toml step --corner NAME`) finds the offset by a bisection of 18 decisions at a 6 ps cap, then takes single noiseless decisions 0.1 and 0.01 LSB either side of it at caps of 100, 50, 25, 24, 12 and 6 ps. Its trnoise sources run at 1 nV on the bench's 0.5 ns grid, so that the breakpoints are the bench's. Run: `signoff sim` of the deck on the extracted comparator, tree of c81d7d1, one run a corner. Each cell gives the decision, 1 for OUTP high, and the resolve time from CLK to READY at half the supply. A decision that has not raised READY by the end of the window is marked unresolved.
 
-The comparator with the tail sized for the crossing integrates and regenerates faster, and in the CI run of 896e481 ngspice stopped the uncapped bench at slow_hot too, 0.777 us into its first transient with the timestep too small on DP. The decision transients are now capped at 100 ps. At slow_hot the offset bench decides alike at caps of 100, 50 and 25 ps, to the last digit of every offset, and the resolve times at 100 ps lie within 1 % of those at 50 ps (`signoff sim` of copies of `benches/offset.sp` on 896e481, one run each, table below). Caps of 50 ps and 25 ps stopped the noise bench at the first CLK edge and at the end of the first level edge, and 24 ps stopped it at 504 ns, where the level pattern repeated on the noise grid. The pattern now repeats from its first edge, and at 24 ps the bench then went through 210 decisions. At 24 ps the bench took 2.4 times as long as at 100 ps for 210 decisions, and the decision count is halved to 1000 so that the bench and its fault stay inside CI's time. The cap is shown at slow_hot only. Choosing it by halving at every corner is the noise bench issue's (design review P6).
+| corner, offset | cap | -0.1 LSB | -0.01 LSB | +0.01 LSB | +0.1 LSB |
+|---|---|---|---|---|---|
+| tt, -0.1301 LSB | 100 ps | 0, 1.866 ns | 0, 1.941 ns | 1, 1.945 ns | 1, 1.865 ns |
+| | 50 ps | 1, unresolved | 1, unresolved | 1, unresolved | 1, unresolved |
+| | 25 ps | 0, 1.938 ns | 0, 2.014 ns | 1, 2.011 ns | 1, 1.937 ns |
+| | 24 ps | 0, 1.938 ns | 0, 2.014 ns | 1, 2.011 ns | 1, 1.937 ns |
+| | 12 ps | 0, 1.942 ns | 0, 2.017 ns | 1, 2.016 ns | 1, 1.941 ns |
+| | 6 ps | 0, 1.943 ns | 0, 2.018 ns | 1, 2.017 ns | 1, 1.942 ns |
+| slow_hot, -0.1495 LSB | 100 ps | 0, 3.154 ns | 0, 3.290 ns | 1, 3.288 ns | 1, 3.152 ns |
+| | 50 ps | 1, unresolved | 1, unresolved | 1, unresolved | 1, unresolved |
+| | 25 ps | 0, 3.189 ns | 0, 3.333 ns | 1, 3.330 ns | 1, 3.187 ns |
+| | 24 ps | 0, 3.189 ns | 0, 3.334 ns | 1, 3.330 ns | 1, 3.187 ns |
+| | 12 ps | 0, 3.192 ns | 0, 3.336 ns | 1, 3.333 ns | 1, 3.190 ns |
+| | 6 ps | 0, 3.193 ns | 0, 3.336 ns | 1, 3.334 ns | 1, 3.191 ns |
+| fast_cold, -0.1265 LSB | 100 ps | 1, 1.256 ns | 1, 1.258 ns | 0, 1.258 ns | 0, 1.256 ns |
+| | 50 ps | 0, unresolved | 0, unresolved | 0, unresolved | 0, unresolved |
+| | 25 ps | 0, 1.211 ns | 0, 1.244 ns | 1, 1.243 ns | 1, 1.210 ns |
+| | 24 ps | 0, 1.211 ns | 0, 1.245 ns | 1, 1.244 ns | 1, 1.210 ns |
+| | 12 ps | 0, 1.216 ns | 0, 1.248 ns | 1, 1.247 ns | 1, 1.216 ns |
+| | 6 ps | 0, 1.217 ns | 0, 1.249 ns | 1, 1.248 ns | 1, 1.217 ns |
 
-| cap | resolve 4x low | resolve 4x high | resolve 1x low | resolve 1x high |
-|---|---|---|---|---|
-| 100 ps | 3.266 ns | 4.666 ns | 3.285 ns | 4.825 ns |
-| 50 ps | 3.297 ns | 4.689 ns | 3.317 ns | 4.851 ns |
-| 25 ps | 3.307 ns | 4.697 ns | 3.327 ns | 4.860 ns |
+At 100 ps every decision at fast_cold comes out inverted, and at tt the resolve times are 3.3 to 3.7 % shorter than at 25 ps. At 50 ps no decision raises READY within the window at any corner. From 25 ps down every decision matches, and the resolve times at 25 ps lie within 0.45 % of those at 12 ps, so 25 ps is the cap. The resolve time grows by 0.075, 0.143 and 0.032 ns for each tenfold fall of the input at tt, slow_hot and fast_cold, which puts the regeneration time constant at about 33, 62 and 14 ps. At fast_cold the cap is therefore 1.7 time constants, short of the pole at two, and the halving shows no change below it.
+
+The deck runs at 24 ps. At 25 ps ngspice stopped it at tt in the offset search with a timestep of 3e-23 s at 1.1625 ns, the end of the first level edge, which lies four cap lengths after its start. At 24 ps the edges do not fall on a whole number of steps. In the table 24 ps decides as 25 ps and 12 ps do, with resolve times within 0.15 % of those at 25 ps. The offset bench keeps the 25 ps that its own halving chose (Offset bench, Step cap), since its runs have not stopped.
+
+STOPS_PLACEHOLDER
+
+### Mean against offset
+
+Before the cap, a fast_cold run's fitted mean sat about 0.35 LSB below the bench's noiseless offset. Both figures were the integrator's. Run: copies of the deck of c81d7d1 with the noise sources at zero, 21 decisions in sequence 0.05 LSB apart, `signoff sim` at fast_cold, one run each. At 100 ps the offset search ended at +2.28 LSB, and the decisions in sequence turned high between +1.78 and +1.83 LSB, about 0.48 LSB below it. At 24 ps the search ended at -0.127 LSB and the decisions turned high at the same level. Halving the level spacing to 0.005 LSB at 24 ps, the decisions in sequence turned high within 0.005 LSB of the search's offset at fast_cold, 0.01 LSB below it at tt, and 0.015 LSB below it at slow_hot, where two levels near the turn came out of order. The fitted means of the noisy runs at 24 ps lie within 0.005 to 0.03 LSB of the offsets (doc/datasheet.md).
 
 ## Offset bench
 

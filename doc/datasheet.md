@@ -114,11 +114,11 @@ Run: `make review` on 896e481, resolve deck, 0.1 LSB input. `doc/comparator.md` 
 
 ### Noise equation
 
-Run: `make check` on 131ca7b, on the schematic at slow_hot with the 1/f part off. It has not been run on the netlist with the split NANDs, nor on the comparator with the tail sized for the crossing, whose integration capacitors are 494 fF.
+Run: `mobile-bridge check specs/cdc.toml --step noise` on 0b560b8, on the schematic at slow_hot with the 1/f part off, 378 decisions a point at the 24 ps step cap, one run each.
 
 | integration capacitance a side | noise equation | bench, white only | bench over equation |
 |---|---|---|---|
-| 603 fF, as sized | 94.3 uV | 72.2 uV | 0.77 |
-| 301 fF | 133.3 uV | 93.3 uV | 0.70 |
+| 494 fF, as sized | 99.9 uV | 64.5 uV | 0.65 |
+| 247 fF | 141.3 uV | 82.0 uV | 0.58 |
 
-The equation overstates the bench by 23 to 30 %, so the sizing errs on the safe side. Halving the capacitance raises the bench's sigma 1.29 times against the 1.41 of the equation. Part of the difference should be the capacitance of the drive gates and the pair drains on DP and DN, which does not halve with the MIM. We have not separated it from the spread of two runs of 2000 decisions.
+The bench gives 35 to 42 % less than the equation, so the sizing errs on the safe side. Halving the capacitance raises the bench's sigma 1.27 times against the 1.41 of the equation. Part of the difference should be the capacitance of the drive gates and the pair drains on DP and DN, which does not halve with the MIM. We have not separated it from the spread of two runs of 378 decisions. On 131ca7b, with 603 fF a side and the uncapped bench, the ratios were 0.77 and 0.70.
