@@ -57,7 +57,8 @@ with the issue that brings it; until then its rows stay in ``signoff/pending``.
      - The tail is a 1 um long PMOS in saturation, and the integration capacitance is sized at
        slow_hot and the lowest 4x common mode.
      - The specification's noise row on the noise bench at the lowest 4x common mode, judged by
-       signoff at tt, slow_hot and fast_cold: R4_PLACEHOLDER against the row of 0.3 LSB
+       signoff at tt, slow_hot and fast_cold: 0.099, 0.132 and 0.072 LSB in the full form of
+       2016 decisions, against the row of 0.3 LSB
        (``doc/datasheet.md``).
    * - R5
      - serious
@@ -241,14 +242,17 @@ ends (P5, P9). Each row gives the failing case, what we changed and the run that
        (P6). The level pattern repeats from its first edge, off the 0.5 ns noise grid. The bench is
        named ``noise``, so the specification's row judges it at every corner.
      - The noise row at tt, slow_hot and fast_cold in CI, and the step-halving table in
-       ``doc/comparator.md`` (Where ngspice stops). STOP_COUNT_PLACEHOLDER
+       ``doc/comparator.md`` (Where ngspice stops). No run at 24 ps has stopped: 25 runs at
+       the three corners, 9135 decisions.
    * - P4
      - 13 to 15 CPU-minutes a corner at slow_hot without the cap and its fault as much again.
        Three corners and the fault in full form would take about an hour on two cores.
      - A short form in CI, 378 decisions at slow_hot and 126 at tt and fast_cold on levels
        0.04 LSB apart, with an early stop after 42 missed decisions in a row. ``make noise`` runs
        the full form of 2016 decisions at each corner outside CI.
-     - The CI time table in ``doc/ci.md``. CI_PLACEHOLDER
+     - The CI time table in ``doc/ci.md``. In two CI runs on two cores the noise row and
+       ``starved_tail`` took 18.7 and 19.7 minutes of both cores against the plan's 18, which
+       ``signoff/pending`` lists.
    * - P5
      - The specification's ranges allow ss devices at 1.08 V and -40 C, which none of the three
        corners reaches. There a 0.1 LSB input at the highest 1x common mode (0.481 V) took 19.9 ns

@@ -102,6 +102,17 @@ def test_falling_curve_gives_the_span():
         assert not result.transition
 
 
+def test_step_through_one_level_gives_the_spacing():
+    # one level with both answers, all low below it and all high above: no finite fit
+    groups = [Level((index - 10) * 0.04, 3, 0 if index < 8 else 1 if index == 8 else 3) for index in range(21)]
+    result = noise.fit(groups)
+    assert result.sigma_lsb == pytest.approx(0.04)
+    assert result.mean_lsb == pytest.approx(-0.08)
+    assert result.transition
+    falling = noise.fit([Level(group.input_lsb, 3, 3 - group.high) for group in groups])
+    assert not falling.transition
+
+
 def test_clean_step_gives_the_spacing():
     groups = [Level((index - 10) * 0.1, 95, 0 if index < 12 else 95) for index in range(21)]
     result = noise.fit(groups)
@@ -148,14 +159,27 @@ def test_transients_are_split_in_order():
 # ERRORS
 
 def test_batch_means_error_by_hand():
-    # mean 0.2, sample variance (0.01 + 0 + 0.01) / 2 = 0.01, error sqrt(0.01 / 3)
-    assert noise.batch_means_error([0.1, 0.2, 0.3]) == pytest.approx(0.057735, rel=1e-4)
-    assert noise.batch_means_error([0.3, 0.1, 0.2]) == pytest.approx(0.057735, rel=1e-4)
+    # Two batches at mean +- 0.1 LSB, 100 decisions a level: 20 and 12 high at -0.1, mirrored at
+    # +0.1. The fit over both has P = 0.16 at -0.1, so z = -0.99446 and sigma = 0.100557. By
+    # symmetry the mean's score is zero, and the error of sigma is that of 0.1 / z(p) with p the
+    # batches' mean share: |d sigma / dp| |p1 - p2| / 2 = 0.1 / (z^2 phi(z)) x 0.08 / 2 = 0.016624.
+    first = [Level(-0.1, 100, 20), Level(0.1, 100, 80)]
+    second = [Level(-0.1, 100, 12), Level(0.1, 100, 88)]
+    result = noise.fit([Level(-0.1, 200, 32), Level(0.1, 200, 168)])
+    assert result.sigma_lsb == pytest.approx(0.100557, rel=1e-4)
+    for batches in ([first, second], [second, first]):
+        assert noise.batch_error(batches, result.sigma_lsb, result.mean_lsb) == pytest.approx(0.016624, rel=1e-3)
+
+
+def test_batch_means_error_of_alike_batches_is_zero():
+    batch = [Level(-0.1, 100, 16), Level(0.1, 100, 84)]
+    result = noise.fit([Level(-0.1, 300, 48), Level(0.1, 300, 252)])
+    assert noise.batch_error([batch, batch, batch], result.sigma_lsb, result.mean_lsb) == pytest.approx(0, abs=1e-9)
 
 
 def test_batch_means_error_needs_two_transients():
     with pytest.raises(NoiseError, match="two transients"):
-        noise.batch_means_error([0.1])
+        noise.batch_error([[Level(-0.1, 100, 16), Level(0.1, 100, 84)]], 0.1, 0.0)
 
 
 def test_fit_error_by_hand():
@@ -230,9 +254,9 @@ def test_measure_gives_the_batch_means_error(tmp_path):
                 lines.append(f"{len(lines)} {transient} {group.input_lsb:.4f} 1 {int(index < group.high)}")
     log = LOG.replace("decisions = 42", "decisions = 4200").replace("chunk = 21", "chunk = 2100")
     result = noise.measure(write_run(tmp_path, log=log, lines=lines))
-    first, second = (noise.fit(gaussian_levels(sigma, count=100)).sigma_lsb for sigma in (0.1, 0.2))
-    assert result.batch_error_lsb == pytest.approx(abs(second - first) / 2)
-    assert result.batch_error_lsb == pytest.approx(0.05, rel=0.05)
+    # about half the spread of the two transients' own sigmas, as batch means of two estimates give
+    assert result.batch_error_lsb == pytest.approx(0.05, rel=0.15)
+    assert result.batch_error_lsb > 3 * result.fit_error_lsb
     assert 0.1 < result.fit.sigma_lsb < 0.2
 
 

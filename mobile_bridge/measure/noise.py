@@ -181,8 +181,8 @@ def fit(groups):
     """Maximum-likelihood probit fit of P(high) = Phi((x - mean) / sigma).
 
     A curve with no rising transition, all one answer or falling, gives the span of the levels as
-    sigma. A clean step between two neighbouring levels, where no sigma can be fitted, gives the
-    spacing of those levels as an upper bound."""
+    sigma. A clean step between two neighbouring levels, or through one level with both answers,
+    has no finite fit; it gives the spacing of the levels there as an upper bound."""
     if len(groups) < 2:
         raise NoiseError("a probit fit needs at least two levels")
     span = groups[-1].input_lsb - groups[0].input_lsb
@@ -192,9 +192,9 @@ def fit(groups):
     if highs in (0, total):
         return Fit(span, middle, False)
 
-    if _clean_step(groups[::-1]):
+    if _clean_step(groups[::-1]) or _step_through_one_level(groups[::-1]):
         return Fit(span, middle, False)
-    step = _clean_step(groups)
+    step = _clean_step(groups) or _step_through_one_level(groups)
     if step is not None:
         return step
 
@@ -211,6 +211,20 @@ def _clean_step(groups):
         if all(group.high == 0 for group in below) and all(group.high == group.decisions for group in above):
             lower, upper = below[-1].input_lsb, above[0].input_lsb
             return Fit(abs(upper - lower), (upper + lower) / 2, True)
+    return None
+
+
+def _step_through_one_level(groups):
+    """All low below one level and all high above it, in the order given, with both answers at it."""
+    mixed = [index for index, group in enumerate(groups) if 0 < group.high < group.decisions]
+    if len(mixed) != 1 or mixed[0] in (0, len(groups) - 1):
+        return None
+    index = mixed[0]
+    if all(group.high == 0 for group in groups[:index]) and \
+            all(group.high == group.decisions for group in groups[index + 1:]):
+        level = groups[index].input_lsb
+        spacing = max(abs(level - groups[index - 1].input_lsb), abs(groups[index + 1].input_lsb - level))
+        return Fit(spacing, level, True)
     return None
 
 
@@ -301,13 +315,38 @@ def spacing_error(spacing, sigma, count=21):
     return fit_error(groups, sigma, 0.0) * math.sqrt(count) / sigma
 
 
-def batch_means_error(values):
-    """Standard error of a mean over independent batches, from their spread."""
-    if len(values) < 2:
+def batch_error(batches, sigma, mean):
+    """Batch-means error of sigma from the spread of the fit's score summed over each batch.
+
+    Each batch's score at the fit over all decisions stands in for its own estimate, which a
+    short batch may not have, and the spread of the scores through the information gives the
+    error (the sandwich form of batch means)."""
+    if len(batches) < 2:
         raise NoiseError("a batch-means error needs two transients or more")
-    mean = sum(values) / len(values)
-    spread = sum((value - mean) ** 2 for value in values) / (len(values) - 1)
-    return math.sqrt(spread / len(values))
+    matrix = information([group for batch in batches for group in batch], sigma, mean)
+    determinant = matrix[0][0] * matrix[1][1] - matrix[0][1] * matrix[1][0]
+    if determinant <= 0:
+        raise NoiseError("the levels do not determine sigma")
+    inverse = [[matrix[1][1] / determinant, -matrix[0][1] / determinant],
+               [-matrix[1][0] / determinant, matrix[0][0] / determinant]]
+    scores = []
+    for batch in batches:
+        score = [0.0, 0.0]
+        for group in batch:
+            z = (group.input_lsb - mean) / sigma
+            p = min(max(0.5 * math.erfc(-z / math.sqrt(2)), 1e-300), 1 - 1e-16)
+            weight = (math.exp(-z * z / 2) / math.sqrt(2 * math.pi)) * (group.high - group.decisions * p) / (p * (1 - p))
+            score[0] += weight / sigma
+            score[1] += weight * z / sigma
+        scores.append(score)
+
+    # about their mean, which is zero at the fit and not at a step's bound
+    average = [sum(score[index] for score in scores) / len(scores) for index in range(2)]
+    spread = [[sum((score[row] - average[row]) * (score[column] - average[column]) for score in scores)
+               * len(scores) / (len(scores) - 1) for column in range(2)] for row in range(2)]
+    variance = sum(inverse[1][row] * spread[row][column] * inverse[column][1]
+                   for row in range(2) for column in range(2))
+    return math.sqrt(variance)
 
 
 # RUN LOG
@@ -376,14 +415,9 @@ def measure(folder):
     result = fit(groups)
     if not result.transition:
         return Result(result, None, None, unresolved, len(groups), len(batches), False)
-    sigmas = []
-    for number, batch in enumerate(batches):
-        batch_fit = fit(levels(batch))
-        if not batch_fit.transition:
-            raise NoiseError(f"transient {number} has no rising transition, so the batch-means error can't be taken")
-        sigmas.append(batch_fit.sigma_lsb)
-    return Result(result, batch_means_error(sigmas), fit_error(groups, result.sigma_lsb, result.mean_lsb),
-                  unresolved, len(groups), len(batches), False)
+    batch_levels = [levels(batch) for batch in batches]
+    return Result(result, batch_error(batch_levels, result.sigma_lsb, result.mean_lsb),
+                  fit_error(groups, result.sigma_lsb, result.mean_lsb), unresolved, len(groups), len(batches), False)
 
 
 def main(argv=None):

@@ -2,7 +2,32 @@
 
 CI runs `.ci/run` on a machine with two cores and must end within 60 minutes. This table holds the measured time of each step, so that a new bench can be costed before it is written (first review, R8). We add a row when a cell or bench joins CI.
 
-## Measured
+## On two cores
+
+Runs: `taskset -c 0,1 bash .ci/run` on clean clones with an empty HOME on this machine, which has eight cores, so that CI gets two. The noise bench is named `noise` in both, with the 24 ps step cap and the short form. In 0b560b8 the offset search of the noise bench takes 14 decisions over three windows, in 12bba24 12 decisions over two. signoff ran the noise row first, two runs at a time, then the offset bench, then the fault. The times of the runs come from their folders, from the deck's start to the end of its post script.
+
+| step | 0b560b8 | 12bba24 |
+|---|---|---|
+| CI in all | 36 min 30 s | 41 min 18 s |
+| pytest (`make test`) | 54 s, 517 tests | 58 s, 517 tests |
+| signoff drc, beside the noise runs | 332 s | 297 s |
+| signoff lvs and pex | 1 s each | 2 s each |
+| noise row, tt, 126 decisions | 331 s | 285 s |
+| noise row, slow_hot, 378 decisions | 846 s | 804 s |
+| noise row, fast_cold, 126 decisions | 324 s | 324 s |
+| offset bench, five runs | 1695 CPU-s, 5.5 to 5.8 min each | 2118 CPU-s, 6.2 to 7.9 min each |
+| signoff spec in all | 1672 s | 1841 s |
+| starved_tail, tt, 126 decisions | 292 s | 385 s |
+| starved_tail, slow_hot, stopped after 63 | 167 s | 196 s |
+| starved_tail, fast_cold, 126 decisions | 283 s | 367 s |
+| signoff faults in all | 452 s | 566 s |
+| noise row and starved_tail, both cores | 2243 CPU-s, 18.7 min | 2361 CPU-s, 19.7 min |
+
+The plan gives the noise row and its fault 18 minutes on two cores, 2160 CPU-seconds, and they took 18.7 and 19.7 minutes. In the second run the noise row was faster by its shorter offset search, while the offset bench and the fault's runs took a fifth to a quarter longer than in the first with nothing else of ours on the machine, so its speed varies by about that much from run to run. The slow_hot run of the row alone takes 13 to 14 minutes, and the fault's runs at tt and fast_cold run to the end, since the starved comparator resolves in time there. The decisions cost about 2 s each on the extracted comparator at the 24 ps cap. In a run of 21 decisions ngspice spent 40 of its 44 s evaluating the devices, among them 56 pair devices a side, one for each finger (`rusage`, by hand on the netlist of a `signoff sim` run). The schematic, which draws each half of the pair as one device of 56 fingers, took 3.4 minutes for 378 decisions in `mobile-bridge check`.
+
+The DRC took 6 s in the run of b819b95, which was not held to two cores, and 297 to 332 s beside two noise runs on two.
+
+## Earlier runs
 
 Runs: `bash .ci/run` on clean clones with an empty HOME, of commit 8b876d9 (24 min 32 s in all), of commit cdbfa2d (28 min 58 s), of commit 845d785 (14 min 6 s), the first with the offset bench and the channel in mirror order, and of commit b819b95 (23 min 53 s), the first with the tail sized for the slow-cold crossing, the resolve rows on the offset bench and the noise bench capped at 100 ps with 1000 decisions. The times of the signoff checks are the ones that signoff prints. signoff runs some checks side by side, and in 845d785 it ran the noise bench and the offset bench at its three corners at once, so the rows do not add up to the total. During the spec check of the first run a DRC and extraction run of other layouts shared the machine for about seven minutes; the second run had the machine to itself and still took longer, so the noise bench varies by about 15 % from run to run.
 
@@ -34,6 +59,5 @@ These benches are not written yet. The estimates are the plan's, and each turns 
 | linearity, 30 mismatch samples and three corners, and the undersized_msb fault | 8 min |
 | carry short form, 27 conversions a corner at three corners | 14 min on two cores |
 | frame, energy and sleep at three corners | 6 min |
-| noise at tt and fast_cold, once the step cap is chosen there | 23 CPU-minutes at the 100 ps cap and 1000 decisions, more at a smaller cap |
 
-Today's 24 minutes and these estimates come to about 75 minutes if each runs after the other, past the 60 minute limit, so the benches must run side by side and the carry form and the noise bench's short form are still to be sized once each is timed (`signoff/pending`, weak:noise:ci_time).
+With the plan's estimates for these, 28 minutes on two cores, CI would take about 65 to 70 minutes, past the 60 minute limit. The offset bench, five runs of 5.5 to 8 minutes, is now the largest step after the noise row, and the carry form is still to be sized once one capped run is timed (`signoff/pending`, weak:noise:ci_time).

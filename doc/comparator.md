@@ -158,7 +158,7 @@ The post script prints two errors of sigma beside it.
 | `input_error_lsb` | batch-means error: the spread of the sigmas fitted to each transient alone, over the square root of their count |
 | `fit_error_lsb` | binomial error of the fit over all decisions, from the expected information at the fitted mean and sigma |
 
-The design review found five slow_hot runs of 2000 decisions spread 1.9 times the binomial error (P8). Each transient draws its noise afresh, 1/f included, so transients are independent batches, and their spread holds what the binomial error leaves out. With two transients at tt and fast_cold the batch-means error has one degree of freedom, and the datasheet gives both errors.
+The design review found five slow_hot runs of 2000 decisions, at the old levels and steps, spread 1.9 times the binomial error (P8). In the full form at 24 ps the two errors lie within 16 % of each other (doc/datasheet.md). Each transient draws its noise afresh, 1/f included, so transients are independent batches, and their spread holds what the binomial error leaves out. With two transients at tt and fast_cold the batch-means error has one degree of freedom, and the datasheet gives both errors.
 
 ### Amplitudes
 
@@ -210,7 +210,7 @@ At 100 ps every decision at fast_cold comes out inverted, and at tt the resolve 
 
 The deck runs at 24 ps. At 25 ps ngspice stopped it at tt in the offset search with a timestep of 3e-23 s at 1.1625 ns, the end of the first level edge, which lies four cap lengths after its start. At 24 ps the edges do not fall on a whole number of steps. In the table 24 ps decides as 25 ps and 12 ps do, with resolve times within 0.15 % of those at 25 ps. The offset bench keeps the 25 ps that its own halving chose (Offset bench, Step cap), since its runs have not stopped.
 
-STOPS_PLACEHOLDER
+At 24 ps no noisy run has stopped, in 25 runs of the bench on the extracted comparator from the choice of the cap to the CI run of 12bba24: 9 runs at slow_hot with 3339 decisions in all, 8 at tt and 8 at fast_cold with 2898 decisions each, among them the full form, two CI runs of the short form with the fault, and `signoff sim` runs on the trees of c81d7d1 and 0b560b8. The noiseless runs of this section, and two runs of 378 decisions on the schematic by `mobile-bridge check`, did not stop either.
 
 ### Mean against offset
 
@@ -281,4 +281,4 @@ On the channel in mirror order of 845d785 we halved the cap once more at tt and 
 
 ## Sign-off
 
-`signoff run signoff/cdc.toml` passes drc, lvs, pex and lef on the comparator, our own noise row at slow_hot, the four offset rows at the three corners, and eight resolve rows. Four hold a 0.1 LSB decision within 9 ns at each load and common mode at the three corners, and four more at slow_hot at -40 C as well as 125 C, which is the slow-cold crossing (`at = {temp = [-40, 125]}`). signoff runs slow_hot at 125 C once for each set, so the offset bench runs five times in CI. The cell is 96.3 x 53.8 um, 5181 um2, against 2778 um2 with the tail of 104 uA, and carries 442 fF of wiring capacitance, 226 fF of it to VSS (`signoff extract`). The `starved_tail` fault draws the tail at a twentieth of its width and fails the `comparator_noise` row. Monte Carlo of the comparator is not run.
+`signoff run signoff/cdc.toml` passes drc, lvs, pex and lef on the comparator, the specification's noise row at the three corners, the four offset rows at the three corners, and eight resolve rows. Four hold a 0.1 LSB decision within 9 ns at each load and common mode at the three corners, and four more at slow_hot at -40 C as well as 125 C, which is the slow-cold crossing (`at = {temp = [-40, 125]}`). signoff runs slow_hot at 125 C once for each set, so the offset bench runs five times in CI. The cell is 96.3 x 53.8 um, 5181 um2, against 2778 um2 with the tail of 104 uA, and carries 442 fF of wiring capacitance, 226 fF of it to VSS (`signoff extract`). The `starved_tail` fault draws the tail at a twentieth of its width and fails the noise row at slow_hot, where all 63 decisions of its first transient miss the window and the run stops early. Monte Carlo of the comparator is not run.

@@ -18,17 +18,27 @@ DNL, INL and the folded CDS INL come with the linearity bench (issue 5) and stan
 
 The comparator of the SAR converter, after "Low Power Versatile All-Dynamic Sensor Interfaces", section 4.2.5: an integrating preamplifier with a PMOS input pair and a current-limited tail, and a latch with a ready output. `doc/comparator.md` describes it and its benches.
 
-### Noise, resolve time and energy
+### Noise
 
-Run: `signoff sim signoff/cdc.toml comparator_noise --corner slow_hot` on the tree of b819b95 before it was committed, and the CI run of b819b95, on the extracted comparator at the lowest 4x common mode. The noise is the probit sigma of the decisions within the 18 ns window, in LSB of 2 VDD / 4096. The resolve time is the slower of two noiseless decisions 0.1 LSB either side of the offset, and the energy the larger VDDA energy of the same two, from the CLK edge to the end of the reset that follows. The inputs come from ideal sources. The Offset section below gives the offsets, resolve times and energies on the DAC's top plates.
+The noise is the probit sigma of the decisions within the 18 ns window on the extracted comparator at the lowest 4x common mode, in LSB of 2 VDD / 4096, with the inputs from ideal sources (`doc/comparator.md`, Noise bench). Each figure has its batch-means error across transients beside it, and the binomial error of the fit after it.
 
-| corner | noise | resolve time | energy a decision | offset |
+| corner | full form, 2016 decisions | CI, short form | fitted mean, full form | noiseless offset |
 |---|---|---|---|---|
-| slow_hot | 0.133 LSB by hand, 0.168 LSB in the CI run of b819b95, 1000 decisions each | 3.14 ns | 1.93 pJ | -0.150 LSB |
+| tt | 0.0992 +- 0.0043 (0.0043) LSB | 0.0521 +- 0.0013 (0.0126) LSB, 126 decisions | -0.137 LSB | -0.131 LSB |
+| slow_hot | 0.1324 +- 0.0044 (0.0051) LSB | 0.1332 +- 0.0099 (0.0118) LSB, 378 decisions | -0.172 LSB | -0.150 LSB |
+| fast_cold | 0.0723 +- 0.0031 (0.0037) LSB | 0.0490 +- 0.0105 (0.0122) LSB, 126 decisions | -0.119 LSB | -0.127 LSB |
 
-The specification's noise row is 0.3 LSB rms. The bench drives the preamplifier's noise only. With the sizing's latch noise of 33.7 uV at slow_hot added in quadrature, the two figures become 0.147 and 0.180 LSB. ngspice draws trnoise from a pool that a deck cannot seed, so each run gives a different figure. The bench was not run at tt and fast_cold on this comparator, since its step cap is shown adequate at slow_hot only (`doc/comparator.md`, section Where ngspice stops).
+Runs. Full form: `make noise` on c81d7d1, 32 transients of 63 decisions at each corner, the figures printed again by the post script of the commit that brings this table, whose batch-means error takes the spread of each transient's score where the earlier one fitted each transient alone and failed on a transient at tt with one level of both answers. CI: `bash .ci/run` of 0b560b8 on two cores, with the errors printed again by the same post script. With two transients at tt and fast_cold the batch-means error has one degree of freedom, and at tt it came out ten times below the binomial one.
 
-With the tail of 104 uA, on 845d785, the bench gave 0.175 LSB at slow_hot over 2000 decisions in CI, and by hand 0.110 LSB at fast_cold, with resolve times of 8.81 ns at slow_hot and 3.11 ns at fast_cold and 1.31 to 1.69 pJ a decision. The starved_tail copy of this change gave 2 LSB with all 1000 decisions unresolved (`signoff sim`, one run).
+The specification's noise row is 0.3 LSB rms. The bench drives the preamplifier's noise only. With the sizing's latch noise of 33.7 uV at slow_hot added in quadrature, 0.1324 LSB becomes 0.147 LSB.
+
+In the full form the batch-means error is 0.84 to 1.00 times the binomial one, so the transients of 63 decisions do not spread more than their counts allow. Cut into short forms, the full form's transients give the spread that CI's figures should show. Two transients at a time give 0.092 LSB on average at tt, 0.014 LSB rms about it and 0.059 to 0.108 LSB, and 0.068 LSB at fast_cold, 0.012 LSB rms about it. Six at a time at slow_hot give 0.129 LSB, 0.011 LSB rms about it. The short forms thus read 6 to 7 % low at tt and fast_cold, as a probit fit of few decisions does, and CI's 0.052 LSB at tt lies below all 16 of the full form's pairs. Each corner keeps a margin of more than ten of these spreads to the row.
+
+The resolve times and energies of a decision come from the offset bench below, on the DAC's top plates.
+
+Before the step cap was chosen, with the tail of 104 uA on 845d785, the bench gave 0.175 LSB at slow_hot over 2000 decisions in CI and 0.110 LSB at fast_cold by hand, and on b819b95 at a 100 ps cap 0.133 and 0.168 LSB at slow_hot. The figures at fast_cold and tt of those caps are not to be trusted (`doc/comparator.md`, Where ngspice stops).
+
+The starved_tail fault of `signoff/cdc.toml` fails the row at slow_hot. In the CI run of 0b560b8 all 63 decisions of its first transient missed the window, the run stopped early, and the post script gave the span of the levels, 0.8 LSB. At tt and fast_cold the starved comparator resolves in time and gave 0.074 and 0.081 LSB, which pass the row.
 
 ### Offset
 
