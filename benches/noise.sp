@@ -28,8 +28,8 @@
 * DECISIONS
 * CI runs the short form, which puts the decisions where the margin is least: 378 at a corner
 * above 100 C, where the noise is sized, and 126 at the others. On the levels below these give
-* about the error of 1000 and 300 decisions on levels 0.1 LSB apart, and at the 24 ps step cap they
-* are what CI can spend (doc/ci.md). The deck reads its temperature from a behavioural source at
+* about the error of 1000 and 300 decisions on levels 0.1 LSB apart, and at the 24 ps step cap CI
+* can spend little more (doc/ci.md). The deck reads its temperature from a behavioural source at
 * the operating point. make noise runs the full form, with the count set by noise_decisions in
 * .spiceinit at every corner.
 .param hot_decisions=378
@@ -182,8 +182,8 @@ alterparam idle = 0
 alterparam force = 1e15
 
 * OFFSET
-* Bisection on noiseless single decisions over +-20 mV in 12 steps, 0.02 LSB wide at the end, half
-* the level spacing, with CLK high for two windows so that a slow comparator still decides. One
+* Bisection on noiseless single decisions over +-20 mV in 12 steps, under 0.02 LSB wide at the end,
+* half the level spacing, with CLK high for two windows so that a slow comparator still decides. One
 * that has not resolved by then counts as low. The post script refuses an offset at either end of
 * the search.
 let long_window = 2 * nominal_window

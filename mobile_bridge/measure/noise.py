@@ -252,9 +252,7 @@ def _newton(groups):
         ga = gb = haa = hab = hbb = 0.0
         for group in groups:
             x = group.input_lsb
-            z = a + b * x
-            density = math.exp(-z * z / 2) / math.sqrt(2 * math.pi)
-            p = min(max(0.5 * math.erfc(-z / math.sqrt(2)), 1e-300), 1 - 1e-16)
+            density, p = _probit(a + b * x)
             q = 1 - p
             # score and expected information of one level
             weight = group.high / p - (group.decisions - group.high) / q
@@ -286,13 +284,19 @@ def _newton(groups):
 
 # ERRORS
 
+def _probit(z):
+    """The normal density and the clamped probability of high at z."""
+    density = math.exp(-z * z / 2) / math.sqrt(2 * math.pi)
+    return density, min(max(0.5 * math.erfc(-z / math.sqrt(2)), 1e-300), 1 - 1e-16)
+
+
 def information(groups, sigma, mean):
     """Expected information of the levels about (mean, sigma), summed over their decisions."""
     matrix = [[0.0, 0.0], [0.0, 0.0]]
     for group in groups:
         z = (group.input_lsb - mean) / sigma
-        p = min(max(0.5 * math.erfc(-z / math.sqrt(2)), 1e-300), 1 - 1e-16)
-        weight = group.decisions * (math.exp(-z * z / 2) / math.sqrt(2 * math.pi)) ** 2 / (p * (1 - p))
+        density, p = _probit(z)
+        weight = group.decisions * density ** 2 / (p * (1 - p))
         gradient = (1 / sigma, z / sigma)
         for row in range(2):
             for column in range(2):
@@ -334,8 +338,8 @@ def batch_error(batches, sigma, mean):
         score = [0.0, 0.0]
         for group in batch:
             z = (group.input_lsb - mean) / sigma
-            p = min(max(0.5 * math.erfc(-z / math.sqrt(2)), 1e-300), 1 - 1e-16)
-            weight = (math.exp(-z * z / 2) / math.sqrt(2 * math.pi)) * (group.high - group.decisions * p) / (p * (1 - p))
+            density, p = _probit(z)
+            weight = density * (group.high - group.decisions * p) / (p * (1 - p))
             score[0] += weight / sigma
             score[1] += weight * z / sigma
         scores.append(score)

@@ -129,7 +129,7 @@ The sizing report estimates 0.80 pJ a decision at slow_hot from the integration 
 `benches/noise.sp` measures the noise row on the extracted comparator at the lowest 4x common mode. signoff runs it as the bench `noise`, so the specification's noise row judges it at tt, slow_hot and fast_cold, and `mobile_bridge/measure/noise.py` turns each run into `noise.input_lsb`.
 
 1. `.noise` at the integration operating point. Resistors hold DP and DN at 0.195 V, half the take-over level, and the tail gate at VSS, with CLK high. The output is the difference of the two currents into DP and DN, so the input-referred density is that of the differential input. It is fitted as white + K / f through 100 kHz and 100 MHz.
-2. A noiseless bisection of 12 decisions over +-20 mV finds the offset to 0.02 LSB, half the level spacing, with CLK high for two windows so that a slow comparator still decides.
+2. A noiseless bisection of 12 decisions over +-20 mV finds the offset to under 0.02 LSB, half the level spacing, with CLK high for two windows so that a slow comparator still decides.
 3. The decisions, 18 ns of evaluation and 6 ns of reset each, over 21 levels 0.04 LSB apart and centred on the offset, in transients of 63 with the step capped at 24 ps (Where ngspice stops). Decision k of a transient takes level k mod 21, so a slow drift falls on every level alike. Each input carries an independent trnoise source with half the density, sampled every 0.5 ns, with ngspice's 1/f generator for the K / f part.
 4. Each decision is read at the end of its window. One that has not raised READY by then counts as wrong, that is high for a negative input and low for the rest. The post script fits P(high) = Phi((x - mean) / sigma) by maximum likelihood and prints sigma in LSB of 2 VDD / 4096. A curve with no rising transition gives the span of the levels, 0.8 LSB.
 

@@ -28,7 +28,7 @@ The noise is the probit sigma of the decisions within the 18 ns window on the ex
 | slow_hot | 0.1324 +- 0.0044 (0.0051) LSB | 0.1332 +- 0.0099 (0.0118) LSB, 378 decisions | -0.172 LSB | -0.150 LSB |
 | fast_cold | 0.0723 +- 0.0031 (0.0037) LSB | 0.0490 +- 0.0105 (0.0122) LSB, 126 decisions | -0.119 LSB | -0.127 LSB |
 
-Runs. Full form: `make noise` on c81d7d1, 32 transients of 63 decisions at each corner, the figures printed again by the post script of the commit that brings this table, whose batch-means error takes the spread of each transient's score where the earlier one fitted each transient alone and failed on a transient at tt with one level of both answers. CI: `bash .ci/run` of 0b560b8 on two cores, with the errors printed again by the same post script. With two transients at tt and fast_cold the batch-means error has one degree of freedom, and at tt it came out ten times below the binomial one.
+Runs. Full form: `make noise` on c81d7d1, 32 transients of 63 decisions at each corner, with the offset search of that commit, 14 decisions over three windows, the figures printed again by the post script of the commit that brings this table, whose batch-means error takes the spread of each transient's score where the earlier one fitted each transient alone and failed on a transient at tt with one level of both answers. CI: `bash .ci/run` of 0b560b8 on two cores, with the errors printed again by the same post script. With two transients at tt and fast_cold the batch-means error has one degree of freedom, and at tt it came out ten times below the binomial one.
 
 The specification's noise row is 0.3 LSB rms. The bench drives the preamplifier's noise only. With the sizing's latch noise of 33.7 uV at slow_hot added in quadrature, 0.1324 LSB becomes 0.147 LSB.
 
