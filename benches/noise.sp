@@ -10,9 +10,9 @@
 * TIMING
 * The window is the comparator window a bit of the sizing report, at every corner. Each decision
 * evaluates for the window and resets for 6 ns. The decisions run in transients of 63 each, three
-* passes over the 21 levels, so that each spans 1.5 us, the two conversions of a CDS measurement.
-* A transient's 1/f noise starts afresh and holds nothing below about 660 kHz. Each transient is
-* one batch of the post script's batch-means error.
+* passes over the 21 levels, so that each spans 1.5 us, half of the 3 us that the plan's budget
+* gives a CDS measurement. A transient's 1/f noise starts afresh and holds nothing below about
+* 660 kHz. Each transient is one batch of the post script's batch-means error.
 .param window=18n
 .param reset=6n
 .param period={window + reset}

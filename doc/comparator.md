@@ -155,10 +155,10 @@ The post script prints two errors of sigma beside it.
 
 | figure | what it is |
 |---|---|
-| `input_error_lsb` | batch-means error: the spread of the sigmas fitted to each transient alone, over the square root of their count |
+| `input_error_lsb` | batch-means error: the spread of each transient's share of the fit's score, taken through the fit's information to sigma |
 | `fit_error_lsb` | binomial error of the fit over all decisions, from the expected information at the fitted mean and sigma |
 
-The design review found five slow_hot runs of 2000 decisions, at the old levels and steps, spread 1.9 times the binomial error (P8). In the full form at 24 ps the two errors lie within 16 % of each other (doc/datasheet.md). Each transient draws its noise afresh, 1/f included, so transients are independent batches, and their spread holds what the binomial error leaves out. With two transients at tt and fast_cold the batch-means error has one degree of freedom, and the datasheet gives both errors.
+The design review found five slow_hot runs of 2000 decisions, at the old levels and steps, spread 1.9 times the binomial error (P8). In the full form at 24 ps the two errors lie within 16 % of each other (doc/datasheet.md). Each transient draws its noise afresh, 1/f included, so transients are independent batches, and their spread holds what the binomial error leaves out. A transient of 63 decisions is too short for a fit of its own, and at tt one in the full form gave a step through one level with no finite fit. The score of each transient at the fit over all of them needs no fit of its own, and for batches large enough to fit it gives the spread of their sigmas over the square root of their count. `test_batch_means_error_by_hand` holds it to that hand case. With two transients at tt and fast_cold the error has one degree of freedom, and the datasheet gives both errors.
 
 ### Amplitudes
 
@@ -173,7 +173,9 @@ The bench has these limits, and `signoff/pending` lists each.
 - The latch's own noise. The trnoise sources model the preamplifier at its integration operating point. The sizing's latch term, 33.7 uV at slow_hot for five units, added in quadrature to the bench's figure, gives the total in the datasheet.
 - The linear interpolation between noise samples removes about 0.47 dt / T of the white variance that an integration of length T sees. At slow_hot take-over comes about 2.1 ns after CLK, so it removes about 11 % of the variance.
 - ngspice fills the pool that trnoise draws from when it starts, from its own seed, before `.spiceinit` or the deck can set `rndseed`. Two runs of the bench therefore differ. The count, levels and order of the decisions are fixed.
-- A transient spans 1.5 us, the two conversions of a CDS measurement, and its 1/f noise starts afresh. The bench holds none below about 660 kHz. CDS passes the band from about 100 kHz up, and the part between 100 and 660 kHz, K ln 6.6, is 3.4 % of sigma squared at slow_hot.
+- A transient spans 1.5 us, half of the 3 us that the plan's budget gives a CDS measurement, and its 1/f noise starts afresh. The bench holds none below about 660 kHz. CDS passes the band from about 100 kHz up, and the part between 100 and 660 kHz, K ln 6.6, is 3.4 % of sigma squared at slow_hot.
+- The short form's 126 decisions at tt and fast_cold read 6 to 7 % low on average and spread 0.012 to 0.014 LSB rms (doc/datasheet.md).
+- At fast_cold the cap is 1.7 regeneration time constants, short of the trapezoidal rule's pole at two (Where ngspice stops).
 
 ## Noise equation check
 
