@@ -6,8 +6,9 @@ VENV = .venv
 BIN = $(VENV)/bin
 TOOL = $(BIN)/mobile-bridge
 INSTALLED = $(VENV)/installed
+PLOT_INSTALLED = $(VENV)/plot-installed
 
-.PHONY: all views size test signoff review characterise crossings noise check clean distclean FORCE
+.PHONY: all views size test signoff review characterise crossings noise linearity check clean distclean FORCE
 
 REVIEW = build/review
 NGSPICE = PDK=ihp-sg13g2 OMP_NUM_THREADS=1 ngspice -b
@@ -22,6 +23,11 @@ $(INSTALLED): pyproject.toml
 	$(PYTHON) -c 'import sys; sys.exit(sys.version_info < (3, 11) and "mobile-bridge needs Python 3.11 or newer")'
 	test -x $(BIN)/python || $(PYTHON) -m venv $(VENV)
 	$(BIN)/python -m pip install -q -e ".[test]"
+	touch $@
+
+# matplotlib is only for the datasheet's plots, so only make linearity installs it
+$(PLOT_INSTALLED): $(INSTALLED)
+	$(BIN)/python -m pip install -q -e ".[test,plot]"
 	touch $@
 
 views: $(INSTALLED)
@@ -76,6 +82,14 @@ noise: $(foreach corner,$(NOISE_CORNERS),build/noise/$(corner).txt)
 build/noise/%.txt: views FORCE
 	mkdir -p build/noise
 	$(SIGNOFF) sim signoff/noise.toml noise --corner $* --out build/noise/$* > $@ || { rm -f $@; exit 1; }
+
+# Linearity of the 30 mismatch samples at tt, outside CI, and the datasheet's plots of the worst
+# sample of each figure, which name the commit. About 3 minutes on two cores.
+linearity: views $(PLOT_INSTALLED)
+	rm -rf build/linearity
+	$(SIGNOFF) sim signoff/cdc.toml linearity --corner tt --samples 30 -j 2 --out build/linearity > build/linearity.txt
+	$(BIN)/python -m mobile_bridge.measure.linearity_plot build/linearity/spec/linearity doc \
+		--run "$$(git rev-parse --short HEAD)$$(git diff --quiet HEAD || echo ' with local changes')"
 
 # Sizing constants against the decks in benches/characterise, about 6 minutes
 characterise: $(INSTALLED)
