@@ -28,6 +28,7 @@ CI (`.ci/run`) installs what it needs, runs `make test`, then runs `signoff run 
 | `make characterise` | runs the decks behind the comparator's and the DAC drivers' sizing constants and the tail table, and compares them |
 | `make check` | runs `mobile-bridge check` on `specs/cdc.toml` in `build/check` |
 | `make crossings` | runs the offset and DAC settling benches at the 14 crossings of the ranges, outside CI, and writes their table into `doc/datasheet.md` |
+| `make linearity` | installs the plot extra (matplotlib), runs the linearity bench on the 30 mismatch samples at tt, outside CI, into `build/linearity`, and draws the DNL, INL and folded CDS INL of the worst samples into `doc/` |
 | `make noise` | runs the full form of the noise bench, 2016 decisions at each of the three corners, outside CI, into `build/noise` |
 | `make clean` | removes `build/` |
 | `make distclean` | also removes `.venv` |
@@ -46,5 +47,5 @@ A specification is refused with exit status 2 before anything is drawn, either b
 | `views/` | generated netlists and LEF, committed and held to the build by signoff |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `doc/` | datasheet, sizing report, design review, CI times and notes on the comparator, the DAC and the specifications |
-| `benches/` | the noise and offset benches that signoff runs, the settling bench of `make crossings`, the step-halving deck of the noise bench (`benches/step.sp`), and decks for review and characterisation |
+| `benches/` | the noise, offset and linearity benches that signoff runs, the settling bench of `make crossings`, the step-halving deck of the noise bench (`benches/step.sp`), and decks for review and characterisation |
 | `tests/` | pytest, own inputs in `tests/cases/`, planted faults in `tests/faults/` |

@@ -81,9 +81,24 @@ The sizing takes its tile and end values from the same kind of extraction, so ag
 
 `benches/review/dac_settling.sp`, run by `tests/test_cdac.py` on the extracted cell at slow_hot with both attenuators on, switches T1 to T4 of the P side at once and times TOPP to within a quarter LSB of its final value. The test holds it within the 6 ns that the DAC may take, and within a factor of two of a single pole of the sized time constant with the MIMs 10 % up at the slow corner. `doc/datasheet.md` gives the result. Before the margin of 1.5 the same bench gave 7.26 ns. Runs by hand of it on that extracted cell, with widths changed in the netlist, showed that the attenuation switches set most of it: switches half as wide again gave 5.35 ns, drivers half as wide again 6.35 ns.
 
+### Linearity
+
+`benches/linearity.sp` switches each element of the extracted cell alone at 4x, the 14 elements of the P side first and then those of the N side, and reads TOPP less TOPN before each edge. The post script, `mobile_bridge.measure.linearity`, takes the differential weight of each element as its P step less its N step. From these it builds the transition level of every code as the SAR meets it, with the lower bits cleared, and gives DNL, INL against the end points and the folded CDS INL, (INL(k) - INL(1024 - k)) / 2. It refuses a run in which an element's falling step differs from its rising one by more than 0.01 LSB, since that slot did not settle.
+
+signoff runs the bench on the 30 mismatch samples at tt for the specification's dnl, inl and cds_inl rows, and nominal at slow_hot and fast_cold for our rows dnl_extremes, inl_extremes and cds_inl_extremes. `doc/datasheet.md` gives the results and the plots of the worst samples.
+
+We checked the bench by hand at tt. T1 alone lifts TOPP by 1.2 V x 307.6 fF / 10.59 pF = 34.86 mV, where 10.59 pF is what the P top plate holds at 4x: 2.461 pF of elements, 0.136 pF of wiring and 7.992 pF of attenuation capacitors. The bench reads 34.838 mV, 0.06 % less. A run with reltol at 1e-6 in place of 1e-5 moved no step by more than 0.2 uV (`signoff sim` at tt, with the deck's option changed by hand).
+
+Without mismatch the DNL comes from the unit columns. Each carries its ends, so where B2, B1 and B0 hand over to B3, at every code 8k - 1, the step is short by about three ends. At tt that is -0.086 LSB. The ends are wiring and do not follow the MIM corner, so the same handover gives -0.038 LSB at slow_hot and -0.196 LSB at fast_cold, where B0 is 4.5 % over an eighth of an octet. The mismatch of the thermometer elements sets the worst sample.
+
+The fault `undersized_msb` draws T4 one octet short on both sides, in netlist and layout. Its code 511 then closes, a DNL of 8.13 LSB at tt (`signoff sim` on a patched copy), and the patched cell still passes DRC and LVS (`signoff run --only drc,lvs` on the same copy).
+
 ## Weaknesses
 
-- The unit columns keep their ends, 0.028 units each. At the carries where three unit columns hand over to an octet column, that is about -0.08 LSB of systematic DNL before any mismatch. The linearity bench (issue 5) measures it.
+- The unit columns keep their ends, 0.028 units each. At the carries where three unit columns hand over to an octet column, that gives -0.086 LSB of DNL at tt before any mismatch.
+- The octet trim is matched at tt. The wiring of the unit columns does not follow the MIM corner, so the nominal DNL grows to -0.196 LSB at fast_cold.
+- signoff judges the mismatch samples at tt only, and CI runs the extremes nominal. The 30 samples at fast_cold, run outside CI, come within 0.077 LSB of the DNL limit.
+- The linearity bench runs at 4x only. The weights at 1x and 2x, where the attenuators load the top plates differently, are not read.
 - The octet match and the trim rest on Magic's wiring model. TopMetal1 over Metal5 is about 10 % of a unit tile and 1 % of an octet tile, so an error in that model moves unit against octet.
 - Ccore of the attenuation capacitors is the sizing's 1024 units with a 20 % allowance for the top plate, 2.664 pF. The extracted DAC gives 2.461 pF of elements with the dummy, and 0.136 pF of wiring from each top plate to VSS, most of it the straps over the VSS fillers and the bus over the bar. The comparator and the sampling switches are not counted yet, so the 2x, 3x and 4x ratios are not measured.
 - Settling is simulated at slow_hot only, for one step.

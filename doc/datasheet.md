@@ -12,7 +12,34 @@ The differential DAC with its element drivers and attenuation capacitors, after 
 | half-scale step at 4x to a quarter LSB, slow_hot | 4.89 ns, 237.5 LSB | `tests/test_cdac.py`, `benches/review/dac_settling.sp` |
 | the same by hand, one pole of the sized time constant | 3.96 ns | `tests/test_cdac.py` |
 
-DNL, INL and the folded CDS INL come with the linearity bench (issue 5) and stand in `signoff/pending` until then.
+### Linearity
+
+The linearity bench reads the weight of every element of the extracted cell at 4x, and the post script builds DNL, INL against the end points and the folded CDS INL from them (`doc/cdac.md`, Linearity). Each figure is the largest magnitude over the codes. The tt column is the worst of the 30 mismatch samples that the specification's rows judge, and the extremes are nominal, as our own rows judge them.
+
+Runs: `make linearity` for tt, and `signoff sim signoff/cdc.toml linearity --corner C --samples 30` for the extremes, which runs the nominal cell beside the samples, all on the sources of 72ca927.
+
+| figure | limit | tt, worst of 30 samples | slow_hot | fast_cold |
+|---|---|---|---|---|
+| DNL | 0.5 LSB | 0.3021 LSB, sample 28 | 0.0376 LSB, code 539 | 0.1957 LSB, code 887 |
+| INL | 1 LSB | 0.3584 LSB, sample 7 | 0.0518 LSB, code 124 | 0.1931 LSB, code 1016 |
+| folded CDS INL | 1 LSB | 0.2701 LSB, sample 28 | 0.0390 LSB, code 125 | 0.1482 LSB, code 7 |
+| LSB on the top plates | | 544.4 uV nominal | 489.2 uV | 599.9 uV |
+
+Without mismatch, tt gives a DNL of 0.0864 LSB at code 87, an INL of 0.0816 LSB and a CDS INL of 0.0543 LSB. The samples at the extremes come from the same runs, outside CI:
+
+| figure | slow_hot, worst of 30 | fast_cold, worst of 30 |
+|---|---|---|
+| DNL | 0.2651 LSB, sample 7 | 0.4233 LSB, sample 28 |
+| INL | 0.3600 LSB, sample 8 | 0.4385 LSB, sample 7 |
+| folded CDS INL | 0.2396 LSB, sample 28 | 0.3330 LSB, sample 28 |
+
+The plots below are the worst tt samples of the `make linearity` run on 72ca927, with the limits dashed. In the DNL, the unit columns' ends show at every code 8k - 1, B6 against the bits below it at the codes 128k + 63, and the mismatch of the thermometer elements at the codes 128k - 1, where sample 28 has its worst, -0.3021 LSB at code 639.
+
+![DNL of tt sample 28](linearity_dnl.png)
+
+![INL of tt sample 7](linearity_inl.png)
+
+![Folded CDS INL of tt sample 28](linearity_cds_inl.png)
 
 ## Comparator
 
