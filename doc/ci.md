@@ -2,7 +2,32 @@
 
 CI runs `.ci/run` on a machine with two cores and must end within 60 minutes. This table holds the measured time of each step, so that a new bench can be costed before it is written (first review, R8). We add a row when a cell or bench joins CI.
 
-## On two cores
+## With the linearity bench
+
+Runs: clean clones with an empty HOME of 0eb9ed1, the last commit before the linearity bench, on cores 0 and 1 (`taskset -c 0,1 bash .ci/run`), and of 7336dfd, the first with it, on cores 2 and 3. The two ran side by side for 18 minutes, and during the first half hour of 0eb9ed1 our linearity and crossing probes used cores 2 to 7, so these times are of a shared machine. The times of the runs come from their folders, from the deck's start to the end of its post script, or to the end of its log where there is none.
+
+| step | 0eb9ed1 | 7336dfd |
+|---|---|---|
+| CI in all | 45 min 37 s | 48 min 57 s |
+| pytest (`make test`) | 71 s, 519 tests | 86 s, 565 tests |
+| signoff drc | 408 s, beside the noise runs | 23 s |
+| signoff lvs and pex | 2 s each | 2 s each |
+| noise row, tt, 126 decisions | 407 s | 338 s |
+| noise row, slow_hot, 378 decisions | 1014 s | 927 s |
+| noise row, fast_cold, 126 decisions | 368 s | 324 s |
+| offset bench, five runs | 2288 CPU-s, 7.1 to 8.0 min each | 2129 CPU-s, 6.8 to 7.4 min each |
+| linearity, 30 samples at tt and the two extremes | | 269 CPU-s, about 8 s a run |
+| signoff spec in all | 2143 s | 2062 s |
+| starved_tail, tt, 126 decisions | 328 s | 474 s |
+| starved_tail, slow_hot, stopped after 63 | 181 s | 474 s |
+| starved_tail, fast_cold, 126 decisions | 324 s | 299 s |
+| undersized_msb, build and 30 samples at tt | | 170 s, 332 CPU-s of runs |
+| signoff faults in all | 507 s | 776 s |
+| noise row and starved_tail, both cores | 2622 CPU-s, 21.9 min | 2836 CPU-s, 23.6 min |
+
+The linearity bench and its fault add about 10 CPU-minutes, 5 minutes of CI. In 7336dfd the two faults ran side by side, which may be why starved_tail's stopped run at slow_hot took 474 s against 167 to 196 s alone. The noise row and starved_tail took 21.9 and 23.6 minutes of both cores, past the plan's 18 and past the 18.7 and 19.7 minutes of the runs below, which had the machine to themselves.
+
+## On two cores, before the linearity bench
 
 Runs: `taskset -c 0,1 bash .ci/run` on clean clones with an empty HOME on this machine, which has eight cores, so that CI gets two. The noise bench is named `noise` in both, with the 24 ps step cap and the short form. In 0b560b8 the offset search of the noise bench takes 14 decisions over three windows, in 12bba24 12 decisions over two. signoff ran the noise row first, two runs at a time, then the offset bench, then the fault. The times of the runs come from their folders, from the deck's start to the end of its post script.
 
@@ -56,8 +81,7 @@ These benches are not written yet. The estimates are the plan's, and each turns 
 
 | step | estimate |
 |---|---|
-| linearity, 30 mismatch samples and three corners, and the undersized_msb fault | 8 min |
 | carry short form, 27 conversions a corner at three corners | 14 min on two cores |
 | frame, energy and sleep at three corners | 6 min |
 
-With the plan's estimates for these, 28 minutes on two cores, CI would take about 65 to 70 minutes, past the 60 minute limit. The offset bench, five runs of 5.5 to 8 minutes, is now the largest step after the noise row, and the carry form is still to be sized once one capped run is timed (`signoff/pending`, weak:noise:ci_time).
+With the plan's estimates for these, 20 minutes on two cores, CI would take about 66 to 69 minutes, past the 60 minute limit. The offset bench, five runs of 5.5 to 8 minutes, is now the largest step after the noise row, and the carry form is still to be sized once one capped run is timed (`signoff/pending`, weak:noise:ci_time).

@@ -212,7 +212,7 @@ At 100 ps every decision at fast_cold comes out inverted, and at tt the resolve 
 
 The deck runs at 24 ps. At 25 ps ngspice stopped it at tt in the offset search with a timestep of 3e-23 s at 1.1625 ns, the end of the first level edge, which lies four cap lengths after its start. At 24 ps the edges do not fall on a whole number of steps. In the table 24 ps decides as 25 ps and 12 ps do, with resolve times within 0.15 % of those at 25 ps. The offset bench keeps the 25 ps that its own halving chose (Offset bench, Step cap), since its runs have not stopped.
 
-At 24 ps no noisy run has stopped, in 25 runs of the bench on the extracted comparator from the choice of the cap to the CI run of 12bba24: 9 runs at slow_hot with 3339 decisions in all, 8 at tt and 8 at fast_cold with 2898 decisions each, among them the full form, two CI runs of the short form with the fault, and `signoff sim` runs on the trees of c81d7d1 and 0b560b8. The noiseless runs of this section, and two runs of 378 decisions on the schematic by `mobile-bridge check`, did not stop either.
+At 24 ps no noisy run has stopped, in 25 runs of the bench on the extracted comparator from the choice of the cap to the CI run of 12bba24: 9 runs at slow_hot with 3339 decisions in all, 8 at tt and 8 at fast_cold with 2898 decisions each, among them the full form, two CI runs of the short form with the fault, and `signoff sim` runs on the trees of c81d7d1 and 0b560b8. The noiseless runs of this section, and two runs of 378 decisions on the schematic by `mobile-bridge check`, did not stop either. The CI runs of 0eb9ed1 and 7336dfd added 12 runs, the noise row and starved_tail at each corner, and none of them stopped.
 
 ### Mean against offset
 

@@ -33,6 +33,8 @@ Without mismatch, tt gives a DNL of 0.0864 LSB at code 87, an INL of 0.0816 LSB 
 | INL | 0.3600 LSB, sample 8 | 0.4385 LSB, sample 7 |
 | folded CDS INL | 0.2396 LSB, sample 28 | 0.3330 LSB, sample 28 |
 
+At the 14 crossings of the ranges that the Crossings table of the comparator lists, all at 1.08 V, the nominal cell gives the same figures at every process and temperature of one MIM corner: a DNL of 0.0376 LSB, an INL of 0.0520 LSB and a CDS INL of 0.0393 LSB at most with wcs, and 0.1958, 0.1931 and 0.1481 LSB with bcs. The drivers have settled in every slot, so only the capacitors count. Run: `signoff sim` with the linearity bench added to a copy of `signoff/crossings.toml`, without samples, on the sources of 7336dfd.
+
 The plots below are the worst tt samples of the `make linearity` run on 72ca927, with the limits dashed. In the DNL, the unit columns' ends show at every code 8k - 1, B6 against the bits below it at the codes 128k + 63, and the mismatch of the thermometer elements at the codes 128k - 1, where sample 28 has its worst, -0.3021 LSB at code 639.
 
 ![DNL of tt sample 28](linearity_dnl.png)
@@ -59,7 +61,7 @@ Runs. Full form: `make noise` on c81d7d1, 32 transients of 63 decisions at each 
 
 The specification's noise row is 0.3 LSB rms. The bench drives the preamplifier's noise only. With the sizing's latch noise of 33.7 uV at slow_hot added in quadrature, 0.1324 LSB becomes 0.147 LSB.
 
-In the full form the batch-means error is 0.84 to 1.00 times the binomial one, so the transients of 63 decisions do not spread more than their counts allow. Cut into short forms, the full form's transients give the spread that CI's figures should show. Two transients at a time give 0.092 LSB on average at tt, 0.014 LSB rms about it and 0.059 to 0.108 LSB, and 0.068 LSB at fast_cold, 0.012 LSB rms about it. Six at a time at slow_hot give 0.129 LSB, 0.011 LSB rms about it. The short forms thus read 6 to 7 % low at tt and fast_cold, as a probit fit of few decisions does, and CI's 0.052 LSB at tt lies below all 16 of the full form's pairs. Three CI runs spread more than that. They gave 0.052, 0.090 and 0.086 LSB at tt, 0.133, 0.122 and 0.128 LSB at slow_hot and 0.049, 0.082 and 0.112 LSB at fast_cold (CI of 0b560b8 and 12bba24, and the noise row of the CI of 16d308c, which we stopped after it), 0.021, 0.006 and 0.032 LSB rms. Consecutive transients of one run agree in their decisions as independent ones would, and we have not found why runs differ more than transients (`signoff/pending`, weak:noise:short_form). The largest CI figure, 0.133 LSB at slow_hot, keeps 0.167 LSB to the row.
+In the full form the batch-means error is 0.84 to 1.00 times the binomial one, so the transients of 63 decisions do not spread more than their counts allow. Cut into short forms, the full form's transients give the spread that CI's figures should show. Two transients at a time give 0.092 LSB on average at tt, 0.014 LSB rms about it and 0.059 to 0.108 LSB, and 0.068 LSB at fast_cold, 0.012 LSB rms about it. Six at a time at slow_hot give 0.129 LSB, 0.011 LSB rms about it. The short forms thus read 6 to 7 % low at tt and fast_cold, as a probit fit of few decisions does, and CI's 0.052 LSB at tt lies below all 16 of the full form's pairs. Five CI runs spread more than that. They gave 0.052, 0.090, 0.086, 0.085 and 0.078 LSB at tt, 0.133, 0.122, 0.128, 0.115 and 0.120 LSB at slow_hot and 0.049, 0.082, 0.112, 0.077 and 0.058 LSB at fast_cold (CI of 0b560b8 and 12bba24, the noise row of the CI of 16d308c, which we stopped after it, and CI of 0eb9ed1 and 7336dfd), 0.015, 0.007 and 0.024 LSB rms. Consecutive transients of one run agree in their decisions as independent ones would, and we have not found why runs differ more than transients (`signoff/pending`, weak:noise:short_form). The largest CI figure, 0.133 LSB at slow_hot, keeps 0.167 LSB to the row.
 
 The resolve times and energies of a decision come from the offset bench below, on the DAC's top plates.
 
