@@ -84,7 +84,7 @@ build/noise/%.txt: views FORCE
 	$(SIGNOFF) sim signoff/noise.toml noise --corner $* --out build/noise/$* > $@ || { rm -f $@; exit 1; }
 
 # Linearity of the 30 mismatch samples at tt, outside CI, and the datasheet's plots of the worst
-# sample of each figure, which name the commit. About 3 minutes on two cores.
+# sample of each figure, which name the commit. About 2 minutes on two cores.
 linearity: views $(PLOT_INSTALLED)
 	rm -rf build/linearity
 	$(SIGNOFF) sim signoff/cdc.toml linearity --corner tt --samples 30 -j 2 --out build/linearity > build/linearity.txt

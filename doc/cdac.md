@@ -91,7 +91,7 @@ We checked the bench by hand at tt. T1 alone lifts TOPP by 1.2 V x 307.6 fF / 10
 
 Without mismatch the DNL comes from the unit columns. Each carries its ends, so where B2, B1 and B0 hand over to B3, at every code 8k - 1, the step is short by about three ends. At tt that is -0.086 LSB. The ends are wiring and do not follow the MIM corner, so the same handover gives -0.038 LSB at slow_hot and -0.196 LSB at fast_cold, where B0 is 4.5 % over an eighth of an octet. The mismatch of the thermometer elements sets the worst sample.
 
-The fault `undersized_msb` draws T4 one octet short on both sides, in netlist and layout. Its code 511 then closes, a DNL of 8.13 LSB at tt (`signoff sim` on a patched copy), and the patched cell still passes DRC and LVS (`signoff run --only drc,lvs` on the same copy).
+The fault `undersized_msb` draws T4 one octet short on both sides, in netlist and layout. Its code 511 then closes, a DNL of 8.13 LSB on the nominal cell at tt (`signoff sim` on a patched copy), and 7.93 to 8.34 LSB over the 30 samples in the CI of 7336dfd. The patched cell still passes DRC and LVS (`signoff run --only drc,lvs` on the copy, with its built netlists as the schematics).
 
 ## Weaknesses
 
