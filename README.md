@@ -46,6 +46,6 @@ A specification is refused with exit status 2 before anything is drawn, either b
 | `specs/` | the default specification |
 | `views/` | generated netlists and LEF, committed and held to the build by signoff |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `doc/` | datasheet, sizing report, design review, CI times and notes on the comparator, the DAC and the specifications |
+| `doc/` | datasheet with its linearity plots, sizing report, design review, CI times and notes on the comparator, the DAC and the specifications |
 | `benches/` | the noise, offset and linearity benches that signoff runs, the settling bench of `make crossings`, the step-halving deck of the noise bench (`benches/step.sp`), and decks for review and characterisation |
 | `tests/` | pytest, own inputs in `tests/cases/`, planted faults in `tests/faults/` |
