@@ -89,14 +89,14 @@ signoff runs the bench on the 30 mismatch samples at tt for the specification's 
 
 We checked the bench by hand at tt. T1 alone lifts TOPP by 1.2 V x 307.6 fF / 10.59 pF = 34.86 mV, where 10.59 pF is what the P top plate holds at 4x: 2.461 pF of elements, 0.136 pF of wiring and 7.992 pF of attenuation capacitors. The bench reads 34.838 mV, 0.06 % less. A run with reltol at 1e-6 in place of 1e-5 moved no step by more than 0.2 uV (`signoff sim` at tt, with the deck's option changed by hand). Halving the transient's step and its cap to 50 and 100 ps moved no step by more than 0.3 uV and no figure by more than 0.0001 LSB, nominal at tt and fast_cold (`signoff sim` of a copy of the deck, on the sources of 061d798).
 
-Without mismatch the DNL comes from the unit columns. Each carries its ends, so where B2, B1 and B0 hand over to B3, at every code 8k - 1, the step is short by about three ends. At tt that is -0.086 LSB. The ends are wiring and do not follow the MIM corner, so the same handover gives -0.038 LSB at slow_hot and -0.196 LSB at fast_cold, where B0 is 4.5 % over an eighth of an octet. The mismatch of the thermometer elements sets the worst sample.
+Without mismatch the DNL comes from the unit columns. Each carries its ends, so where B2, B1 and B0 hand over to B3, at every code 8k - 1, the step is short by about three ends. At tt that is -0.086 LSB. The kit's MIM corners scale only the area term of cap_cmim, by 0.9 at bcs and 1.1 at wcs, and leave its edge term and the wiring as they are. B0, one unit tile with its column's ends, holds 0.49 fF of such fixed capacitance, a fifth of the whole, and an eighth of an octet tile 0.10 fF. The same handover therefore gives -0.196 LSB at fast_cold and +0.004 LSB at slow_hot, where the worst code is 539, B2 taking over from B1 and B0, at -0.038 LSB. By hand from the sizing's tile values, B0 stands 1.27, 2.73 and 4.50 % over an eighth of an octet at wcs, tt and bcs, and the bench's steps give 1.3, 2.7 and 4.5 %. The mismatch of the thermometer elements sets the worst sample.
 
 The fault `undersized_msb` draws T4 one octet short on both sides, in netlist and layout. Its code 511 then closes, a DNL of 8.13 LSB on the nominal cell at tt (`signoff sim` on a patched copy), and 7.93 to 8.34 LSB over the 30 samples in the CI of 7336dfd. The patched cell still passes DRC and LVS (`signoff run --only drc,lvs` on the copy, with its built netlists as the schematics).
 
 ## Weaknesses
 
 - The unit columns keep their ends, 0.028 units each. At the carries where three unit columns hand over to an octet column, that gives -0.086 LSB of DNL at tt before any mismatch.
-- The octet trim is matched at tt. The wiring of the unit columns does not follow the MIM corner, so the nominal DNL grows to -0.196 LSB at fast_cold.
+- The octet is matched to eight units at tt. A unit holds more capacitance that the MIM corner does not scale, edge and wiring, than an eighth of an octet, so the nominal DNL grows to -0.196 LSB at fast_cold, past the plan's budget of 0.1 LSB of systematic DNL at the x0111 codes.
 - signoff judges the mismatch samples at tt only, and CI runs the extremes nominal. The 30 samples at fast_cold, run outside CI, come within 0.077 LSB of the DNL limit.
 - The linearity bench runs at 4x only. The weights at 1x and 2x, where the attenuators load the top plates differently, are not read.
 - The octet match and the trim rest on Magic's wiring model. TopMetal1 over Metal5 is about 10 % of a unit tile and 1 % of an octet tile, so an error in that model moves unit against octet.
