@@ -61,7 +61,7 @@ Runs. Full form: `make noise` on c81d7d1, 32 transients of 63 decisions at each 
 
 The specification's noise row is 0.3 LSB rms. The bench drives the preamplifier's noise only. With the sizing's latch noise of 33.7 uV at slow_hot added in quadrature, 0.1324 LSB becomes 0.147 LSB.
 
-In the full form the batch-means error is 0.84 to 1.00 times the binomial one, so the transients of 63 decisions do not spread more than their counts allow. Cut into short forms, the full form's transients give the spread that CI's figures should show. Two transients at a time give 0.092 LSB on average at tt, 0.014 LSB rms about it and 0.059 to 0.108 LSB, and 0.068 LSB at fast_cold, 0.012 LSB rms about it. Six at a time at slow_hot give 0.129 LSB, 0.011 LSB rms about it. The short forms thus read 6 to 7 % low at tt and fast_cold, as a probit fit of few decisions does, and CI's 0.052 LSB at tt lies below all 16 of the full form's pairs. Six CI runs spread more than that. They gave 0.052, 0.090, 0.086, 0.085, 0.078 and 0.036 LSB at tt, 0.133, 0.122, 0.128, 0.115, 0.120 and 0.122 LSB at slow_hot and 0.049, 0.082, 0.112, 0.077, 0.058 and 0.056 LSB at fast_cold (CI of 0b560b8 and 12bba24, the noise row of the CI of 16d308c, which we stopped after it, and CI of 0eb9ed1, 7336dfd and a0214ba), 0.022, 0.006 and 0.023 LSB rms. The lowest, 0.036 LSB at tt in the CI of a0214ba, is a third of the full form's figure. Each of its two transients turned from low to high within about one level spacing of 0.04 LSB, the first near -0.12 LSB and the second near -0.19 LSB, and its batch-means error came out at 0.0000 LSB against a binomial error of 0.0104 LSB. Consecutive transients of one run agree in their decisions as independent ones would, and we have not found why runs differ more than transients (`signoff/pending`, weak:noise:short_form). The largest CI figure, 0.133 LSB at slow_hot, keeps 0.167 LSB to the row.
+In the full form the batch-means error is 0.84 to 1.00 times the binomial one, so the transients of 63 decisions do not spread more than their counts allow. Cut into short forms, the full form's transients give the spread that CI's figures should show. Two transients at a time give 0.092 LSB on average at tt, 0.014 LSB rms about it and 0.059 to 0.108 LSB, and 0.068 LSB at fast_cold, 0.012 LSB rms about it. Six at a time at slow_hot give 0.129 LSB, 0.011 LSB rms about it. The short forms thus read 6 to 7 % low at tt and fast_cold, as a probit fit of few decisions does, and CI's 0.052 LSB at tt lies below all 16 of the full form's pairs. Six CI runs spread more than that. They gave 0.052, 0.090, 0.086, 0.085, 0.078 and 0.036 LSB at tt, 0.133, 0.122, 0.128, 0.115, 0.120 and 0.122 LSB at slow_hot and 0.049, 0.082, 0.112, 0.077, 0.058 and 0.056 LSB at fast_cold (CI of 0b560b8 and 12bba24, the noise row of the CI of 16d308c, which we stopped after it, and CI of 0eb9ed1, 7336dfd and a0214ba), 0.022, 0.006 and 0.023 LSB rms. The lowest, 0.036 LSB at tt in the CI of a0214ba, is a third of the full form's figure. Each of its two transients turned from low to high within about one level spacing of 0.04 LSB, the first near -0.12 LSB and the second near -0.19 LSB, and its batch-means error came out at 0.0000 LSB against a binomial error of 0.0104 LSB. Five more runs of the short form at tt, by `signoff sim` on the sources of 421900d, gave 0.109, 0.087, 0.075, 0.089 and 0.135 LSB. Fitted alone, their ten transients give sigmas of 0.029 to 0.123 LSB and turn points from -0.199 to -0.015 LSB. The turn points spread 0.059 LSB rms, where 63 decisions at a sigma of 0.085 LSB would hold them to 0.025 LSB rms. Each transient therefore carries an offset of its own, about 0.053 LSB rms, most likely the low-frequency noise that it draws afresh, and the full form pools that offset into sigma. The full form's pairs of transients hold that offset as well, so it does not explain why separate runs spread more than those pairs, 0.023 LSB rms for these five. Consecutive transients of one run agree in their decisions as independent ones would, and we have not found why runs differ more than transients (`signoff/pending`, weak:noise:short_form). The largest CI figure, 0.133 LSB at slow_hot, keeps 0.167 LSB to the row.
 
 The resolve times and energies of a decision come from the offset bench below, on the DAC's top plates.
 
