@@ -87,7 +87,7 @@ The sizing takes its tile and end values from the same kind of extraction, so ag
 
 signoff runs the bench on the 30 mismatch samples at tt for the specification's dnl, inl and cds_inl rows, and nominal at slow_hot and fast_cold for our rows dnl_extremes, inl_extremes and cds_inl_extremes. `doc/datasheet.md` gives the results and the plots of the worst samples.
 
-We checked the bench by hand at tt. T1 alone lifts TOPP by 1.2 V x 307.6 fF / 10.59 pF = 34.86 mV, where 10.59 pF is what the P top plate holds at 4x: 2.461 pF of elements, 0.136 pF of wiring and 7.992 pF of attenuation capacitors. The bench reads 34.838 mV, 0.06 % less. A run with reltol at 1e-6 in place of 1e-5 moved no step by more than 0.2 uV (`signoff sim` at tt, with the deck's option changed by hand). Halving the transient's step and its cap to 50 and 100 ps moved no step by more than 0.3 uV and no figure by more than 0.0001 LSB, nominal at tt and fast_cold (`signoff sim` of a copy of the deck, on the sources of 061d798).
+We checked the bench by hand at tt. T1 alone lifts TOPP by 1.2 V x 307.6 fF / 10.59 pF = 34.86 mV, where 10.59 pF is what the P top plate holds at 4x: 2.461 pF of elements, 0.136 pF of wiring and 7.992 pF of attenuation capacitors. The bench reads 34.838 mV, 0.06 % less. A run with reltol at 1e-6 in place of 1e-5 moved no step by more than 0.1 uV and no figure by more than 0.0002 LSB, nominal at tt (`signoff sim` of a copy of the deck, on the sources of 1385974). Halving the transient's step and its cap to 50 and 100 ps moved no step by more than 0.3 uV and no figure by more than 0.0001 LSB, nominal at tt and fast_cold (`signoff sim` of a copy of the deck, on the sources of 061d798).
 
 Without mismatch the DNL comes from the unit columns. Each carries its ends, so where B2, B1 and B0 hand over to B3, at every code 8k - 1, the step is short by about three ends. At tt that is -0.086 LSB. The kit's MIM corners scale only the area term of cap_cmim, by 0.9 at bcs and 1.1 at wcs, and leave its edge term and the wiring as they are. B0, one unit tile with its column's ends, holds 0.49 fF of such fixed capacitance, a fifth of the whole, and an eighth of an octet tile 0.10 fF. The same handover therefore gives -0.196 LSB at fast_cold and +0.004 LSB at slow_hot, where the worst code is 539, B2 taking over from B1 and B0, at -0.038 LSB. By hand from the sizing's tile values, B0 stands 1.27, 2.73 and 4.50 % over an eighth of an octet at wcs, tt and bcs, and the bench's steps give 1.3, 2.7 and 4.5 %. The mismatch of the thermometer elements sets the worst sample.
 

@@ -33,7 +33,7 @@ Without mismatch, tt gives a DNL of 0.0864 LSB at code 87, an INL of 0.0816 LSB 
 | INL | 0.3600 LSB, sample 8 | 0.4385 LSB, sample 7 |
 | folded CDS INL | 0.2396 LSB, sample 28 | 0.3330 LSB, sample 28 |
 
-At the 14 crossings of the ranges that the Crossings table of the comparator lists, all at 1.08 V, the nominal cell gives the same figures at every process and temperature of one MIM corner: a DNL of 0.0376 LSB, an INL of 0.0520 LSB and a CDS INL of 0.0393 LSB at most with wcs, and 0.1958, 0.1931 and 0.1481 LSB with bcs. The drivers have settled in every slot, so only the capacitors count. Run: `signoff sim` with the linearity bench added to a copy of `signoff/crossings.toml`, without samples, on the sources of 7336dfd.
+At the 14 crossings of the ranges that the Crossings table of the comparator lists, all at 1.08 V, the nominal cell gives the same figures at every process and temperature of one MIM corner: a DNL of 0.0377 LSB, an INL of 0.0520 LSB and a CDS INL of 0.0393 LSB at most with wcs, and 0.1958, 0.1931 and 0.1481 LSB with bcs. Every element's falling step repeated its rising one within the post script's 0.01 LSB, so the slots settled, and the figures follow the MIM corner alone. Run: `signoff sim` with the linearity bench added to a copy of `signoff/crossings.toml`, without samples, on the sources of 7336dfd.
 
 The plots below are the worst tt samples of the `make linearity` run on 72ca927, with the limits dashed. In the DNL, the unit columns' ends show at every code 8k - 1, B6 against the bits below it at the codes 128k + 63, and the mismatch of the thermometer elements at the codes 128k - 1, where sample 28 has its worst, -0.3021 LSB at code 639.
 
