@@ -315,11 +315,11 @@ def test_tail_hand_calculation(sizing):
     assert (sizing.devices.tail_w, sizing.devices.tail_l, sizing.devices.tail_fingers) == (17.98, 0.5, 2)
 
     # the drawn tail carries 467.46 uA at slow_hot, which keeps 1.41 uA/um in 165.77 um a side,
-    # drawn as 56 fingers of 2.97 um
+    # drawn as 18 fingers of 9.21 um, an even count within MAX_FINGER
     assert sizing.tail_current == pytest.approx(17.98 * hot_density, rel=1e-6)
     assert sizing.tail_current == pytest.approx(467.46e-6, rel=1e-4)
     assert sizing.side_current / PAIR_DENSITY == pytest.approx(165.77, abs=0.01)
-    assert (sizing.devices.pair_w, sizing.devices.pair_fingers) == (166.32, 56)
+    assert (sizing.devices.pair_w, sizing.devices.pair_fingers) == (165.78, 18)
 
 
 def test_operating_points(sizing):
@@ -332,8 +332,8 @@ def test_operating_points(sizing):
     assert crossing.tail_current == pytest.approx(sizing.crossing_tail_current, rel=2e-3)
     hot = points[("slow_hot", "lowest 4x")]
     assert hot.tail_current == pytest.approx(sizing.tail_current, rel=1e-9)
-    assert hot.pair_density == pytest.approx(hot.tail_current / 2 / 166.32, rel=1e-9)
-    assert hot.pair_density == pytest.approx(1.4053e-6, rel=1e-4)
+    assert hot.pair_density == pytest.approx(hot.tail_current / 2 / 165.78, rel=1e-9)
+    assert hot.pair_density == pytest.approx(1.4099e-6, rel=1e-4)
 
     # common modes are shares of each point's supply
     assert points[("tt", "lowest 4x")].vcm == pytest.approx(sizing.vcm / 1.08 * 1.2, rel=1e-9)

@@ -532,6 +532,19 @@ def _draw(layout, kit, rules, circuit, placement, rows, capacitors, name, rails)
     track_count = max(list(rank.values()) + shields, default=-1) + 1
     spans = dict(sided)
 
+    # REACH OF THE VERTICALS
+    # Every vertical of a lone pair runs on to the farther of its two tracks, past its own via,
+    # so that both nets' verticals have one length and cross one track each. One pitch of extra
+    # Metal5 beside the lower input's gate verticals otherwise gave INP 0.16 fF more to TAIL than
+    # INN once the pair's halves had an odd finger count.
+    lowest = dict(rank)
+    highest = dict(rank)
+    for nest in circuit.mirrors:
+        if len(nest) == 1 and nest[0][0] not in sided:
+            ranks = [rank[net] for net in nest[0] if net in rank]
+            for net in nest[0]:
+                lowest[net], highest[net] = min(ranks), max(ranks)
+
     # MIM STUBS
     # A stub rises on Metal5 from the landing pad to its net's track; it keeps clear of the
     # Metal5 verticals that come down from the PMOS row to tracks below its own top.
@@ -543,11 +556,11 @@ def _draw(layout, kit, rules, circuit, placement, rows, capacitors, name, rails)
         high = rules.down(top.right - rules.pad // 2)
         if low > high:
             raise RoutingError(f"{capacitor.device.name}: top plate narrower than the {rules.pad / 1000} um strap")
-        reach = rank[net] * rules.pitch + rules.cap + rules.space
+        reach = highest[net] * rules.pitch + rules.cap + rules.space
         blockers = []
         for other, points in columns.items():
             for x, kind in points:
-                if kind == "pmos" and rank[other] * rules.pitch - rules.cap < reach:
+                if kind == "pmos" and lowest[other] * rules.pitch - rules.cap < reach:
                     blockers.append((x, other == net))
         for other_capacitor, x in stubs.items():
             blockers.append((x, False))
@@ -662,7 +675,7 @@ def _draw(layout, kit, rules, circuit, placement, rows, capacitors, name, rails)
                 continue
             track = track_y[net]
             if part.kind == "nmos":
-                bottom, top = y - rules.cap, track + rules.cap
+                bottom, top = y - rules.cap, first_track + highest[net] * rules.pitch + rules.cap
                 bottom = min(bottom, top - rules.shortest)
                 wiring.wire("Metal3", net, klayout.db.Box(x - rules.wire // 2, bottom, x + rules.wire // 2, top))
                 wiring.cut("Via3", x, track, rules.via)
@@ -680,7 +693,7 @@ def _draw(layout, kit, rules, circuit, placement, rows, capacitors, name, rails)
                 wiring.wire("Metal4", net, pad)
                 wiring.cut("Via3", x, y, rules.via)
                 wiring.cut("Via4", x, y, rules.via)
-                bottom, top = track - rules.cap, y + rules.cap
+                bottom, top = first_track + lowest[net] * rules.pitch - rules.cap, y + rules.cap
                 top = max(top, bottom + rules.shortest)
                 wiring.wire("Metal5", net, klayout.db.Box(x - rules.wire // 2, bottom, x + rules.wire // 2, top))
                 wiring.cut("Via4", x, track, rules.via)
@@ -724,7 +737,7 @@ def _draw(layout, kit, rules, circuit, placement, rows, capacitors, name, rails)
         top = capacitor.box("top")
         wiring.wire("TopMetal1", net, klayout.db.Box(pad.left, top.top, pad.right, pad.top))
         wiring.wire("Metal5", net, klayout.db.Box(
-            x - rules.wire // 2, pad.bottom, x + rules.wire // 2, track_y[net] + rules.cap))
+            x - rules.wire // 2, pad.bottom, x + rules.wire // 2, first_track + highest[net] * rules.pitch + rules.cap))
         wiring.cut("Via4", x, track_y[net], rules.via)
     for box, bottom, top, net in stacks:
         for index in range(ROUTING.index(bottom) if bottom in ROUTING else 0, ROUTING.index(top) + 1):

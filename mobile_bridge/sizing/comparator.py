@@ -68,10 +68,9 @@ LATCH_SHARE = 0.25
 # and -40 C, READY followed DP's 0.5 V by 2.7 ns with three units and by 2.2 ns with five.
 LATCH_SCALE_MIN = 5
 
-MIN_PAIR_FINGER = 3.0
-
 # Widest finger drawn. A taller device would push the short ones in its row past LU.a or LU.b from
-# the row's tie.
+# the row's tie. Wide devices take as few fingers as this allows, since each finger is a device of
+# the extracted netlist and ngspice spends most of a decision evaluating devices.
 MAX_FINGER = 10.0
 
 
@@ -214,8 +213,11 @@ def size_comparator(spec, kit, table=TAIL_TABLE):
     tail_current = tail_w * hot_density
     side_current = tail_current / 2
     pair_w = _grid(side_current / PAIR_CURRENT_DENSITY)
-    pair_fingers = 2 * max(1, math.ceil(pair_w / MIN_PAIR_FINGER / 2))
+
+    # an even count, so that the pair splits into halves either side of the axis
+    pair_fingers = 2 * max(1, math.ceil(round(pair_w / MAX_FINGER / 2, 6)))
     pair_w, pair_fingers = _fingers("pair", pair_w, narrowest, clamps, pair_fingers)
+    drive_w, drive_fingers = _fingers("drive", 2.0 * scale, narrowest, clamps)
     cross_w, cross_fingers = _fingers("cross", 1.0 * scale, narrowest, clamps)
     precharge_w, precharge_fingers = _fingers("precharge", max(0.5, _grid(scale / 3)), narrowest, clamps)
 
@@ -225,7 +227,7 @@ def size_comparator(spec, kit, table=TAIL_TABLE):
         pair_w=pair_w, pair_l=0.13, pair_fingers=pair_fingers,
         clear_w=1.0, clear_l=0.13,
         integration_side=side, integration_count=count,
-        drive_w=2.0 * scale, drive_fingers=scale, latch_l=0.13,
+        drive_w=drive_w, drive_fingers=drive_fingers, latch_l=0.13,
         cross_n_w=cross_w, cross_p_w=cross_w, cross_fingers=cross_fingers,
         precharge_w=precharge_w, precharge_fingers=precharge_fingers,
         load_w=0.0, load_l=1.0, load_fingers=1,

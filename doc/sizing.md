@@ -69,7 +69,7 @@ Sized for noise at slow_hot (1.08 V, 125 C) and the lowest common mode at the hi
 
 ## Tail and input pair
 
-The tail's gate sits at VSS while the comparator integrates, so its current follows the headroom that the pair leaves it. Two points ask for a tail. At slow_hot and the lowest 4x common mode both sides must reach take-over (0.47 V) in 4.5 ns, 103.1 uA. At the slow-cold crossing (ss, 1.08 V, -40 C) and the highest 1x common mode of 0.481 V they must reach the cold take-over (0.54 V) in 2.9 ns, 185.2 uA. The tail is drawn 17.98 um wide and 0.5 um long for the wider of the two, set by the slow-cold crossing at the highest 1x common mode. The pair is then widened to 166.32 um a side so that its current density at slow_hot and the lowest 4x common mode stays at 1.41 uA/um, where gm / ID is 16.1.
+The tail's gate sits at VSS while the comparator integrates, so its current follows the headroom that the pair leaves it. Two points ask for a tail. At slow_hot and the lowest 4x common mode both sides must reach take-over (0.47 V) in 4.5 ns, 103.1 uA. At the slow-cold crossing (ss, 1.08 V, -40 C) and the highest 1x common mode of 0.481 V they must reach the cold take-over (0.54 V) in 2.9 ns, 185.2 uA. The tail is drawn 17.98 um wide and 0.5 um long for the wider of the two, set by the slow-cold crossing at the highest 1x common mode. The pair is then widened to 165.78 um a side so that its current density at slow_hot and the lowest 4x common mode stays at 1.41 uA/um, where gm / ID is 16.1.
 
 Currents from the tail table, with the pair's drains at 0.2 V:
 
@@ -78,11 +78,11 @@ Currents from the tail table, with the pair's drains at 0.2 V:
 | tt | lowest 4x | 0.140 | 793.8 | 2.39 |
 | tt | highest 1x | 0.535 | 442.1 | 1.33 |
 | slow_hot | lowest 4x | 0.126 | 467.5 | 1.41 |
-| slow_hot | highest 1x | 0.481 | 258.6 | 0.777 |
-| fast_cold | lowest 4x | 0.154 | 1287 | 3.87 |
-| fast_cold | highest 1x | 0.588 | 755.2 | 2.27 |
-| slow_cold | lowest 4x | 0.126 | 562.5 | 1.69 |
-| slow_cold | highest 1x | 0.481 | 185.3 | 0.557 |
+| slow_hot | highest 1x | 0.481 | 258.6 | 0.78 |
+| fast_cold | lowest 4x | 0.154 | 1287 | 3.88 |
+| fast_cold | highest 1x | 0.588 | 755.2 | 2.28 |
+| slow_cold | lowest 4x | 0.126 | 562.5 | 1.7 |
+| slow_cold | highest 1x | 0.481 | 185.3 | 0.559 |
 
 ## Comparator devices
 
@@ -93,15 +93,15 @@ Currents from the tail table, with the pair's drains at 0.2 V:
 | tail_fingers | 2 |
 | hold_w | 1 um |
 | hold_l | 0.13 um |
-| pair_w | 166.32 um |
+| pair_w | 165.78 um |
 | pair_l | 0.13 um |
-| pair_fingers | 56 |
+| pair_fingers | 18 |
 | clear_w | 1 um |
 | clear_l | 0.13 um |
 | integration_side | 18.09 um |
 | integration_count | 1 |
 | drive_w | 10 um |
-| drive_fingers | 5 |
+| drive_fingers | 1 |
 | latch_l | 0.13 um |
 | cross_n_w | 5 um |
 | cross_p_w | 5 um |
