@@ -19,17 +19,15 @@
 
 * TIMING
 * Each decision follows one step of a conversion. The top plates are sampled while HOLD is high and
-* CLK low, the switches open, HOLD falls and then CLK rises. CLK stays high for three comparator
-* windows so that a slow decision still decides, and a reset follows for the energy. No two edges
-* share a time.
+* CLK low, the switches open, HOLD falls and then CLK rises. CLK stays high for one comparator
+* window, and a reset follows for the energy. No two edges share a time.
 .param window=18n
-.param long_window={3 * window}
 .param edge=100p
 .param release=2.0375n
 .param hold_fall=3.0625n
 .param clock_rise=4.1125n
 .param reset=6n
-.csparam long_window={long_window}
+.csparam window={window}
 .csparam clock_rise={clock_rise}
 .csparam reset_time={reset}
 
@@ -47,7 +45,7 @@ vdd vdda 0 {vdd}
 vdac dac_supply 0 {vdd}
 vhold hold 0 pwl(0 {vdd} {hold_fall} {vdd} {hold_fall + edge} 0)
 vclk clk 0 pwl(0 0 {clock_rise} 0 {clock_rise + edge} {vdd}
-+ {clock_rise + long_window} {vdd} {clock_rise + long_window + edge} 0)
++ {clock_rise + window} {vdd} {clock_rise + window + edge} 0)
 
 * SAMPLING SWITCHES
 * Ideal bench switches. Off, they leave 1 Tohm towards the sampled level, so each top plate keeps a
@@ -75,10 +73,10 @@ xcomparator inp inn clk hold outp outn ready vdda 0 comparator
 .control
 set noaskquit
 let half = supply / 2
-let read = clock_rise + long_window
+let read = clock_rise + window
 let decision_stop = read + 0.5e-9
 let charge_from = clock_rise - 0.125e-9
-let charge_to = clock_rise + long_window + reset_time
+let charge_to = clock_rise + window + reset_time
 let energy_stop = charge_to + 0.5e-9
 
 * CASES
@@ -97,14 +95,14 @@ while case lt 4
   alterparam share = $&share
 
 * OFFSET
-* Bisection on the sampled difference over +-32 LSB in 13 steps, 0.008 LSB wide at the end. A
+* Bisection on the sampled difference over +-2 LSB in 9 steps, 0.008 LSB wide at the end. A
 * decision not resolved by the read counts as low. An offset beyond the search ends within 0.004 LSB
-* of its end, about 32 LSB, and fails the rows.
-  let limit = 32 * lsb
+* of its end, about 2 LSB, and fails the rows.
+  let limit = 2 * lsb
   let low = -limit
   let high = limit
   let step = 0
-  while step lt 13
+  while step lt 9
     let difference = (low + high) / 2
     alterparam difference = $&difference
     reset
@@ -127,7 +125,7 @@ while case lt 4
 * RESOLVE TIME AND ENERGY
 * Decisions 0.1 LSB either side of the offset, the slower resolve time and the larger VDDA energy
 * from the CLK edge to the end of the reset that follows. A decision that has not raised READY by
-* the read is given the whole long window, so that no measure fails and voids the run.
+* the read is given the whole window, so that no measure fails and voids the run.
   let slowest = 0
   let largest = 0
   foreach sign -1 1
@@ -139,7 +137,7 @@ while case lt 4
     meas tran charge integ i(vdd) from=$&charge_from to=$&charge_to > /dev/null
     set run = "$curplot"
     setplot const
-    let resolve = long_window
+    let resolve = window
     let ready_end = {$run}.ready_end
     if ready_end gt half
       setplot $run

@@ -45,14 +45,15 @@ sattenuation_n attenuation_n vss select1 vss attenuator
 """
 
 DECIDING = "v(outp) > 0.6 ? v(late_high) : v(late_low)"
-SETTINGS = dict(coupling="10f", slope=0.02, delay_high="1.5n", delay_low="2.5n", base=10e-6, current_high=20e-6,
+SETTINGS = dict(coupling="1f", slope=0.001, delay_high="1.5n", delay_low="2.5n", base=10e-6, current_high=20e-6,
                 current_low=5e-6, ready=DECIDING)
 
 VDD = 1.2
 LSB = 2 * VDD / 4096
 SHARES = {"low": 0.11658, "high": 0.44583}
 TOP_PLATE = {"4x": 10.4e-12, "1x": 2.6e-12}
-SEARCH = 32
+SEARCH = 2
+WINDOW = 18e-9
 
 
 def run_deck(folder, **changes):
@@ -76,7 +77,7 @@ def balance_lsb(case, coupling, slope):
 def energy_pj(current):
     # base current from 0.125 ns before the CLK edge to the end of the reset, and the decision's
     # own current while CLK is above half the supply
-    return VDD * (SETTINGS["base"] * 60.125e-9 + current * 54e-9) * 1e12
+    return VDD * (SETTINGS["base"] * (0.125e-9 + WINDOW + 6e-9) + current * WINDOW) * 1e12
 
 
 # DECK AGAINST THE SIZING
@@ -159,7 +160,7 @@ def test_resolve_rows_hold_both_common_modes_and_the_crossing():
     assert all("at" not in row for row in everywhere)
     for row in cold:
         assert row["corners"] == ["slow_hot"]
-        assert row["at"] == {"temp": [-40, 125]}
+        assert row["at"] == {"temp": [-40]}
     slow_hot = next(corner for corner in config.get("corner", []) + LIMITS["corner"] if corner["name"] == "slow_hot")
     assert (slow_hot["process"], slow_hot["vdd"], slow_hot["cap"]) == ("ss", 1.08, "wcs")
 
@@ -172,7 +173,7 @@ def test_figures_follow_the_load_and_common_mode(tmp_path):
     assert sorted(figures) == sorted(f"{kind}_{case}_{unit}" for case in CASES
                                      for kind, unit in (("offset", "lsb"), ("resolve", "ns"), ("energy", "pj")))
     for case in CASES:
-        assert figures[f"offset_{case}_lsb"] == pytest.approx(balance_lsb(case, 10e-15, 0.02), abs=0.005)
+        assert figures[f"offset_{case}_lsb"] == pytest.approx(balance_lsb(case, 1e-15, 0.001), abs=0.005)
 
 
 @pytest.mark.usefixtures("ngspice")
@@ -187,12 +188,12 @@ def test_slower_decision_and_larger_energy_in_both_orders(tmp_path, delays, curr
 
 @pytest.mark.usefixtures("ngspice")
 def test_offset_past_the_search_fails_the_rows(tmp_path):
-    # 100 fF onto 2.6 pF is about 76 LSB at 1x and 19.6 LSB at 4x
-    figures = run_deck(tmp_path, coupling="100f")
+    # 5 fF onto 2.6 pF is about 3.9 LSB at 1x and 1 LSB at 4x
+    figures = run_deck(tmp_path, coupling="5f")
     for case in ("1x_low", "1x_high"):
-        assert balance_lsb(case, 100e-15, 0.02) < -SEARCH
+        assert balance_lsb(case, 5e-15, 0.001) < -SEARCH
         assert figures[f"offset_{case}_lsb"] == pytest.approx(-SEARCH, abs=0.005)
-    assert figures["offset_4x_low_lsb"] == pytest.approx(balance_lsb("4x_low", 100e-15, 0.02), abs=0.005)
+    assert figures["offset_4x_low_lsb"] == pytest.approx(balance_lsb("4x_low", 5e-15, 0.001), abs=0.005)
 
 
 @pytest.mark.usefixtures("ngspice")
@@ -200,4 +201,4 @@ def test_comparator_that_never_decides_fails_the_rows(tmp_path):
     figures = run_deck(tmp_path, ready="0", slope=1e3)
     for case in CASES:
         assert figures[f"offset_{case}_lsb"] == pytest.approx(SEARCH, abs=0.005)
-        assert figures[f"resolve_{case}_ns"] == pytest.approx(54)
+        assert figures[f"resolve_{case}_ns"] == pytest.approx(WINDOW * 1e9)
