@@ -205,7 +205,7 @@ def test_a_broken_tail_run_fails(old, new):
 
 
 def test_an_empty_tail_run_fails():
-    with pytest.raises(CharacteriseError, match="pair up"):
+    with pytest.raises(CharacteriseError, match="no figure matches tail_"):
         parse_tail("", "tt")
 
 

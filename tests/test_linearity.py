@@ -191,7 +191,7 @@ def test_a_missing_step_fails(tmp_path, capsys, skip):
 def test_a_missing_log_fails(tmp_path, capsys):
     status, _, error = run_post(tmp_path, "", capsys)
     assert status == 1
-    assert "no element steps" in error
+    assert "no figure matches" in error
     (tmp_path / "run.log").unlink()
     assert linearity.main([str(tmp_path)]) == 1
 
@@ -201,6 +201,12 @@ def test_a_garbled_step_fails(tmp_path, capsys, line):
     status, _, error = run_post(tmp_path, log_lines(ideal()) + line + "\n", capsys)
     assert status == 1
     assert "step_t1_p" in error
+
+
+def test_a_doubled_step_fails(tmp_path, capsys):
+    status, _, error = run_post(tmp_path, log_lines(ideal()) + "step_t1_p = 64\n", capsys)
+    assert status == 1
+    assert "step_t1_p printed twice" in error
 
 
 def test_a_step_of_the_wrong_sense_fails(tmp_path, capsys):

@@ -359,9 +359,29 @@ def test_missing_figure(tmp_path, name):
         noise.measure(write_run(tmp_path, log=log))
 
 
-def test_garbled_figure(tmp_path):
+@pytest.mark.parametrize("old, new", [("noise_step = 5E-10", "noise_step = 5E-1O"),
+                                      ("offset_lsb = -0.107176", "offset_lsb = 1..2")])
+def test_garbled_figure(tmp_path, old, new):
     with pytest.raises(NoiseError, match="not a number"):
-        noise.measure(write_run(tmp_path, log=LOG.replace("noise_step = 5E-10", "noise_step = 5E-1O")))
+        noise.measure(write_run(tmp_path, log=LOG.replace(old, new)))
+
+
+def test_figure_that_is_not_finite(tmp_path):
+    with pytest.raises(NoiseError, match="offset_lsb is not finite"):
+        noise.measure(write_run(tmp_path, log=LOG.replace("offset_lsb = -0.107176", "offset_lsb = nan")))
+
+
+@pytest.mark.parametrize("name", ["chunk", "offset_lsb"])
+def test_doubled_figure(tmp_path, name):
+    line = next(line for line in LOG.splitlines() if line.startswith(name + " "))
+    with pytest.raises(NoiseError, match=f"{name} printed twice"):
+        noise.measure(write_run(tmp_path, log=LOG + line + "\n"))
+
+
+def test_other_lines_of_the_log_are_passed_over(tmp_path):
+    log = LOG.replace("fit_error_10mhz = 5.30308E-05", "fit_error_10mhz = nan") + \
+        "Doing analysis at TEMP = 27.000000 and TNOM = 27.000000\nwhen_pulled = 1..2\nwhen_pulled = 1\n"
+    assert noise.measure(write_run(tmp_path, log=log)).fit.sigma_lsb == pytest.approx(0.1)
 
 
 @pytest.mark.parametrize("name, value", [("white_amplitude", "0.000177"), ("flicker_amplitude", "2.4e-05")])

@@ -1,5 +1,4 @@
 import argparse
-import math
 import os
 import re
 import shutil
@@ -10,6 +9,7 @@ from dataclasses import dataclass, replace
 from pathlib import Path
 
 from ..kit import KitError, load_kit
+from ..measure.figures import FigureError, read_output
 from ..netlist.comparator import comparator_circuit
 from ..sizing import cdac as cdac_sizing
 from ..sizing import comparator
@@ -67,8 +67,8 @@ CONSTANTS = {
 # Sizing module that holds each deck's constants, the comparator's where not named
 MODULES = {"driver.sp": cdac_sizing}
 
-LINE = re.compile(r"^\s*([a-z][a-z0-9_]*)\s*=(.*)$")
-TAIL_LINE = re.compile(r"^tail_(common_mode|current_density)_([0-9]+)$")
+# Indices without leading zeros, so that no two names share an index
+TAIL_FIGURE = re.compile(r"tail_(common_mode|current_density)_(0|[1-9][0-9]*)")
 
 # Every deck that `run` knows, the tail table's deck last
 DECKS = tuple(FIGURES) + (TAIL_DECK,)
@@ -134,50 +134,22 @@ def check_netlist(path, sizing):
 # FIGURES
 
 def parse_figures(deck, text):
-    """The name = value lines of one deck's output; every figure once and a number."""
-    wanted = FIGURES[deck]
-    found = {}
-    for line in text.splitlines():
-        match = LINE.match(line)
-        if not match or match.group(1) not in wanted:
-            continue
-        name, value = match.group(1), match.group(2).strip()
-        try:
-            number = float(value)
-        except ValueError:
-            raise CharacteriseError(f"{deck}: {name} is not a number: {line.strip()!r}") from None
-        if not math.isfinite(number):
-            raise CharacteriseError(f"{deck}: {name} is not finite: {line.strip()!r}")
-        if name in found:
-            raise CharacteriseError(f"{deck}: {name} printed twice")
-        found[name] = number
-    missing = [name for name in wanted if name not in found]
-    if missing:
-        raise CharacteriseError(f"{deck}: no figure for {', '.join(missing)}")
-    return found
+    try:
+        return read_output(text, FIGURES[deck], deck)
+    except FigureError as error:
+        raise CharacteriseError(str(error)) from None
 
 
 def parse_tail(text, point):
     """Common modes and tail densities of one run of the tail deck, index by index."""
+    try:
+        figures = read_output(text, TAIL_FIGURE, f"{TAIL_DECK} at {point}")
+    except FigureError as error:
+        raise CharacteriseError(str(error)) from None
     columns = {"common_mode": {}, "current_density": {}}
-    for line in text.splitlines():
-        match = LINE.match(line)
-        if not match:
-            continue
-        name = TAIL_LINE.match(match.group(1))
-        if not name:
-            continue
-        column, index = columns[name.group(1)], int(name.group(2))
-        try:
-            number = float(match.group(2))
-        except ValueError:
-            raise CharacteriseError(f"{TAIL_DECK} at {point}: {match.group(1)} is not a number: "
-                                    f"{line.strip()!r}") from None
-        if not math.isfinite(number):
-            raise CharacteriseError(f"{TAIL_DECK} at {point}: {match.group(1)} is not finite")
-        if index in column:
-            raise CharacteriseError(f"{TAIL_DECK} at {point}: {match.group(1)} printed twice")
-        column[index] = number
+    for name, value in figures.items():
+        column, index = TAIL_FIGURE.fullmatch(name).groups()
+        columns[column][int(index)] = value
     grid, currents = columns["common_mode"], columns["current_density"]
     if not grid or sorted(grid) != list(range(len(grid))) or sorted(currents) != sorted(grid):
         raise CharacteriseError(f"{TAIL_DECK} at {point}: the common modes and currents do not pair up "

@@ -4,14 +4,16 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
+from .figures import FigureError, read_log
+
 LOG = "run.log"
 CODES = "codes.txt"
 
 # Largest difference between an element's rising and falling step, as a share of the mean LSB
 SETTLED_LSB = 0.01
 
-LINE = re.compile(r"^\s*([a-z][a-z0-9_]*)\s*=\s*(\S+)\s*$")
-STEP = re.compile(r"^(step|back)_([tb])(\d+)_([pn])$")
+# Indices without leading zeros, so that no two names share an element
+STEP = re.compile(r"(step|back)_([tb])(0|[1-9][0-9]*)_([pn])")
 
 
 class LinearityError(Exception):
@@ -94,24 +96,13 @@ def linearity(weights):
 def read_steps(path):
     """Rising and falling steps of every element on both sides, in the deck's unit."""
     try:
-        text = Path(path).read_text()
-    except OSError as error:
-        raise LinearityError(f"cannot read {path}: {error.strerror}") from None
+        figures = read_log(path, STEP)
+    except FigureError as error:
+        raise LinearityError(str(error)) from None
     steps = {}
-    for line in text.splitlines():
-        match = LINE.match(line)
-        if not match or not STEP.match(match.group(1)):
-            continue
-        try:
-            value = float(match.group(2))
-        except ValueError:
-            raise LinearityError(f"{path}: {match.group(1)} is not a number: {line!r}") from None
-        if value != value or value in (float("inf"), float("-inf")):
-            raise LinearityError(f"{path}: {match.group(1)} is not finite: {line!r}")
-        kind, tile, index, side = STEP.match(match.group(1)).groups()
+    for name, value in figures.items():
+        kind, tile, index, side = STEP.fullmatch(name).groups()
         steps[(kind, tile, int(index), side)] = value
-    if not steps:
-        raise LinearityError(f"{path} holds no element steps")
     return steps
 
 

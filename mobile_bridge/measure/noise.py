@@ -1,12 +1,18 @@
 import math
 import os
-import re
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
+from .figures import FigureError, read_log
+
 DECISIONS = "decisions.txt"
 LOG = "run.log"
+
+# Figures that the checks below read, each printed once. Other lines of the log, the deck's
+# fit_error_10mhz and ngspice's own, are passed over.
+FIGURES = ("white_density", "flicker_k", "noise_step", "flicker_scale", "white_amplitude", "flicker_amplitude",
+           "offset_lsb", "offset_limit_lsb", "decisions", "chunk", "stop_count", "stopped_early")
 
 # Agreement asked of the deck's trnoise amplitudes with the hand formulas below
 AMPLITUDE_TOLERANCE = 1e-3
@@ -16,8 +22,6 @@ OFFSET_RANGE = 0.99
 
 NEWTON_STEPS = 100
 HALVINGS = 60
-
-LINE = re.compile(r"^\s*([a-z][a-z0-9_]*)\s*=\s*(\S+)\s*$")
 
 
 class NoiseError(Exception):
@@ -144,10 +148,6 @@ def check_count(decisions, figures):
     Every transient but the last holds a whole chunk. A run stops early at the end of the first
     transient after which the stop count of decisions in a row has missed the window, and not
     before."""
-    needed = ("decisions", "chunk", "stop_count", "stopped_early")
-    missing = [name for name in needed if name not in figures]
-    if missing:
-        raise NoiseError(f"the run printed no {', '.join(missing)}")
     asked, chunk, stop_count = figures["decisions"], figures["chunk"], figures["stop_count"]
     stopped = figures["stopped_early"]
     if stopped not in (0, 1) or chunk < 1 or stop_count < 1:
@@ -356,30 +356,14 @@ def batch_error(batches, sigma, mean):
 # RUN LOG
 
 def read_figures(path):
-    """name = number lines of the deck's log, the last value of each name."""
     try:
-        text = Path(path).read_text()
-    except OSError as error:
-        raise NoiseError(f"cannot read {path}: {error.strerror}") from None
-    figures = {}
-    for line in text.splitlines():
-        match = LINE.match(line)
-        if not match:
-            continue
-        try:
-            figures[match.group(1)] = float(match.group(2))
-        except ValueError:
-            raise NoiseError(f"{path}: {match.group(1)} is not a number: {line!r}") from None
-    return figures
+        return read_log(path, FIGURES)
+    except FigureError as error:
+        raise NoiseError(str(error)) from None
 
 
 def check_amplitudes(figures):
     """The deck's trnoise amplitudes must follow from its .noise density by the formulas above."""
-    needed = ("white_density", "flicker_k", "noise_step", "flicker_scale", "white_amplitude", "flicker_amplitude",
-              "decisions")
-    missing = [name for name in needed if name not in figures]
-    if missing:
-        raise NoiseError(f"the run printed no {', '.join(missing)}")
     if figures["white_density"] <= 0 or figures["flicker_k"] < 0 or figures["noise_step"] <= 0:
         raise NoiseError("the .noise fit gave a density that is not positive")
     expected = {
@@ -393,9 +377,6 @@ def check_amplitudes(figures):
 
 def check_offset(figures):
     """The levels are centred on the offset, so an offset at the end of its search is no centre."""
-    missing = [name for name in ("offset_lsb", "offset_limit_lsb") if name not in figures]
-    if missing:
-        raise NoiseError(f"the run printed no {', '.join(missing)}")
     if abs(figures["offset_lsb"]) >= OFFSET_RANGE * figures["offset_limit_lsb"]:
         raise NoiseError(f"offset of {figures['offset_lsb']:.3g} LSB is at the end of the search, "
                          f"+-{figures['offset_limit_lsb']:.3g} LSB")
