@@ -57,7 +57,7 @@ review: views
 
 # Offset, resolve and DAC settling at every crossing of the ranges, outside CI; each run is a target
 # of its own, so make -j runs them side by side. The table goes into doc/datasheet.md, naming the
-# commit. About 40 minutes on two cores.
+# commit. About 12 minutes on two cores (make -j2 crossings on 98d2a84).
 CROSSINGS = ss_wcs_cold ss_wcs_hot ss_bcs_cold ss_bcs_hot sf_wcs_cold sf_wcs_hot sf_bcs_cold sf_bcs_hot \
 	fs_wcs_cold fs_wcs_hot fs_bcs_cold fs_bcs_hot ff_wcs_cold ff_wcs_hot
 CROSSING_RUNS = $(foreach bench,offset settling,$(foreach corner,$(CROSSINGS),build/crossings/$(bench)_$(corner).txt))

@@ -2,7 +2,32 @@
 
 CI runs `.ci/run` on a machine with two cores and must end within 60 minutes. This table holds the measured time of each step, so that a new bench can be costed before it is written (first review, R8). We add a row when a cell or bench joins CI.
 
-## With the linearity bench
+## With the pair in wide fingers
+
+Runs: `taskset -c 0,1 bash .ci/run` on a clean clone with an empty HOME of 98d2a84, the first with the pair in 18 fingers, the latch drive in one, the offset bench at one window a decision and the slow-cold rows at -40 C alone. During the run our own `signoff sim` runs and `make crossings` used cores 2 to 7. The times of the runs come from their folders, from the deck's start to the end of its post script, or to the end of its log where there is none.
+
+| step | 98d2a84 |
+|---|---|
+| CI in all | 19 min 52 s |
+| install, build and pytest (`make test`) | 70 s, pytest 56 s of it, 606 tests |
+| signoff drc | 20 s |
+| signoff lvs and pex | 2 s each |
+| noise row, tt, 126 decisions | 172 s |
+| noise row, slow_hot, 378 decisions | 437 s |
+| noise row, fast_cold, 126 decisions | 155 s |
+| offset bench, four runs | 365 CPU-s, 83 to 106 s each |
+| linearity, 30 samples at tt and the two extremes | 254 CPU-s |
+| signoff spec in all | 728 s |
+| starved_tail, tt, 126 decisions | 245 s |
+| starved_tail, slow_hot, stopped after 63 | 246 s |
+| starved_tail, fast_cold, 126 decisions | 146 s |
+| undersized_msb, build and 30 samples at tt | 196 s, 387 CPU-s of runs |
+| signoff faults in all | 394 s |
+| noise row and starved_tail, both cores | 1401 CPU-s, 11.7 min |
+
+Against the CI of 7336dfd below, the noise row and its fault take half the time, 1401 CPU-seconds against 2836, since a decision of the extracted comparator costs about 1.2 s where it cost 2.4 s (`doc/comparator.md`, Fingers and decision cost). The offset bench takes a sixth, 365 CPU-seconds against 2129, from one run fewer, one window a decision in place of three, nine decisions of search in place of thirteen, and the cheaper decisions. The plan's budget for the conversion benches still to come, carry 11 to 16 minutes and frame, energy and sleep 4, would bring CI to about 35 to 40 minutes.
+
+## Earlier, with the linearity bench
 
 Runs: clean clones with an empty HOME of 0eb9ed1, the last commit before the linearity bench, on cores 0 and 1 (`taskset -c 0,1 bash .ci/run`), and of 7336dfd, the first with it, on cores 2 and 3. The two ran side by side for 18 minutes, and during the first half hour of 0eb9ed1 our linearity and crossing probes used cores 2 to 7, so these times are of a shared machine. The times of the runs come from their folders, from the deck's start to the end of its post script, or to the end of its log where there is none.
 
@@ -81,7 +106,5 @@ These benches are not written yet. The estimates are the plan's, and each turns 
 
 | step | estimate |
 |---|---|
-| carry short form, 27 conversions a corner at three corners | 14 min on two cores |
-| frame, energy and sleep at three corners | 6 min |
-
-With the plan's estimates for these, 20 minutes on two cores, CI would take about 66 to 69 minutes, past the 60 minute limit. The offset bench, five runs of 5.5 to 8 minutes, is now the largest step after the noise row, and the carry form is still to be sized once one capped run is timed (`signoff/pending`, weak:noise:ci_time).
+| carry, the two codes either side of each thermometer carry, 42 conversions at three corners | 11 to 16 min on two cores |
+| frame, energy and sleep at three corners | 4 min |

@@ -23,7 +23,7 @@ HOLD and CLK are never high together, since that would turn on both the tail and
 
 The noise equation is solved at slow_hot and the lowest common mode of the 4x setting, where the pair has the least gm / ID headroom. The sizing counts the latch's noise as kT on an effective latch capacitance, referred to the input through the gain of 5.53 from the comparator input to the latch input at take-over (second review, case 2). It scales the latch until the latch takes a quarter of the noise power, draws it at five units at least, and sizes the integration capacitors from the rest. The device facts it uses come from the decks in `benches/characterise/`.
 
-At the default specification this gives 494 fF a side for 0.200 LSB at slow_hot, a latch of five units where the noise needs three, a tail 17.98 um wide and 0.5 um long, and a pair of 166.3 um a side. The tail carries 467 uA at slow_hot and the lowest 4x common mode.
+At the default specification this gives 494 fF a side for 0.200 LSB at slow_hot, a latch of five units where the noise needs three, a tail 17.98 um wide and 0.5 um long, and a pair of 165.8 um a side in 18 fingers of 9.21 um. The tail carries 467 uA at slow_hot and the lowest 4x common mode.
 
 ### Tail and the slow-cold crossing
 
@@ -70,59 +70,97 @@ The placer in `mobile_bridge/layout/cell.py` draws any circuit's nests by the sa
 
 - Each nest lies between two VSS shield tracks. The shields span the cell and come down on Metal3 to the VSS rail beyond the last device on each side. No net without a partner runs beside a mirror net, and a VSS shield runs on each side of the input pair.
 - The two tracks of a pair share one span, symmetric about the axis, so that every vertical that crosses one of them also crosses the other. A nest whose left nets lie left of the axis is drawn on one row instead, each left net the mirror image of its partner.
-- The nets without a partner (HOLD, CLK, READY, TAILG, ENM1, TAIL and CLKB) lie between the integration nodes and the other nests. They and the latch nest run two pitches apart, since at the least space two long Metal4 tracks couple about 0.27 fF a micrometre. In a trial of this channel with every track at the least space, QP carried 46 fF of wiring and the resolve decisions of the noise bench took 9.39 ns at slow_hot, past the row of 9 ns then. With the tracks apart QP carried 33 fF and they took 8.81 ns. A lone pair keeps its tracks on neighbouring rows, where its two sets of verticals differ in length by one pitch only.
+- The nets without a partner (HOLD, CLK, READY, TAILG, ENM1, TAIL and CLKB) lie between the integration nodes and the other nests. They and the latch nest run two pitches apart, since at the least space two long Metal4 tracks couple about 0.27 fF a micrometre. In a trial of this channel with every track at the least space, QP carried 46 fF of wiring and the resolve decisions of the noise bench took 9.39 ns at slow_hot, past the row of 9 ns then. With the tracks apart QP carried 33 fF and they took 8.81 ns. A lone pair keeps its tracks on neighbouring rows.
+- Every vertical of a lone pair (DP/DN and INP/INN) runs on past its own via to the farther of the two tracks, so that both nets' verticals have one length and each crosses the other's track once. Without this the lower input's gate verticals were one pitch longer than the upper one's. With the pair in halves of 9 fingers the source column sits next to the gate column, and that pitch of Metal5 gave INP 2.063 fF to TAIL against 1.907 fF on INN. TAIL rises by most of the supply as CLK rises, so the difference moved the 1x offsets. With the longer verticals both inputs carry 2.052 fF.
 - Devices with a partner sit at mirror positions. The clock inverter, the tail enable and the hold device have none, so each is drawn as two fingers, one either side of the axis. Only the tail stays whole, on the axis.
-- In the PMOS row the latch, output, READY and enable devices sit next to the axis, and the halves of the input pair outside them. The pair is 166 um a side, and with its halves next to the axis the cross-coupled PMOS sat beyond them, 35 um out, which gave QP 40 fF of wiring. With the latch devices inside, QP carries 33 fF, as before the pair grew, and DP 83 fF, since the pair's drains now lie at the ends of the row.
-- The input pair is split in halves, and each side holds one half of each input device, with the P halves the mirror image of the N halves. Each input then sees the same neighbours, but the two centroids lie 7.92 um either side of the axis, 2.56 um before the pair grew. A common centroid, as in the earlier order of halves P, N, N, P, would cancel a linear gradient across the pair. In this channel it gave DP 0.27 fF and DN 0.59 fF to CLK, because the outer halves lie beside the latch devices and the inner ones beside the clock inverter, which fails the 0.3 fF of the symmetry test.
+- In the PMOS row the latch, output, READY and enable devices sit next to the axis, and the halves of the input pair outside them. With the pair's halves next to the axis the cross-coupled PMOS sat beyond them, 35 um out, which gave QP 40 fF of wiring. With the latch devices inside, QP carries 32 fF and DP 63 fF, since the pair's drains lie at the ends of the row.
+- The input pair is split in halves, and each side holds one half of each input device, with the P halves the mirror image of the N halves. Each input then sees the same neighbours, but the two centroids lie 3.07 um either side of the axis. They lay 7.92 um out with the pair in 56 fingers of 2.97 um and 2.56 um out before the pair grew. A common centroid, as in the earlier order of halves P, N, N, P, would cancel a linear gradient across the pair. In this channel it gave DP 0.27 fF and DN 0.59 fF to CLK, because the outer halves lie beside the latch devices and the inner ones beside the clock inverter, which fails the 0.3 fF of the symmetry test.
 
 `tests/test_symmetry.py` reads signoff's extracted netlist and holds each pair's coupling to every third net equal within 10 % or 0.3 fF, whichever is larger, with a third net that has a partner compared with its partner. On the default specification the largest differences are these (`signoff extract signoff/cdc.toml comparator`).
 
 | pair | largest difference | third net |
 |---|---|---|
-| DP/DN | 0.049 fF | INP/INN, 2.49 fF against 2.44 fF |
-| XP/XN | 0.036 fF | CLK |
+| DP/DN | 0.008 fF | TAILG, 0.094 fF against 0.087 fF |
+| XP/XN | 0.032 fF | HOLD |
 | RDYMP/RDYMN | 0.035 fF | CLK |
-| ENM2P/ENM2N | 0.035 fF | CLK |
-| QP/QN | 0.175 fF | CLK, 1.09 fF against 0.91 fF |
-| OUTP/OUTN | 0.165 fF | CLK |
-| INP/INN | 0.049 fF | DP/DN |
+| ENM2P/ENM2N | 0.036 fF | READY |
+| QP/QN | 0.179 fF | VSS, 4.60 fF against 4.78 fF |
+| OUTP/OUTN | 0.165 fF | CLK, 0.47 fF against 0.30 fF |
+| INP/INN | 0.029 fF | OUTN/OUTP, 0.048 fF against 0.019 fF |
 
 The couplings that the probe of the greedy channel named, on the same extraction:
 
 | net | to P side | to N side | greedy channel of 131ca7b |
 |---|---|---|---|
-| TAILG | QP 0.867 fF | QN 0.759 fF | QP 10.3 fF, QN 0.8 fF |
-| TAIL | QP 0.188 fF | QN 0.184 fF | QP 0.1 fF, QN 5.3 fF |
+| TAILG | QP 0.887 fF | QN 0.780 fF | QP 10.3 fF, QN 0.8 fF |
+| TAIL | QP 0.244 fF, INP 2.052 fF | QN 0.244 fF, INN 2.052 fF | QP 0.1 fF, QN 5.3 fF |
 | CLK | INP 0.102 fF | INN 0.103 fF | INP 8.6 fF, INN under 0.1 fF |
 | CLKB | INP 0.034 fF | INN 0.035 fF | INP under 0.1 fF, INN 6.3 fF |
 | HOLD | INP 0 | INN 0 | INP 5.7 fF, INN under 0.1 fF |
-| READY | INP 0.034 fF, QP 1.089 fF | INN 0.035 fF, QN 1.014 fF | unequal in the order first tried |
+| READY | INP 0.034 fF, QP 1.088 fF | INN 0.035 fF, QN 1.013 fF | unequal in the order first tried |
 
 ## Results on the schematic
 
-`make review` runs `benches/review/resolve.sp` on the generated netlist at each corner with a 0.1 LSB input. The charge is taken from VDDA over one whole clock period of 40 ns, reset included. Run: `make review` on 896e481.
+`make review` runs `benches/review/resolve.sp` on the generated netlist at each corner with a 0.1 LSB input. The charge is taken from VDDA over one whole clock period of 40 ns, reset included. Run: `make review` on 98d2a84.
 
 | corner | setting and common mode | resolve time | peak of DP | charge a decision |
 |---|---|---|---|---|
-| tt | 4x, lowest, 0.140 V | 1.54 ns | 0.81 V | 1.54 pC |
-| tt | 4x, highest, 0.458 V | 1.95 ns | 0.81 V | 1.42 pC |
-| tt | 1x, highest, 0.535 V | 2.20 ns | 0.77 V | 1.33 pC |
-| slow_hot | 4x, lowest, 0.126 V | 2.49 ns | 0.74 V | 1.47 pC |
-| slow_hot | 4x, highest, 0.412 V | 3.18 ns | 0.73 V | 1.35 pC |
-| slow_hot | 1x, highest, 0.481 V | 3.60 ns | 0.70 V | 1.26 pC |
-| fast_cold | 4x, lowest, 0.154 V | 0.97 ns | 0.86 V | 1.62 pC |
-| fast_cold | 4x, highest, 0.504 V | 1.19 ns | 0.88 V | 1.50 pC |
-| fast_cold | 1x, highest, 0.588 V | 1.32 ns | 0.84 V | 1.40 pC |
+| tt | 4x, lowest, 0.140 V | 1.50 ns | 0.79 V | 1.52 pC |
+| tt | 4x, highest, 0.458 V | 1.90 ns | 0.78 V | 1.40 pC |
+| tt | 1x, highest, 0.535 V | 2.13 ns | 0.74 V | 1.30 pC |
+| slow_hot | 4x, lowest, 0.126 V | 2.42 ns | 0.72 V | 1.45 pC |
+| slow_hot | 4x, highest, 0.412 V | 3.07 ns | 0.70 V | 1.32 pC |
+| slow_hot | 1x, highest, 0.481 V | 3.47 ns | 0.67 V | 1.23 pC |
+| fast_cold | 4x, lowest, 0.154 V | 0.95 ns | 0.84 V | 1.60 pC |
+| fast_cold | 4x, highest, 0.504 V | 1.16 ns | 0.85 V | 1.48 pC |
+| fast_cold | 1x, highest, 0.588 V | 1.29 ns | 0.81 V | 1.38 pC |
 
-The input is 0.1 LSB of the setting, and the common modes follow eq. 4.5 at each corner's supply. The comparator with the tail of 104 uA (f5dfe04) took 7.5 ns at slow_hot and the lowest 4x common mode and 12.2 ns at the highest 1x common mode, for 0.90 to 1.04 pC. The crossings, where the tail now binds, are in `doc/datasheet.md`.
+The input is 0.1 LSB of the setting, and the common modes follow eq. 4.5 at each corner's supply. With the pair in 56 fingers and the drive in five (`make review` on 896e481) every resolve time was 2 to 4 % longer and every charge 1.3 to 2.4 % larger. The comparator with the tail of 104 uA (f5dfe04) took 7.5 ns at slow_hot and the lowest 4x common mode and 12.2 ns at the highest 1x common mode, for 0.90 to 1.04 pC. The crossings, where the tail now binds, are in `doc/datasheet.md`.
 
 ## Hand checks
 
-The sizing expects DP to reach the take-over level of 0.47 V 4.5 ns after CLK rises at slow_hot and the lowest 4x common mode with the 103 uA that this point asks for. The tail drawn for the crossing carries 467 uA there, 234 uA a side, which charges 494 fF to 0.47 V in 0.99 ns. `takeover.sp` in `benches/characterise`, which takes take-over where the latch nodes have fallen 0.1 V, gives 2.09 ns. DP is at 39 mV 1 ns after CLK (`make review`, resolve, slow_hot, `dp_at_3ns_v`), while the tail node, which holds the sources of both 166 um pair devices, charges. The sizing leaves that delay out.
+The sizing expects DP to reach the take-over level of 0.47 V 4.5 ns after CLK rises at slow_hot and the lowest 4x common mode with the 103 uA that this point asks for. The tail drawn for the crossing carries 467 uA there, 234 uA a side, which charges 494 fF to 0.47 V in 0.99 ns. `takeover.sp` in `benches/characterise`, which takes take-over where the latch nodes have fallen 0.1 V, gives 2.09 ns. DP is at 38 mV 1 ns after CLK (`make review`, resolve, slow_hot, `dp_at_3ns_v`), while the tail node, which holds the sources of both 166 um pair devices, charges. The sizing leaves that delay out.
 
 At the crossing the sizing asks for 185 uA, 92.6 uA a side, to charge 494 fF to 0.54 V in 2.88 ns. The tail table gives the drawn 17.98 um 10.31 uA/um there, 185.3 uA. `crossing.sp` puts take-over 4.76 ns after CLK, 1.9 ns later, and the crossing's share of the window is chosen with that delay in hand (Sizing).
 
-The sizing report estimates 0.80 pJ a decision at slow_hot from the integration capacitors alone, charged to 0.748 V. The simulation gives 1.47 pC at 1.08 V, or 1.59 pJ. The rest is the latch precharge and the logic, which the estimate leaves out.
+The sizing report estimates 0.80 pJ a decision at slow_hot from the integration capacitors alone, charged to 0.748 V. The simulation gives 1.45 pC at 1.08 V, or 1.56 pJ. The rest is the latch precharge and the logic, which the estimate leaves out.
+
+## Fingers and decision cost
+
+Each finger of a drawn device is a device of the extracted netlist, and ngspice spends nearly all of a decision evaluating devices (`doc/ci.md`). The sizing therefore draws every wide device in as few fingers as the 10 um of MAX_FINGER allow. The pair takes 18 fingers of 9.21 um a side, an even count so that it still splits into halves either side of the axis, and the latch drive one finger of 10 um. Before, the pair had 56 fingers of 2.97 um and the drive five of 2 um.
+
+| quantity | 3512ebf | 98d2a84 | run |
+|---|---|---|---|
+| pair, a side | 166.32 um, 56 fingers | 165.78 um, 18 fingers | `mobile-bridge build` |
+| latch drive, a side | 10 um, 5 fingers | 10 um, 1 finger | `mobile-bridge build` |
+| MOSFETs of the extracted netlist | 158 | 74 | `signoff extract` |
+| cell | 96.3 x 53.8 um, 5181 um2 | 57.5 x 59.0 um, 3396 um2 | `signoff run`, lvs |
+| wiring | 442 fF | 341 fF | `signoff run`, pex |
+| noise bench at slow_hot, 378 decisions | 916 s, 0.1458 +- 0.0071 LSB | 457 s, 0.1395 +- 0.0172 LSB | `signoff sim`, side by side, one core each |
+| resolve at the slow-cold crossing, 1x, highest 1x common mode | 7.75 ns | 7.22 ns | offset bench |
+| energy a decision at tt, 4x, lowest 4x common mode | 2.28 pJ | 2.19 pJ | offset bench |
+
+A decision of the noise bench thus costs about 1.2 s where it cost 2.4 s. The resolve times and energies of both columns come from CI runs, of 896e481 before (the drawing of 3512ebf) and of 98d2a84 after, and `doc/datasheet.md` gives every corner. The cell is narrower, since the halves of the pair are 5.5 um wide against 15.2 um, and 5 um taller, since the drive's finger sets the height of the NMOS row.
+
+We took the two steps apart in `signoff sim` runs of the old offset deck at slow_hot, which runs the bench three times, on 3512ebf and on two trees of scratch changes, all side by side. The old drawing took 1177 CPU-seconds and repeated the datasheet's figures to the printed digit. The pair in 18 fingers, with the drive still in five, took 794 CPU-seconds and resolved the slow-cold decision in 7.62 ns. The drive in one finger then took 763 CPU-seconds and 7.22 ns, with 2 % less energy a decision. The single finger is faster and cheaper in charge, at a cost in area, 3396 against 3108 um2.
+
+The pair's centroids moved in from 7.92 to 3.07 um either side of the axis, and DP's wiring fell from 83 to 63 fF. The offsets moved by 0 to -0.024 LSB, at most three steps of the bisection, on both loads alike.
+
+### Gate resistance
+
+The kit's PMOS model has no gate resistance at rfmode=0, and Magic's extraction gives none, so no bench simulates it. We estimate it from the kit's sheet resistance of GatPoly, 7 ohm a square, and of a Cont, 15 ohm (the kit's parasitic technology file). Each finger is fed from one end by the poly strap, and the strap of a half is fed from one end by the half's single gate contact. A line fed from one end with its load spread along it counts a third of its end-to-end resistance.
+
+| part of one half | 28 fingers of 2.97 um | 9 fingers of 9.21 um |
+|---|---|---|
+| one finger, a third of 22.8 or 70.8 squares | 53 ohm | 165 ohm |
+| the half's fingers in parallel | 1.9 ohm | 18.4 ohm |
+| strap, a third of 14.7 or 5.0 um at 0.3 um wide | 114 ohm | 39 ohm |
+| gate contact | 15 ohm | 15 ohm |
+| each input, its two halves in parallel | 66 ohm | 36 ohm |
+
+The longer fingers therefore halve the gate resistance, since the strap that 28 narrow fingers needed carried most of it. With the pair's gate load of about 0.18 pF while CLK is high (a probe on 3512ebf put 223 fF on each top plate, 46 fF of it wiring), the input time constant is about 6.5 ps, against 12 ps before. That is under 1 % of the integration to take-over, 2.09 ns at slow_hot (`takeover.sp`), so the gate follows the top plate's charge without a delay that a decision could see.
+
+Its thermal noise is the larger effect. 4 kT R on each input gives 1.6e-18 V^2/Hz across the pair at 125 C, 11 % of the white density of 1.40e-17 V^2/Hz that the noise bench finds at slow_hot (`signoff sim` on 98d2a84). It would raise sigma by about 5 %, where the 66 ohm before would have raised it by about 10 %. The bench leaves it out (`signoff/pending`, weak:comparator:gate_resistance).
 
 ## Noise bench
 
@@ -214,6 +252,34 @@ The deck runs at 24 ps. At 25 ps ngspice stopped it at tt in the offset search w
 
 At 24 ps no noisy run has stopped, in 25 runs of the bench on the extracted comparator from the choice of the cap to the CI run of 12bba24: 9 runs at slow_hot with 3339 decisions in all, 8 at tt and 8 at fast_cold with 2898 decisions each, among them the full form, two CI runs of the short form with the fault, and `signoff sim` runs on the trees of c81d7d1 and 0b560b8. The noiseless runs of this section, and two runs of 378 decisions on the schematic by `mobile-bridge check`, did not stop either. The CI runs of 0eb9ed1 and 7336dfd added 12 runs, the noise row and starved_tail at each corner, and none of them stopped.
 
+### Halving on the wider fingers
+
+With the pair in 18 fingers and the drive in one we ran the halving again. Run: `signoff sim signoff/noise.toml step --corner NAME` on 98d2a84, one run a corner. The cells give the decision and the resolve time as above.
+
+| corner, offset | cap | -0.1 LSB | -0.01 LSB | +0.01 LSB | +0.1 LSB |
+|---|---|---|---|---|---|
+| tt, -0.1491 LSB | 100 ps | 0, 1.767 ns | 0, 1.805 ns | 1, 1.804 ns | 1, 1.765 ns |
+| | 25 ps | 0, 1.841 ns | 0, 1.900 ns | 1, 1.898 ns | 1, 1.839 ns |
+| | 24 ps | 0, 1.841 ns | 0, 1.900 ns | 1, 1.898 ns | 1, 1.840 ns |
+| | 12 ps | 0, 1.845 ns | 0, 1.902 ns | 1, 1.901 ns | 1, 1.843 ns |
+| | 6 ps | 0, 1.845 ns | 0, 1.903 ns | 1, 1.902 ns | 1, 1.844 ns |
+| slow_hot, -0.1717 LSB | 100 ps | 0, 2.986 ns | 0, 3.094 ns | 1, 3.099 ns | 1, 2.985 ns |
+| | 25 ps | 0, 3.018 ns | 0, 3.131 ns | 1, 3.129 ns | 1, 3.016 ns |
+| | 24 ps | 0, 3.018 ns | 0, 3.131 ns | 1, 3.129 ns | 1, 3.016 ns |
+| | 12 ps | 0, 3.021 ns | 0, 3.133 ns | 1, 3.132 ns | 1, 3.019 ns |
+| | 6 ps | 0, 3.021 ns | 0, 3.133 ns | 1, 3.132 ns | 1, 3.020 ns |
+| fast_cold, -0.1438 LSB | 100 ps | 1, 1.174 ns | 1, 1.174 ns | 0, 1.174 ns | 0, 1.174 ns |
+| | 25 ps | 0, 1.151 ns | 0, 1.176 ns | 1, 1.175 ns | 1, 1.150 ns |
+| | 24 ps | 0, 1.152 ns | 0, 1.176 ns | 1, 1.175 ns | 1, 1.152 ns |
+| | 12 ps | 0, 1.157 ns | 0, 1.177 ns | 1, 1.177 ns | 1, 1.156 ns |
+| | 6 ps | 0, 1.158 ns | 0, 1.178 ns | 1, 1.177 ns | 1, 1.158 ns |
+
+At 100 ps every fast_cold decision is again inverted. At 50 ps ngspice now stops every transient with a timestep too small, eleven of the twelve at 6.125 ns, the end of the first edge, and one at slow_hot at 24.1 ns after a decision of the wrong sign. signoff therefore reports the deck's run as failed, and the other caps are read from its log. From 25 ps down every decision matches, and the resolve times at 24 ps lie within 0.42 % of those at 12 ps, so 24 ps still meets the rule by which it was chosen.
+
+The latch regenerates faster on this drawing. At 6 ps the resolve time grows by 0.057, 0.112 and 0.019 ns for each tenfold fall of the input at tt, slow_hot and fast_cold, which puts the regeneration time constant at about 25, 49 and 8 ps. At fast_cold the 24 ps cap is therefore about three time constants, past the trapezoidal rule's pole at two. The decisions and resolve times still match the halvings below it, since ngspice's own error control shortens the step within a regeneration, but the margin that the cap was chosen with is gone (`signoff/pending`, weak:noise:step_margin).
+
+The offset bench's 25 ps cap was halved once more on this drawing (`signoff sim` of a copy of the deck at 12.5 ps on 98d2a84, at tt, slow_hot, slow_hot at -40 C and fast_cold, one run each). Every offset came back to the last digit, the resolve times within 0.45 % and the energies within 0.6 % of the CI run of 98d2a84.
+
 ### Mean against offset
 
 Before the cap, a fast_cold run's fitted mean sat about 0.35 LSB below the bench's noiseless offset. Both figures were the integrator's. Run: copies of the deck of c81d7d1 with the noise sources at zero, 21 decisions in sequence 0.05 LSB apart, `signoff sim` at fast_cold, one run each. At 100 ps the offset search ended at +2.28 LSB, and the decisions in sequence turned high between +1.78 and +1.83 LSB, about 0.48 LSB below it. At 24 ps the search ended at -0.127 LSB and the decisions turned high at the same level. Halving the level spacing to 0.005 LSB at 24 ps, the decisions in sequence turned high within 0.005 LSB of the search's offset at fast_cold, 0.01 LSB below it at tt, and 0.015 LSB below it at slow_hot, where two levels near the turn came out of order. The fitted means of the noisy runs at 24 ps lie within 0.005 to 0.03 LSB of the offsets (doc/datasheet.md).
@@ -223,9 +289,9 @@ Before the cap, a fast_cold run's fitted mean sat about 0.35 LSB below the bench
 `benches/offset.sp` finds the balance point of the extracted comparator with its inputs on the top plates of the extracted cdac, so that coupling from the clocked nets onto one input counts. The noise bench drives its inputs from ideal sources and can't see that coupling. signoff runs the bench as `offset`, and four rows of our own in `signoff/cdc.toml` hold every offset within -1 and +1 LSB at the three corners.
 
 1. The DAC's bottom plates are held at mid code, code 512 on both sides, with T1 to T4 at VDDA and the rest at VSS. Both selects high give the 4x load, both low the 1x load. The DAC has its own supply, so that the VDDA charge is the comparator's alone.
-2. Each decision follows one step of a conversion. Ideal switches sample vcm + d/2 onto TOPP and vcm - d/2 onto TOPN while HOLD is high and CLK low. The switches open at 2.04 ns, HOLD falls at 3.06 ns and CLK rises at 4.11 ns. CLK stays high for three 18 ns windows, and OUTP is read at the end. A decision that has not resolved by then reads low.
-3. A bisection of 13 decisions over -32 to +32 LSB finds d at balance to within 0.004 LSB. It runs for four cases, the 4x and the 1x load, each at the lowest 4x common mode (0.11658 VDD) and at the highest 1x common mode (0.44583 VDD). An offset beyond the search prints as about 32 LSB and fails its row.
-4. Two decisions 0.1 LSB either side of the offset give the resolve time, the slower from CLK at VDD/2 to READY at VDD/2, and the VDDA energy from the CLK edge to the end of the 6 ns reset that follows, the larger. A decision that does not raise READY within the window is given 54 ns.
+2. Each decision follows one step of a conversion. Ideal switches sample vcm + d/2 onto TOPP and vcm - d/2 onto TOPN while HOLD is high and CLK low. The switches open at 2.04 ns, HOLD falls at 3.06 ns and CLK rises at 4.11 ns. CLK stays high for one 18 ns window, and OUTP is read at its end. A decision that has not resolved by then reads low.
+3. A bisection of 9 decisions over -2 to +2 LSB finds d at balance to within 0.004 LSB. It runs for four cases, the 4x and the 1x load, each at the lowest 4x common mode (0.11658 VDD) and at the highest 1x common mode (0.44583 VDD). An offset beyond the search prints as about 2 LSB and fails its row.
+4. Two decisions 0.1 LSB either side of the offset give the resolve time, the slower from CLK at VDD/2 to READY at VDD/2, and the VDDA energy from the CLK edge to the end of the 6 ns reset that follows, the larger. A decision that does not raise READY within the window is given the whole window, 18 ns, which fails its row.
 
 | figure | what it is |
 |---|---|
@@ -234,7 +300,9 @@ Before the cap, a fast_cold run's fitted mean sat about 0.35 LSB below the bench
 | resolve_4x_low_ns and the three others | slower of the two decisions about the offset |
 | energy_4x_low_pj and the three others | larger VDDA energy of the same two decisions |
 
-Every offset is in LSB of the 4x setting, 2 VDD / 4096 at the corner's supply, also on the 1x load, where the setting's own LSB is four times larger. `tests/test_offset.py` holds the common modes to the sizing and runs the deck on ideal stand-ins for both cells, whose offsets, resolve times and energies it knows by hand. `doc/datasheet.md` gives the results.
+Every offset is in LSB of the 4x setting, 2 VDD / 4096 at the corner's supply, also on the 1x load, where the setting's own LSB is four times larger.
+
+The search spans twice the rows' limit, so an offset past a row still fails it, and its last step is 0.008 LSB wide, as before. Until 3271671 the bench held CLK high for three windows and searched +-32 LSB in 13 decisions, and it took 5.5 to 8 minutes a run in CI. Side by side at tt on the drawing of 98d2a84 (`signoff sim`, one core each), the old deck took 269 s at 27 C and 291 s at -40 C, and the new one 113 and 102 s. Every offset and resolve time came out the same to the printed digit, and the energies within 0.4 %, since CLK now stays high for 18 ns rather than 54. `tests/test_offset.py` holds the common modes to the sizing and runs the deck on ideal stand-ins for both cells, whose offsets, resolve times and energies it knows by hand. `doc/datasheet.md` gives the results.
 
 ### Step cap
 
@@ -275,7 +343,7 @@ Run: scratch copies of the deck on the netlists of `signoff sim signoff/cdc.toml
 | | | | 12.5 ps | 0, 4.977 ns | 0, 5.068 ns | 1, 5.030 ns | 1, 4.924 ns |
 | | | | 6.25 ps | 0, 4.978 ns | 0, 5.067 ns | 1, 5.033 ns | 1, 4.925 ns |
 
-At 100 ps the decision 0.01 LSB above the offset comes out low in every case. At 50 ps it does so at fast_cold on the 4x load, and every resolve time is within 0.4 % of the next halving. From 25 ps down every decision matches and every resolve time is within 0.2 %, so the deck caps the step at 25 ps. ngspice then takes the cap as its step for the whole transient, about 2400 steps a decision, so the cap sets the bench's run time.
+At 100 ps the decision 0.01 LSB above the offset comes out low in every case. At 50 ps it does so at fast_cold on the 4x load, and every resolve time is within 0.4 % of the next halving. From 25 ps down every decision matches and every resolve time is within 0.2 %, so the deck caps the step at 25 ps. ngspice then takes the cap as its step for the whole transient, about 900 steps a decision of the search, so the cap and the time CLK stays high set the bench's run time.
 
 The cap halved once more holds the figures. Run: the deck of `signoff sim` at 12.5 ps, by hand on its netlists. At slow_hot all twelve figures of the 25 ps run came back, the offsets to the last digit, the resolve times within 0.03 % and the energies within 0.05 %. At fast_cold the 4x offsets came back to the last digit and the 1x offsets rose by one step of the bisection, 0.008 LSB. The resolve times were within 0.1 % and the energies within 0.3 %. tt was not run at 12.5 ps.
 
@@ -283,4 +351,4 @@ On the channel in mirror order of 845d785 we halved the cap once more at tt and 
 
 ## Sign-off
 
-`signoff run signoff/cdc.toml` passes drc, lvs, pex and lef on the comparator, the specification's noise row at the three corners, the four offset rows at the three corners, and eight resolve rows. Four hold a 0.1 LSB decision within 9 ns at each load and common mode at the three corners, and four more at slow_hot at -40 C as well as 125 C, which is the slow-cold crossing (`at = {temp = [-40, 125]}`). signoff runs slow_hot at 125 C once for each set, so the offset bench runs five times in CI. The cell is 96.3 x 53.8 um, 5181 um2, against 2778 um2 with the tail of 104 uA, and carries 442 fF of wiring capacitance, 226 fF of it to VSS (`signoff extract`). The `starved_tail` fault draws the tail at a twentieth of its width and fails the noise row at slow_hot, where all 63 decisions of its first transient miss the window and the run stops early. Monte Carlo of the comparator is not run.
+`signoff run signoff/cdc.toml` passes drc, lvs, pex and lef on the comparator, the specification's noise row at the three corners, the four offset rows at the three corners, and eight resolve rows. Four hold a 0.1 LSB decision within 9 ns at each load and common mode at the three corners, and four more at slow_hot at -40 C alone, which is the slow-cold crossing (`at = {temp = [-40]}`), so the offset bench runs four times in CI. The cell is 57.5 x 59.0 um, 3396 um2, and carries 341 fF of wiring capacitance, 153 fF of it to VSS (`signoff extract`). The `starved_tail` fault draws the tail at a twentieth of its width and fails the noise row at slow_hot, where all 63 decisions of its first transient miss the window and the run stops early. Monte Carlo of the comparator is not run.

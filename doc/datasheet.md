@@ -53,11 +53,11 @@ The noise is the probit sigma of the decisions within the 18 ns window on the ex
 
 | corner | full form, 2016 decisions | CI, short form | fitted mean, full form | noiseless offset |
 |---|---|---|---|---|
-| tt | 0.0992 +- 0.0043 (0.0043) LSB | 0.0521 +- 0.0013 (0.0126) LSB, 126 decisions | -0.137 LSB | -0.131 LSB |
-| slow_hot | 0.1324 +- 0.0044 (0.0051) LSB | 0.1332 +- 0.0099 (0.0118) LSB, 378 decisions | -0.172 LSB | -0.150 LSB |
-| fast_cold | 0.0723 +- 0.0031 (0.0037) LSB | 0.0490 +- 0.0105 (0.0122) LSB, 126 decisions | -0.119 LSB | -0.127 LSB |
+| tt | 0.0992 +- 0.0043 (0.0043) LSB | 0.0809 +- 0.0004 (0.0156) LSB, 126 decisions | -0.137 LSB | -0.131 LSB |
+| slow_hot | 0.1324 +- 0.0044 (0.0051) LSB | 0.1171 +- 0.0108 (0.0109) LSB, 378 decisions | -0.172 LSB | -0.150 LSB |
+| fast_cold | 0.0723 +- 0.0031 (0.0037) LSB | 0.0729 +- 0.0034 (0.0148) LSB, 126 decisions | -0.119 LSB | -0.127 LSB |
 
-Runs. Full form: `make noise` on c81d7d1, 32 transients of 63 decisions at each corner, with the offset search of that commit, 14 decisions over three windows, the figures printed again by the post script of the commit that brings this table, whose batch-means error takes the spread of each transient's score where the earlier one fitted each transient alone and failed on a transient at tt with one level of both answers. CI: `bash .ci/run` of 0b560b8 on two cores, with the errors printed again by the same post script. With two transients at tt and fast_cold the batch-means error has one degree of freedom, and at tt it came out ten times below the binomial one.
+Runs. CI: `bash .ci/run` of 98d2a84 on two cores, with the pair in 18 fingers. Full form: `make noise` on c81d7d1, with the pair in 56 fingers, 32 transients of 63 decisions at each corner, with the offset search of that commit, 14 decisions over three windows, the figures printed again by the post script of the commit that brings this table, whose batch-means error takes the spread of each transient's score where the earlier one fitted each transient alone and failed on a transient at tt with one level of both answers. The CI figures of 0b560b8, with the pair in 56 fingers and the errors printed again by the same post script, were 0.0521 +- 0.0013 (0.0126), 0.1332 +- 0.0099 (0.0118) and 0.0490 +- 0.0105 (0.0122) LSB. Side by side at slow_hot, the short form gave 0.1458 +- 0.0071 LSB on 3512ebf and 0.1395 +- 0.0172 LSB on 98d2a84 (`signoff sim`, one run each). With two transients at tt and fast_cold the batch-means error has one degree of freedom, and at tt it came out ten times below the binomial one.
 
 The specification's noise row is 0.3 LSB rms. The bench drives the preamplifier's noise only. With the sizing's latch noise of 33.7 uV at slow_hot added in quadrature, 0.1324 LSB becomes 0.147 LSB.
 
@@ -71,30 +71,32 @@ The starved_tail fault of `signoff/cdc.toml` fails the row at slow_hot. In the C
 
 ### Offset
 
-Run: `signoff run signoff/cdc.toml` in the CI run of 896e481, bench `offset` (`benches/offset.sp`) on the extracted comparator and cdac, step cap 25 ps. The bench bisects for the balance point with the inputs sampled onto the top plates of the extracted cdac, HOLD falling before CLK rises as in a conversion (`doc/comparator.md`, Offset bench). Offsets are in LSB of 2 VDD / 4096 at the corner's supply, on both loads, and our own rows hold them within -1 and +1 LSB. The resolve time is the slower of two noiseless decisions 0.1 LSB either side of the offset, and our own rows hold it within 9 ns, half the window. The energy is the larger VDDA energy of the two, from the CLK edge to the end of the 6 ns reset that follows.
+Run: `signoff run signoff/cdc.toml` in the CI run of 98d2a84, bench `offset` (`benches/offset.sp`) on the extracted comparator and cdac, step cap 25 ps. The bench bisects for the balance point with the inputs sampled onto the top plates of the extracted cdac, HOLD falling before CLK rises as in a conversion (`doc/comparator.md`, Offset bench). Offsets are in LSB of 2 VDD / 4096 at the corner's supply, on both loads, and our own rows hold them within -1 and +1 LSB. The resolve time is the slower of two noiseless decisions 0.1 LSB either side of the offset, and our own rows hold it within 9 ns, half the window. The energy is the larger VDDA energy of the two, from the CLK edge to the end of the 6 ns reset that follows.
 
 | corner | load | common mode | offset | resolve time | energy a decision |
 |---|---|---|---|---|---|
-| tt | 4x | lowest 4x, 0.140 V | -0.105 LSB | 1.98 ns | 2.28 pJ |
-| tt | 4x | highest 1x, 0.535 V | -0.074 LSB | 2.81 ns | 2.07 pJ |
-| tt | 1x | lowest 4x, 0.140 V | -0.121 LSB | 1.99 ns | 2.27 pJ |
-| tt | 1x | highest 1x, 0.535 V | -0.082 LSB | 2.91 ns | 2.04 pJ |
-| slow_hot | 4x | lowest 4x, 0.126 V | -0.129 LSB | 3.31 ns | 1.98 pJ |
-| slow_hot | 4x | highest 1x, 0.481 V | -0.090 LSB | 4.70 ns | 1.79 pJ |
-| slow_hot | 1x | lowest 4x, 0.126 V | -0.137 LSB | 3.33 ns | 1.98 pJ |
-| slow_hot | 1x | highest 1x, 0.481 V | -0.098 LSB | 4.86 ns | 1.76 pJ |
-| slow_hot at -40 C | 4x | lowest 4x, 0.126 V | -0.082 LSB | 3.57 ns | 2.29 pJ |
-| slow_hot at -40 C | 4x | highest 1x, 0.481 V | -0.043 LSB | 6.94 ns | 1.78 pJ |
-| slow_hot at -40 C | 1x | lowest 4x, 0.126 V | -0.090 LSB | 3.62 ns | 2.29 pJ |
-| slow_hot at -40 C | 1x | highest 1x, 0.481 V | -0.051 LSB | 7.75 ns | 1.70 pJ |
-| fast_cold | 4x | lowest 4x, 0.154 V | -0.105 LSB | 1.24 ns | 2.60 pJ |
-| fast_cold | 4x | highest 1x, 0.588 V | -0.066 LSB | 1.69 ns | 2.41 pJ |
-| fast_cold | 1x | lowest 4x, 0.154 V | -0.113 LSB | 1.25 ns | 2.59 pJ |
-| fast_cold | 1x | highest 1x, 0.588 V | -0.074 LSB | 1.75 ns | 2.38 pJ |
+| tt | 4x | lowest 4x, 0.140 V | -0.129 LSB | 1.88 ns | 2.19 pJ |
+| tt | 4x | highest 1x, 0.535 V | -0.090 LSB | 2.65 ns | 1.98 pJ |
+| tt | 1x | lowest 4x, 0.140 V | -0.137 LSB | 1.90 ns | 2.18 pJ |
+| tt | 1x | highest 1x, 0.535 V | -0.090 LSB | 2.75 ns | 1.94 pJ |
+| slow_hot | 4x | lowest 4x, 0.126 V | -0.145 LSB | 3.14 ns | 1.91 pJ |
+| slow_hot | 4x | highest 1x, 0.481 V | -0.113 LSB | 4.42 ns | 1.70 pJ |
+| slow_hot | 1x | lowest 4x, 0.126 V | -0.152 LSB | 3.15 ns | 1.90 pJ |
+| slow_hot | 1x | highest 1x, 0.481 V | -0.113 LSB | 4.56 ns | 1.68 pJ |
+| slow_hot at -40 C | 4x | lowest 4x, 0.126 V | -0.090 LSB | 3.41 ns | 2.24 pJ |
+| slow_hot at -40 C | 4x | highest 1x, 0.481 V | -0.051 LSB | 6.49 ns | 1.69 pJ |
+| slow_hot at -40 C | 1x | lowest 4x, 0.126 V | -0.098 LSB | 3.45 ns | 2.23 pJ |
+| slow_hot at -40 C | 1x | highest 1x, 0.481 V | -0.051 LSB | 7.22 ns | 1.62 pJ |
+| fast_cold | 4x | lowest 4x, 0.154 V | -0.121 LSB | 1.18 ns | 2.50 pJ |
+| fast_cold | 4x | highest 1x, 0.588 V | -0.082 LSB | 1.60 ns | 2.31 pJ |
+| fast_cold | 1x | lowest 4x, 0.154 V | -0.129 LSB | 1.19 ns | 2.49 pJ |
+| fast_cold | 1x | highest 1x, 0.588 V | -0.082 LSB | 1.65 ns | 2.27 pJ |
 
-The bisection ends within 0.004 LSB, so the figures come in steps of 0.0078 LSB. The 1x load now balances within 0.016 LSB of the 4x load, where it sat 0.05 to 0.07 LSB below it with the tail of 104 uA.
+The bisection ends within 0.004 LSB, so the figures come in steps of 0.0078 LSB. The 1x load balances within 0.008 LSB of the 4x load at each corner and common mode.
 
-Halving the step cap to 12.5 ps left every offset to the last digit, the resolve times within 0.5 % and the energies within 0.5 % (`signoff sim` of a copy of the deck on 896e481, at slow_hot at -40 C and at fast_cold, one run each).
+Notes. With the pair in 56 fingers and the latch drive in five, in the CI run of 896e481 on the deck that held CLK high for three windows, the offsets were 0 to 0.024 LSB less negative, the resolve times 5 to 7 % longer (7.75 ns at the slow-cold crossing) and the energies about 4 % larger (2.28, 1.98 and 2.60 pJ at tt, slow_hot and fast_cold, 4x, lowest 4x common mode). The energies of the two decks differ by under 0.4 % on one drawing (`doc/comparator.md`, Offset bench).
+
+Halving the step cap to 12.5 ps left every offset to the last digit, the resolve times within 0.45 % and the energies within 0.6 % (`signoff sim` of a copy of the deck on 98d2a84, at tt, slow_hot, slow_hot at -40 C and fast_cold, one run each).
 
 Before the tail was sized for the crossing, in the CI run of 845d785, the same bench gave -0.035 to -0.121 LSB, resolve times of 3.19 to 4.93 ns at fast_cold, 5.26 to 8.54 ns at tt and 8.96 to 14.54 ns at slow_hot, and 1.26 to 1.72 pJ a decision. At slow_hot at -40 C, on 1a51905, it took 9.27 ns at the lowest 4x common mode and 23.4 ns at the highest 1x common mode on the 1x load (`signoff sim`, one run).
 
@@ -102,28 +104,28 @@ The greedy channel, in `signoff sim` runs of the bench on 8968fd6, which has the
 
 ### Crossings
 
-<!-- crossings: generated by make crossings on 896e481; do not edit -->
+<!-- crossings: generated by make crossings on 98d2a84; do not edit -->
 
-The extracted comparator on the extracted cdac (offset bench) and the extracted cdac alone (settling bench), once at each crossing at 1.08 V, from `make crossings` on 896e481. Resolve times are the slower of two decisions 0.1 LSB either side of the balance, the first after HOLD, against 9 ns. Settling is a half-scale step at 4x to a quarter LSB, against 6 ns. Offsets are in LSB of the 4x setting.
+The extracted comparator on the extracted cdac (offset bench) and the extracted cdac alone (settling bench), once at each crossing at 1.08 V, from `make crossings` on 98d2a84. Resolve times are the slower of two decisions 0.1 LSB either side of the balance, the first after HOLD, against 9 ns. Settling is a half-scale step at 4x to a quarter LSB, against 6 ns. Offsets are in LSB of the 4x setting.
 
 | MOS | passives | temperature (C) | resolve 4x low (ns) | resolve 4x high (ns) | resolve 1x low (ns) | resolve 1x high (ns) | largest offset (LSB) | energy 4x low (pJ) | settling (ns) |
 |---|---|---|---|---|---|---|---|---|---|
-| ss | wcs | -40 | 3.57 | 6.94 | 3.62 | 7.75 | -0.090 | 2.29 | 4.11 |
-| ss | wcs | 125 | 3.31 | 4.70 | 3.33 | 4.86 | -0.137 | 1.98 | 4.89 |
-| ss | bcs | -40 | 3.36 | 6.31 | 3.40 | 7.18 | -0.098 | 2.11 | 3.40 |
-| ss | bcs | 125 | 3.09 | 4.32 | 3.11 | 4.49 | -0.145 | 1.85 | 4.04 |
-| sf | wcs | -40 | 2.67 | 4.02 | 2.69 | 4.24 | -0.113 | 2.23 | 3.50 |
-| sf | wcs | 125 | 2.57 | 3.29 | 2.58 | 3.36 | -0.168 | 2.01 | 4.20 |
-| sf | bcs | -40 | 2.50 | 3.69 | 2.52 | 3.92 | -0.121 | 2.07 | 2.89 |
-| sf | bcs | 125 | 2.40 | 3.05 | 2.41 | 3.11 | -0.184 | 1.88 | 3.47 |
-| fs | wcs | -40 | 2.72 | 4.80 | 2.75 | 5.20 | -0.105 | 2.05 | 3.68 |
-| fs | wcs | 125 | 2.61 | 3.56 | 2.62 | 3.65 | -0.160 | 1.81 | 4.43 |
-| fs | bcs | -40 | 2.54 | 4.38 | 2.57 | 4.79 | -0.113 | 1.90 | 3.05 |
-| fs | bcs | 125 | 2.44 | 3.29 | 2.45 | 3.38 | -0.168 | 1.70 | 3.66 |
-| ff | wcs | -40 | 2.10 | 3.05 | 2.12 | 3.18 | -0.113 | 2.02 | 3.14 |
-| ff | wcs | 125 | 2.05 | 2.59 | 2.06 | 2.63 | -0.184 | 1.86 | 3.84 |
+| ss | wcs | -40 | 3.41 | 6.49 | 3.45 | 7.22 | -0.098 | 2.24 | 4.11 |
+| ss | wcs | 125 | 3.14 | 4.42 | 3.15 | 4.56 | -0.152 | 1.91 | 4.89 |
+| ss | bcs | -40 | 3.20 | 5.91 | 3.25 | 6.69 | -0.105 | 2.06 | 3.40 |
+| ss | bcs | 125 | 2.93 | 4.07 | 2.95 | 4.22 | -0.160 | 1.78 | 4.04 |
+| sf | wcs | -40 | 2.54 | 3.81 | 2.56 | 4.00 | -0.121 | 2.16 | 3.50 |
+| sf | wcs | 125 | 2.43 | 3.10 | 2.43 | 3.16 | -0.176 | 1.92 | 4.20 |
+| sf | bcs | -40 | 2.38 | 3.49 | 2.40 | 3.70 | -0.129 | 2.01 | 2.89 |
+| sf | bcs | 125 | 2.27 | 2.87 | 2.28 | 2.94 | -0.184 | 1.80 | 3.47 |
+| fs | wcs | -40 | 2.59 | 4.51 | 2.62 | 4.86 | -0.113 | 1.97 | 3.68 |
+| fs | wcs | 125 | 2.47 | 3.34 | 2.48 | 3.42 | -0.184 | 1.73 | 4.43 |
+| fs | bcs | -40 | 2.42 | 4.11 | 2.45 | 4.48 | -0.121 | 1.84 | 3.05 |
+| fs | bcs | 125 | 2.31 | 3.09 | 2.32 | 3.17 | -0.191 | 1.63 | 3.66 |
+| ff | wcs | -40 | 2.00 | 2.89 | 2.01 | 3.01 | -0.129 | 1.94 | 3.14 |
+| ff | wcs | 125 | 1.93 | 2.43 | 1.94 | 2.47 | -0.207 | 1.78 | 3.84 |
 
-The slowest decision is 7.75 ns (1x high) at ss, wcs, -40 C. Every resolve time is within 9 ns.
+The slowest decision is 7.22 ns (1x high) at ss, wcs, -40 C. Every resolve time is within 9 ns.
 
 <!-- end of crossings -->
 
