@@ -250,6 +250,19 @@ def test_nests_lie_between_shields(circuit, drawn):
             assert where[first] + where[second] == low + high, (first, second)
 
 
+def test_input_verticals_mirror_about_the_axis(kit, drawn):
+    # Over each half of the pair left of the axis, the Metal5 must be the mirror image of what lies
+    # over its partner; the lower input's verticals were one pitch longer, which coupled it more to TAIL
+    fold = db.Trans(round(2 * drawn.axis * 1000), 0) * db.Trans.M90
+    metal5 = region(drawn.cell, kit, "Metal5")
+    halves = [part.bbox for part in drawn.parts if part.device in ("pair_p", "pair_n") and part.bbox.right < drawn.axis]
+    assert len(halves) == 2
+    for half in halves:
+        window = db.Region(db.DBox(half.left, 0, half.right, drawn.boundary.top).to_itype(drawn.cell.layout().dbu))
+        assert not (metal5 & window).is_empty()
+        assert ((metal5 & window).transformed(fold) ^ (metal5 & window.transformed(fold))).is_empty()
+
+
 def test_latch_nest_is_wrapped_around_its_nodes(drawn):
     rows = rows_of(drawn)
     order = [net for row in sorted(rows) for net in rows[row] if net in ("OUTP", "QP", "QN", "OUTN")]

@@ -200,3 +200,11 @@ def test_a_coupling_moved_from_qn_to_qp_fails(pairs, extracted):
     [item] = [item for item in balance.misses if item.net == net]
     assert item.left == pytest.approx(found.get(frozenset(("QP", net)), 0.0) + thirds[net])
     assert item.right == 0
+
+
+def test_inputs_couple_alike_to_the_tail(extracted):
+    # TAIL rises by most of the supply when CLK rises, so a difference here moves the balance on the
+    # 1x top plates; 1 % is 0.02 fF, where one pitch of longer gate verticals gave 0.16 fF
+    found = symmetry.read_couplings(extracted)
+    inp, inn = found[frozenset(("INP", "TAIL"))], found[frozenset(("INN", "TAIL"))]
+    assert abs(inp - inn) <= 0.01 * max(inp, inn), f"INP-TAIL {inp * 1e15:.3f} fF, INN-TAIL {inn * 1e15:.3f} fF"
