@@ -53,21 +53,23 @@ The noise is the probit sigma of the decisions within the 18 ns window on the ex
 
 | corner | full form, 2016 decisions | CI, short form | fitted mean, full form | noiseless offset |
 |---|---|---|---|---|
-| tt | 0.0992 +- 0.0043 (0.0043) LSB | 0.0809 +- 0.0004 (0.0156) LSB, 126 decisions | -0.137 LSB | -0.131 LSB |
-| slow_hot | 0.1324 +- 0.0044 (0.0051) LSB | 0.1171 +- 0.0108 (0.0109) LSB, 378 decisions | -0.172 LSB | -0.150 LSB |
-| fast_cold | 0.0723 +- 0.0031 (0.0037) LSB | 0.0729 +- 0.0034 (0.0148) LSB, 126 decisions | -0.119 LSB | -0.127 LSB |
+| tt | 0.1063 +- 0.0051 (0.0045) LSB | 0.0809 +- 0.0004 (0.0156) LSB, 126 decisions | -0.146 LSB | -0.142 LSB |
+| slow_hot | 0.1344 +- 0.0056 (0.0051) LSB | 0.1171 +- 0.0108 (0.0109) LSB, 378 decisions | -0.166 LSB | -0.176 LSB |
+| fast_cold | 0.0761 +- 0.0042 (0.0038) LSB | 0.0729 +- 0.0034 (0.0148) LSB, 126 decisions | -0.144 LSB | -0.144 LSB |
 
-Runs. CI: `bash .ci/run` of 98d2a84 on two cores, with the pair in 18 fingers. Full form: `make noise` on c81d7d1, with the pair in 56 fingers, 32 transients of 63 decisions at each corner, with the offset search of that commit, 14 decisions over three windows, the figures printed again by the post script of the commit that brings this table, whose batch-means error takes the spread of each transient's score where the earlier one fitted each transient alone and failed on a transient at tt with one level of both answers. The CI figures of 0b560b8, with the pair in 56 fingers and the errors printed again by the same post script, were 0.0521 +- 0.0013 (0.0126), 0.1332 +- 0.0099 (0.0118) and 0.0490 +- 0.0105 (0.0122) LSB. Side by side at slow_hot, the short form gave 0.1458 +- 0.0071 LSB on 3512ebf and 0.1395 +- 0.0172 LSB on 98d2a84 (`signoff sim`, one run each). With two transients at tt and fast_cold the batch-means error has one degree of freedom, and at tt it came out ten times below the binomial one.
+Runs. Full form: `make noise` on 98d2a84, with the pair in 18 fingers, 32 transients of 63 decisions at each corner, 36 to 39 minutes a corner. CI: `bash .ci/run` of 98d2a84 on two cores. The CI of 99f81ed gave 0.0976 +- 0.0196 (0.0172), 0.1370 +- 0.0098 (0.0120) and 0.0684 +- 0.0128 (0.0144) LSB. The noiseless offset is the noise bench's own search.
 
-The specification's noise row is 0.3 LSB rms. The bench drives the preamplifier's noise only. With the sizing's latch noise of 33.7 uV at slow_hot added in quadrature, 0.1324 LSB becomes 0.147 LSB.
+Notes. With the pair in 56 fingers, `make noise` on c81d7d1 gave 0.0992 +- 0.0043 (0.0043), 0.1324 +- 0.0044 (0.0051) and 0.0723 +- 0.0031 (0.0037) LSB at tt, slow_hot and fast_cold, with the offset search of that commit, 14 decisions over three windows, and the figures printed again by a later post script, whose batch-means error takes the spread of each transient's score where the earlier one fitted each transient alone and failed on a transient at tt with one level of both answers. The wider fingers moved the full form by 1.1, 0.3 and 0.7 times the two runs' errors combined. The CI figures of 0b560b8, with the pair in 56 fingers and the errors printed again by the same post script, were 0.0521 +- 0.0013 (0.0126), 0.1332 +- 0.0099 (0.0118) and 0.0490 +- 0.0105 (0.0122) LSB. Side by side at slow_hot, the short form gave 0.1458 +- 0.0071 LSB on 3512ebf and 0.1395 +- 0.0172 LSB on 98d2a84 (`signoff sim`, one run each). With two transients at tt and fast_cold the batch-means error has one degree of freedom, and at tt it came out ten times below the binomial one.
 
-In the full form the batch-means error is 0.84 to 1.00 times the binomial one, so the transients of 63 decisions do not spread more than their counts allow. Cut into short forms, the full form's transients give the spread that CI's figures should show. Two transients at a time give 0.092 LSB on average at tt, 0.014 LSB rms about it and 0.059 to 0.108 LSB, and 0.068 LSB at fast_cold, 0.012 LSB rms about it. Six at a time at slow_hot give 0.129 LSB, 0.011 LSB rms about it. The short forms thus read 6 to 7 % low at tt and fast_cold, as a probit fit of few decisions does, and CI's 0.052 LSB at tt lies below all 16 of the full form's pairs. Six CI runs spread more than that. They gave 0.052, 0.090, 0.086, 0.085, 0.078 and 0.036 LSB at tt, 0.133, 0.122, 0.128, 0.115, 0.120 and 0.122 LSB at slow_hot and 0.049, 0.082, 0.112, 0.077, 0.058 and 0.056 LSB at fast_cold (CI of 0b560b8 and 12bba24, the noise row of the CI of 16d308c, which we stopped after it, and CI of 0eb9ed1, 7336dfd and a0214ba), 0.022, 0.006 and 0.023 LSB rms. The lowest, 0.036 LSB at tt in the CI of a0214ba, is a third of the full form's figure. Each of its two transients turned from low to high within about one level spacing of 0.04 LSB, the first near -0.12 LSB and the second near -0.19 LSB, and its batch-means error came out at 0.0000 LSB against a binomial error of 0.0104 LSB. Five more runs of the short form at tt, by `signoff sim` on the sources of 421900d, gave 0.109, 0.087, 0.075, 0.089 and 0.135 LSB. Fitted alone, their ten transients give sigmas of 0.029 to 0.123 LSB and turn points from -0.199 to -0.015 LSB. The turn points spread 0.059 LSB rms, where 63 decisions at a sigma of 0.085 LSB would hold them to 0.025 LSB rms. Each transient therefore carries an offset of its own, about 0.053 LSB rms, most likely the low-frequency noise that it draws afresh, and the full form pools that offset into sigma. The full form's pairs of transients hold that offset as well, so it does not explain why separate runs spread more than those pairs, 0.023 LSB rms for these five. Consecutive transients of one run agree in their decisions as independent ones would, and we have not found why runs differ more than transients (`signoff/pending`, weak:noise:short_form). The largest CI figure, 0.133 LSB at slow_hot, keeps 0.167 LSB to the row.
+The specification's noise row is 0.3 LSB rms. The bench drives the preamplifier's noise only. With the sizing's latch noise of 33.7 uV at slow_hot added in quadrature, 0.1344 LSB becomes 0.149 LSB. The pair's gate resistance, which no bench simulates, would add about 5 % more (`doc/comparator.md`, Gate resistance).
+
+In the full form of c81d7d1 the batch-means error is 0.84 to 1.00 times the binomial one, so the transients of 63 decisions do not spread more than their counts allow. Cut into short forms, the full form's transients give the spread that CI's figures should show. Two transients at a time give 0.092 LSB on average at tt, 0.014 LSB rms about it and 0.059 to 0.108 LSB, and 0.068 LSB at fast_cold, 0.012 LSB rms about it. Six at a time at slow_hot give 0.129 LSB, 0.011 LSB rms about it. The short forms thus read 6 to 7 % low at tt and fast_cold, as a probit fit of few decisions does, and CI's 0.052 LSB at tt lies below all 16 of the full form's pairs. Six CI runs spread more than that. They gave 0.052, 0.090, 0.086, 0.085, 0.078 and 0.036 LSB at tt, 0.133, 0.122, 0.128, 0.115, 0.120 and 0.122 LSB at slow_hot and 0.049, 0.082, 0.112, 0.077, 0.058 and 0.056 LSB at fast_cold (CI of 0b560b8 and 12bba24, the noise row of the CI of 16d308c, which we stopped after it, and CI of 0eb9ed1, 7336dfd and a0214ba), 0.022, 0.006 and 0.023 LSB rms. The lowest, 0.036 LSB at tt in the CI of a0214ba, is a third of the full form's figure. Each of its two transients turned from low to high within about one level spacing of 0.04 LSB, the first near -0.12 LSB and the second near -0.19 LSB, and its batch-means error came out at 0.0000 LSB against a binomial error of 0.0104 LSB. Five more runs of the short form at tt, by `signoff sim` on the sources of 421900d, gave 0.109, 0.087, 0.075, 0.089 and 0.135 LSB. Fitted alone, their ten transients give sigmas of 0.029 to 0.123 LSB and turn points from -0.199 to -0.015 LSB. The turn points spread 0.059 LSB rms, where 63 decisions at a sigma of 0.085 LSB would hold them to 0.025 LSB rms. Each transient therefore carries an offset of its own, about 0.053 LSB rms, most likely the low-frequency noise that it draws afresh, and the full form pools that offset into sigma. The full form's pairs of transients hold that offset as well, so it does not explain why separate runs spread more than those pairs, 0.023 LSB rms for these five. Consecutive transients of one run agree in their decisions as independent ones would, and we have not found why runs differ more than transients (`signoff/pending`, weak:noise:short_form). The largest CI figure, 0.137 LSB at slow_hot in the CI of 99f81ed, keeps 0.163 LSB to the row.
 
 The resolve times and energies of a decision come from the offset bench below, on the DAC's top plates.
 
 Before the step cap was chosen, with the tail of 104 uA on 845d785, the bench gave 0.175 LSB at slow_hot over 2000 decisions in CI and 0.110 LSB at fast_cold by hand, and on b819b95 at a 100 ps cap 0.133 and 0.168 LSB at slow_hot. The figures at fast_cold and tt of those caps are not to be trusted (`doc/comparator.md`, Where ngspice stops).
 
-The starved_tail fault of `signoff/cdc.toml` fails the row at slow_hot. In the CI run of 0b560b8 all 63 decisions of its first transient missed the window, the run stopped early, and the post script gave the span of the levels, 0.8 LSB. At tt and fast_cold the starved comparator resolves in time and gave 0.074 and 0.081 LSB, which pass the row.
+The starved_tail fault of `signoff/cdc.toml` fails the row at slow_hot. In the CI runs of 98d2a84 and 99f81ed all 63 decisions of its first transient missed the window, the run stopped early, and the post script gave the span of the levels, 0.8 LSB. At tt and fast_cold the starved comparator resolves in time and gave 0.089 and 0.077 LSB in the first and 0.088 and 0.078 LSB in the second, which pass the row. In the CI run of 0b560b8, with the pair in 56 fingers, it behaved alike.
 
 ### Offset
 
