@@ -4,28 +4,28 @@ CI runs `.ci/run` on a machine with two cores and must end within 60 minutes. Th
 
 ## With the pair in wide fingers
 
-Runs: `taskset -c 0,1 bash .ci/run` on clean clones with an empty HOME of 98d2a84, the first with the pair in 18 fingers, the latch drive in one, the offset bench at one window a decision and the slow-cold rows at -40 C alone, and of 99f81ed, which adds two tests. During the first run our own `signoff sim` runs and `make crossings` used cores 2 to 7, and during the second `make noise` used cores 2 to 4. Both ended SIGNOFF OPEN, exit 0. The times of the runs come from their folders, from the deck's start to the end of its post script, or to the end of its log where there is none.
+Runs: `taskset -c 0,1 bash .ci/run` on clean clones with an empty HOME of 98d2a84, the first with the pair in 18 fingers, the latch drive in one, the offset bench at one window a decision and the slow-cold rows at -40 C alone, of 99f81ed, which adds two tests, and of 6820534, which changes only notes. During the first run our own `signoff sim` runs and `make crossings` used cores 2 to 7, and during the second `make noise` used cores 2 to 4. The third had the machine to itself. All three ended SIGNOFF OPEN, exit 0. The times of the runs come from their folders, from the deck's start to the end of its post script, or to the end of its log where there is none.
 
-| step | 98d2a84 | 99f81ed |
-|---|---|---|
-| CI in all | 19 min 52 s | 20 min 45 s |
-| install, build and pytest (`make test`) | 70 s, pytest 56 s of it, 606 tests | 73 s, pytest 59 s of it, 608 tests |
-| signoff drc | 20 s | 18 s |
-| signoff lvs and pex | 2 s each | 2 s each |
-| noise row, tt, 126 decisions | 172 s | 154 s |
-| noise row, slow_hot, 378 decisions | 437 s | 467 s |
-| noise row, fast_cold, 126 decisions | 155 s | 177 s |
-| offset bench, four runs | 365 CPU-s, 83 to 106 s each | 399 CPU-s, 90 to 106 s each |
-| linearity, 30 samples at tt and the two extremes | 254 CPU-s | 225 CPU-s |
-| signoff spec in all | 728 s | 740 s |
-| starved_tail, tt, 126 decisions | 245 s | 263 s |
-| starved_tail, slow_hot, stopped after 63 | 246 s | 263 s |
-| starved_tail, fast_cold, 126 decisions | 146 s | 165 s |
-| undersized_msb, build and 30 samples at tt | 196 s, 387 CPU-s of runs | 228 s, 443 CPU-s of runs |
-| signoff faults in all | 394 s | 432 s |
-| noise row and starved_tail, both cores | 1401 CPU-s, 11.7 min | 1489 CPU-s, 12.4 min |
+| step | 98d2a84 | 99f81ed | 6820534 |
+|---|---|---|---|
+| CI in all | 19 min 52 s | 20 min 45 s | 21 min 22 s |
+| install, build and pytest (`make test`) | 70 s, pytest 56 s of it, 606 tests | 73 s, pytest 59 s of it, 608 tests | 88 s, pytest 72 s of it, 608 tests |
+| signoff drc | 20 s | 18 s | 23 s |
+| signoff lvs and pex | 2 s each | 2 s each | 2 s each |
+| noise row, tt, 126 decisions | 172 s | 154 s | 154 s |
+| noise row, slow_hot, 378 decisions | 437 s | 467 s | 462 s |
+| noise row, fast_cold, 126 decisions | 155 s | 177 s | 165 s |
+| offset bench, four runs | 365 CPU-s, 83 to 106 s each | 399 CPU-s, 90 to 106 s each | 398 CPU-s, 90 to 111 s each |
+| linearity, 30 samples at tt and the two extremes | 254 CPU-s | 225 CPU-s | 255 CPU-s |
+| signoff spec in all | 728 s | 740 s | 749 s |
+| starved_tail, tt, 126 decisions | 245 s | 263 s | 256 s |
+| starved_tail, slow_hot, stopped after 63 | 246 s | 263 s | 256 s |
+| starved_tail, fast_cold, 126 decisions | 146 s | 165 s | 187 s |
+| undersized_msb, build and 30 samples at tt | 196 s, 387 CPU-s of runs | 228 s, 443 CPU-s of runs | 209 s, 414 CPU-s of runs |
+| signoff faults in all | 394 s | 432 s | 446 s |
+| noise row and starved_tail, both cores | 1401 CPU-s, 11.7 min | 1489 CPU-s, 12.4 min | 1480 CPU-s, 12.3 min |
 
-Against the CI of 7336dfd below, the noise row and its fault take half the time, 1401 and 1489 CPU-seconds against 2836, since a decision of the extracted comparator costs about 1.2 s where it cost 2.4 s (`doc/comparator.md`, Fingers and decision cost). The offset bench takes a sixth, 365 and 399 CPU-seconds against 2129, from one run fewer, one window a decision in place of three, nine decisions of search in place of thirteen, and the cheaper decisions. The plan's budget for the conversion benches still to come, carry 11 to 16 minutes and frame, energy and sleep 4, would bring CI to about 35 to 40 minutes.
+Against the CI of 7336dfd below, the noise row and its fault take half the time, 1401 to 1489 CPU-seconds against 2836, since a decision of the extracted comparator costs about 1.2 s where it cost 2.4 s (`doc/comparator.md`, Fingers and decision cost). The offset bench takes a sixth, 365 to 399 CPU-seconds against 2129, from one run fewer, one window a decision in place of three, nine decisions of search in place of thirteen, and the cheaper decisions. The plan's budget for the conversion benches still to come, carry 11 to 16 minutes and frame, energy and sleep 4, would bring CI to about 35 to 40 minutes.
 
 ## Earlier, with the linearity bench
 

@@ -57,7 +57,7 @@ The noise is the probit sigma of the decisions within the 18 ns window on the ex
 | slow_hot | 0.1344 +- 0.0056 (0.0051) LSB | 0.1171 +- 0.0108 (0.0109) LSB, 378 decisions | -0.166 LSB | -0.176 LSB |
 | fast_cold | 0.0761 +- 0.0042 (0.0038) LSB | 0.0729 +- 0.0034 (0.0148) LSB, 126 decisions | -0.144 LSB | -0.144 LSB |
 
-Runs. Full form: `make noise` on 98d2a84, with the pair in 18 fingers, 32 transients of 63 decisions at each corner, 36 to 39 minutes a corner. CI: `bash .ci/run` of 98d2a84 on two cores. The CI of 99f81ed gave 0.0976 +- 0.0196 (0.0172), 0.1370 +- 0.0098 (0.0120) and 0.0684 +- 0.0128 (0.0144) LSB. The noiseless offset is the noise bench's own search.
+Runs. Full form: `make noise` on 98d2a84, with the pair in 18 fingers, 32 transients of 63 decisions at each corner, 36 to 39 minutes a corner. CI: `bash .ci/run` of 98d2a84 on two cores. The CI of 99f81ed gave 0.0976 +- 0.0196 (0.0172), 0.1370 +- 0.0098 (0.0120) and 0.0684 +- 0.0128 (0.0144) LSB, and that of 6820534 0.0823 +- 0.0133 (0.0158), 0.1244 +- 0.0065 (0.0113) and 0.0359 +- 0.0000 (0.0104) LSB. The last fast_cold figure is under half the full form's, as the short form can read (`signoff/pending`, weak:noise:short_form). The noiseless offset is the noise bench's own search.
 
 Notes. With the pair in 56 fingers, `make noise` on c81d7d1 gave 0.0992 +- 0.0043 (0.0043), 0.1324 +- 0.0044 (0.0051) and 0.0723 +- 0.0031 (0.0037) LSB at tt, slow_hot and fast_cold, with the offset search of that commit, 14 decisions over three windows, and the figures printed again by a later post script, whose batch-means error takes the spread of each transient's score where the earlier one fitted each transient alone and failed on a transient at tt with one level of both answers. The wider fingers moved the full form by 1.1, 0.3 and 0.7 times the two runs' errors combined. The CI figures of 0b560b8, with the pair in 56 fingers and the errors printed again by the same post script, were 0.0521 +- 0.0013 (0.0126), 0.1332 +- 0.0099 (0.0118) and 0.0490 +- 0.0105 (0.0122) LSB. Side by side at slow_hot, the short form gave 0.1458 +- 0.0071 LSB on 3512ebf and 0.1395 +- 0.0172 LSB on 98d2a84 (`signoff sim`, one run each). With two transients at tt and fast_cold the batch-means error has one degree of freedom, and at tt it came out ten times below the binomial one.
 
