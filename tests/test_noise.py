@@ -379,9 +379,13 @@ def test_doubled_figure(tmp_path, name):
 
 
 def test_other_lines_of_the_log_are_passed_over(tmp_path):
-    log = LOG.replace("fit_error_10mhz = 5.30308E-05", "fit_error_10mhz = nan") + \
-        "Doing analysis at TEMP = 27.000000 and TNOM = 27.000000\nwhen_pulled = 1..2\nwhen_pulled = 1\n"
+    log = LOG + "Doing analysis at TEMP = 27.000000 and TNOM = 27.000000\nwhen_pulled = 1..2\nwhen_pulled = 1\n"
     assert noise.measure(write_run(tmp_path, log=log)).fit.sigma_lsb == pytest.approx(0.1)
+
+
+def test_a_garbled_fit_error_fails(tmp_path):
+    with pytest.raises(NoiseError, match="fit_error_10mhz is not finite"):
+        noise.measure(write_run(tmp_path, log=LOG.replace("fit_error_10mhz = 5.30308E-05", "fit_error_10mhz = nan")))
 
 
 @pytest.mark.parametrize("name, value", [("white_amplitude", "0.000177"), ("flicker_amplitude", "2.4e-05")])

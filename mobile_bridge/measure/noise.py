@@ -9,10 +9,10 @@ from .figures import FigureError, read_log
 DECISIONS = "decisions.txt"
 LOG = "run.log"
 
-# Figures that the checks below read, each printed once. Other lines of the log, the deck's
-# fit_error_10mhz and ngspice's own, are passed over.
-FIGURES = ("white_density", "flicker_k", "noise_step", "flicker_scale", "white_amplitude", "flicker_amplitude",
-           "offset_lsb", "offset_limit_lsb", "decisions", "chunk", "stop_count", "stopped_early")
+# Every figure the deck prints, each once. fit_error_10mhz is read only so that a garbled one
+# fails; ngspice's own lines are passed over.
+FIGURES = ("white_density", "flicker_k", "fit_error_10mhz", "noise_step", "flicker_scale", "white_amplitude",
+           "flicker_amplitude", "offset_lsb", "offset_limit_lsb", "decisions", "chunk", "stop_count", "stopped_early")
 
 # Agreement asked of the deck's trnoise amplitudes with the hand formulas below
 AMPLITUDE_TOLERANCE = 1e-3

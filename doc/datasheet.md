@@ -69,7 +69,7 @@ The resolve times and energies of a decision come from the offset bench below, o
 
 Before the step cap was chosen, with the tail of 104 uA on 845d785, the bench gave 0.175 LSB at slow_hot over 2000 decisions in CI and 0.110 LSB at fast_cold by hand, and on b819b95 at a 100 ps cap 0.133 and 0.168 LSB at slow_hot. The figures at fast_cold and tt of those caps are not to be trusted (`doc/comparator.md`, Where ngspice stops).
 
-The starved_tail fault of `signoff/cdc.toml` fails the row at slow_hot. In the CI runs of 98d2a84 and 99f81ed all 63 decisions of its first transient missed the window, the run stopped early, and the post script gave the span of the levels, 0.8 LSB. At tt and fast_cold the starved comparator resolves in time and gave 0.089 and 0.077 LSB in the first and 0.088 and 0.078 LSB in the second, which pass the row. In the CI run of 0b560b8, with the pair in 56 fingers, it behaved alike.
+The starved_tail fault of `signoff/cdc.toml` fails the row at slow_hot. In the CI runs of 98d2a84 and 99f81ed all 63 decisions of its first transient missed the window, the run stopped early, and the post script gave the span of the levels, 0.8 LSB. At tt and fast_cold the starved comparator resolves in time and gave 0.089 and 0.077 LSB in the first and 0.088 and 0.078 LSB in the second, which pass the row. The CI runs of 6820534 and 4b3b3de gave the same at slow_hot, and 0.063 and 0.081 LSB, then 0.055 and 0.069 LSB, at tt and fast_cold. In the CI run of 0b560b8, with the pair in 56 fingers, it behaved alike.
 
 ### Offset
 
@@ -133,7 +133,7 @@ The slowest decision is 7.22 ns (1x high) at ss, wcs, -40 C. Every resolve time 
 
 ### Hold
 
-Run: `tests/test_hold.py`, on the schematic of 896e481 (its pair_current read by hand), HOLD high and CLK low, with the tail node held at VSS. The pair current is leakage only, under the test's limit of 0.1 % of the tail current, 467 nA.
+Run: `tests/test_hold.py`, on the schematic of 896e481 and again of 4b3b3de with the pair in 18 fingers, which gave the same figures (its pair_current read by hand), HOLD high and CLK low, with the tail node held at VSS. The pair current is leakage only, under the test's limit of 0.1 % of the tail current, 467 nA.
 
 | corner | common mode | pair current |
 |---|---|---|
@@ -144,24 +144,24 @@ Run: `tests/test_hold.py`, on the schematic of 896e481 (its pair_current read by
 
 ### On the schematic
 
-Run: `make review` on 896e481, resolve deck, 0.1 LSB input. `doc/comparator.md` gives the lowest common modes as well.
+Run: `make review` on 98d2a84, resolve deck, 0.1 LSB input. `doc/comparator.md` gives the lowest common modes as well, and the figures of 896e481 with the pair in 56 fingers.
 
 | corner | setting and common mode | resolve time | charge a decision |
 |---|---|---|---|
-| tt | 4x, highest, 0.458 V | 1.95 ns | 1.42 pC |
-| tt | 1x, highest, 0.535 V | 2.20 ns | 1.33 pC |
-| slow_hot | 4x, highest, 0.412 V | 3.18 ns | 1.35 pC |
-| slow_hot | 1x, highest, 0.481 V | 3.60 ns | 1.26 pC |
-| fast_cold | 4x, highest, 0.504 V | 1.19 ns | 1.50 pC |
-| fast_cold | 1x, highest, 0.588 V | 1.32 ns | 1.40 pC |
+| tt | 4x, highest, 0.458 V | 1.90 ns | 1.40 pC |
+| tt | 1x, highest, 0.535 V | 2.13 ns | 1.30 pC |
+| slow_hot | 4x, highest, 0.412 V | 3.07 ns | 1.32 pC |
+| slow_hot | 1x, highest, 0.481 V | 3.47 ns | 1.23 pC |
+| fast_cold | 4x, highest, 0.504 V | 1.16 ns | 1.48 pC |
+| fast_cold | 1x, highest, 0.588 V | 1.29 ns | 1.38 pC |
 
 ### Noise equation
 
-Run: `mobile-bridge check specs/cdc.toml --step noise` on 0b560b8, on the schematic at slow_hot with the 1/f part off, 378 decisions a point at the 24 ps step cap, one run each.
+Run: `mobile-bridge check specs/cdc.toml --step noise` on 4b3b3de, on the schematic at slow_hot with the 1/f part off, 378 decisions a point at the 24 ps step cap, one run each.
 
 | integration capacitance a side | noise equation | bench, white only | bench over equation |
 |---|---|---|---|
-| 494 fF, as sized | 99.9 uV | 64.5 uV | 0.65 |
-| 247 fF | 141.3 uV | 82.0 uV | 0.58 |
+| 494 fF, as sized | 99.9 uV | 60.5 uV | 0.61 |
+| 247 fF | 141.3 uV | 87.0 uV | 0.62 |
 
-The bench gives 35 to 42 % less than the equation, so the sizing errs on the safe side. Halving the capacitance raises the bench's sigma 1.27 times against the 1.41 of the equation. Part of the difference should be the capacitance of the drive gates and the pair drains on DP and DN, which does not halve with the MIM. We have not separated it from the spread of two runs of 378 decisions. On 131ca7b, with 603 fF a side and the uncapped bench, the ratios were 0.77 and 0.70.
+The bench gives 38 to 40 % less than the equation, so the sizing errs on the safe side. Halving the capacitance raises the bench's sigma 1.44 times against the 1.41 of the equation. On 0b560b8, with the pair in 56 fingers, the bench gave 64.5 and 82.0 uV, ratios of 0.65 and 0.58, a rise of only 1.27 times, which we took then for the capacitance of the drive gates and pair drains on DP and DN that does not halve with the MIM. Two runs of 378 decisions spread too much to tell whether the wider fingers changed that. On 131ca7b, with 603 fF a side and the uncapped bench, the ratios were 0.77 and 0.70.
