@@ -9,15 +9,15 @@
 
 * TIMING
 * The window is the comparator window a bit of the sizing report, at every corner. Each decision
-* evaluates for the window and resets for 6 ns. The decisions run in transients of 63 each, three
-* passes over the 21 levels, so that each spans 1.5 us, half of the 3 us that the plan's budget
-* gives a CDS measurement. A transient's 1/f noise starts afresh and holds nothing below about
-* 660 kHz. Each transient is one batch of the post script's batch-means error.
+* evaluates for the window and resets for 6 ns. The decisions run in transients of six, one at each
+* level, so that a run samples many times the offset that each transient draws from ngspice's 1/f
+* generator (doc/comparator.md, Low frequency). Each transient is one batch of the post script's
+* batch-means error.
 .param window=18n
 .param reset=6n
 .param period={window + reset}
 .param start=6.125n
-.param chunk=63
+.param chunk=6
 .csparam chunk={chunk}
 .csparam window={window}
 .csparam period={period}
@@ -26,41 +26,45 @@
 .csparam supply={vdd}
 
 * DECISIONS
-* CI runs the short form, which puts the decisions where the margin is least: 378 at a corner
-* above 100 C, where the noise is sized, and 126 at the others. On the levels below these give
-* about the error of 1000 and 300 decisions on levels 0.1 LSB apart, and at the 24 ps step cap CI
-* can spend little more (doc/ci.md). The deck reads its temperature from a behavioural source at
-* the operating point. make noise runs the full form, with the count set by noise_decisions in
-* .spiceinit at every corner.
+* CI runs the short form: 378 decisions at a corner above 100 C, where the noise is sized and the
+* margin to the row is least, and 252 at the others. A model of the bench puts 97 % of runs of 252
+* within 20 % of the truth (mobile_bridge/measure/noise_model.py). The deck reads its temperature
+* from a behavioural source at the operating point. make noise runs the full form, with the count
+* set by noise_decisions in .spiceinit at every corner.
 .param hot_decisions=378
-.param cool_decisions=126
+.param cool_decisions=252
 .param hot_above=100
 .csparam hot_decisions={hot_decisions}
 .csparam cool_decisions={cool_decisions}
 .csparam hot_above={hot_above}
 btemperature temperature 0 v=temper
 
-* LEVELS
-* 21 levels 0.04 LSB apart about the offset. From 0.13 to 0.25 LSB, the sigmas of slow_hot where
-* the margin is least, the probit fit's error of sigma is within 8 % of the best equal spacing's,
-* and 18 % over at the row's 0.3 LSB. At 0.07 LSB, fast_cold's, it is 44 % over
-* (tests/test_noise.py). The 0.8 LSB span, the figure of a curve with no transition, is past the
-* row.
-.param spacing_lsb=0.04
-.csparam spacing_lsb={spacing_lsb}
+* PREDICTED SIGMA
+* The levels sit at 0.8, 1.2 and 1.6 predicted sigmas either side of the offset. The prediction
+* takes the .noise white density over twice the integration time, the time in which half the pair
+* current at the .noise operating point lifts the integration capacitance to take-over, and adds
+* the 1/f part from the CDS frequency up to the integration's bandwidth. The bench reads 0.80 of
+* that hand figure at slow_hot (doc/comparator.md, Predicted sigma). The capacitance and take-over
+* level are the sizing's (tests/test_noise.py).
+.param integration_capacitance=493.8f
+.param takeover_level=0.47
+.param cds_frequency=100k
+.param prediction_ratio=0.80
+.csparam integration_capacitance={integration_capacitance}
+.csparam takeover_level={takeover_level}
+.csparam cds_frequency={cds_frequency}
+.csparam prediction_ratio={prediction_ratio}
 
 * EARLY STOP
-* A run ends after the transient in which 42 decisions in a row, two passes over the levels, have
-* missed the window, and so after 63 decisions for a comparator that never resolves. The post
-* script then gives the span of the levels as sigma.
-.param stop_count=42
+* A run ends after the transient in which 12 decisions in a row, two passes over the levels, have
+* missed the window, and before its decisions when the offset search finds no balance. The post
+* script then prints a fixed figure past the row.
+.param stop_count=12
 .csparam stop_count={stop_count}
 
 * TRNOISE
 * One sample every 0.5 ns, linear in between. The clock and level edges sit off that grid, since
 * ngspice stops with a timestep too small where a noise sample and a source edge fall together.
-* The level pattern therefore repeats from its first edge, 1.0625 ns, and not from 0, where the
-* repeat of 21 periods would fall on the grid at 504 ns.
 * flicker_scale = 0 leaves the 1/f part out, for the check of the white noise equation.
 .param noise_step=0.5n
 .csparam noise_step={noise_step}
@@ -80,10 +84,14 @@ btemperature temperature 0 v=temper
 .csparam decision_cap={decision_cap}
 
 * SEARCHES
-* Set by the control section: the centre and spacing of the 21 levels, the clock level before the
-* first edge, and the forcing resistors that hold the integration operating point for .noise.
-.param centre=0
-.param spacing=0
+* Set by the control section: the six levels of a transient, the clock level before the first
+* edge, and the forcing resistors that hold the integration operating point for .noise.
+.param level0=0
+.param level1=0
+.param level2=0
+.param level3=0
+.param level4=0
+.param level5=0
 .param idle=0
 .param force=1e15
 
@@ -93,34 +101,19 @@ vhold hold 0 0
 vclk clk 0 pulse({idle} {vdd} {start} 100p 100p {window - 100p} {period})
 
 * INPUTS
-* Decision k sees level k mod 21, set during its reset. The two noise sources are independent.
+* Decision k of a transient sees level k, set during the reset before it. The two noise sources are
+* independent.
 vcm cm 0 {vcm}
 vnoise_p noise_p cm trnoise({white} {noise_step} 1 {flicker})
 vnoise_n noise_n cm trnoise({white} {noise_step} 1 {flicker})
 elevel_p inp noise_p level 0 0.5
 elevel_n inn noise_n level 0 -0.5
-vlevel level 0 dc 0 ac 1 pwl(0 {centre+10*spacing} 1.0625n {centre+10*spacing}
-+ 1.1625n {centre-10*spacing} {1*period+1.0625n} {centre-10*spacing}
-+ {1*period+1.1625n} {centre-9*spacing} {2*period+1.0625n} {centre-9*spacing}
-+ {2*period+1.1625n} {centre-8*spacing} {3*period+1.0625n} {centre-8*spacing}
-+ {3*period+1.1625n} {centre-7*spacing} {4*period+1.0625n} {centre-7*spacing}
-+ {4*period+1.1625n} {centre-6*spacing} {5*period+1.0625n} {centre-6*spacing}
-+ {5*period+1.1625n} {centre-5*spacing} {6*period+1.0625n} {centre-5*spacing}
-+ {6*period+1.1625n} {centre-4*spacing} {7*period+1.0625n} {centre-4*spacing}
-+ {7*period+1.1625n} {centre-3*spacing} {8*period+1.0625n} {centre-3*spacing}
-+ {8*period+1.1625n} {centre-2*spacing} {9*period+1.0625n} {centre-2*spacing}
-+ {9*period+1.1625n} {centre-1*spacing} {10*period+1.0625n} {centre-1*spacing}
-+ {10*period+1.1625n} {centre} {11*period+1.0625n} {centre}
-+ {11*period+1.1625n} {centre+1*spacing} {12*period+1.0625n} {centre+1*spacing}
-+ {12*period+1.1625n} {centre+2*spacing} {13*period+1.0625n} {centre+2*spacing}
-+ {13*period+1.1625n} {centre+3*spacing} {14*period+1.0625n} {centre+3*spacing}
-+ {14*period+1.1625n} {centre+4*spacing} {15*period+1.0625n} {centre+4*spacing}
-+ {15*period+1.1625n} {centre+5*spacing} {16*period+1.0625n} {centre+5*spacing}
-+ {16*period+1.1625n} {centre+6*spacing} {17*period+1.0625n} {centre+6*spacing}
-+ {17*period+1.1625n} {centre+7*spacing} {18*period+1.0625n} {centre+7*spacing}
-+ {18*period+1.1625n} {centre+8*spacing} {19*period+1.0625n} {centre+8*spacing}
-+ {19*period+1.1625n} {centre+9*spacing} {20*period+1.0625n} {centre+9*spacing}
-+ {20*period+1.1625n} {centre+10*spacing} {21*period+1.0625n} {centre+10*spacing}) r=1.0625n
+vlevel level 0 dc 0 ac 1 pwl(0 {level0} {1*period+1.0625n} {level0}
++ {1*period+1.1625n} {level1} {2*period+1.0625n} {level1}
++ {2*period+1.1625n} {level2} {3*period+1.0625n} {level2}
++ {3*period+1.1625n} {level3} {4*period+1.0625n} {level3}
++ {4*period+1.1625n} {level4} {5*period+1.0625n} {level4}
++ {5*period+1.1625n} {level5})
 
 xcomparator inp inn clk hold outp outn ready vdda 0 comparator
 
@@ -137,14 +130,22 @@ bdensity density 0 v = i(vforce_p) - i(vforce_n)
 
 .control
 set noaskquit
-let levels = 21
-let middle = 10
 let nominal_window = window
 let cycle = period
 let half = supply / 2
-let level_spacing = spacing_lsb * lsb
 let f_low = 1e5
 let f_high = 1e8
+
+* LEVELS IN PREDICTED SIGMAS
+* Transient b takes them from position b mod 6 of this order on, so that each level is first in
+* one transient of six.
+let multiples = vector(6)
+let multiples[0] = 1.6
+let multiples[1] = -0.8
+let multiples[2] = 1.2
+let multiples[3] = -1.6
+let multiples[4] = 0.8
+let multiples[5] = -1.2
 
 * DENSITY
 * Input-referred density of the differential input, fitted as white + K / f through 100 kHz and
@@ -157,6 +158,7 @@ op
 set run = "$curplot"
 setplot const
 let corner_temperature = {$run}.temperature
+let pair_current = {$run}.vforce_p#branch + {$run}.vforce_n#branch
 noise v(density) vlevel dec 10 $&f_low 1e9
 setplot previous
 set spectrum = "$curplot"
@@ -177,15 +179,28 @@ echo "white_amplitude = $&white_amplitude"
 echo "flicker_amplitude = $&flicker_amplitude"
 echo "noise_step = $&noise_step"
 echo "flicker_scale = $&flicker_scale"
+
+* PREDICTION
+let integration_time = 2 * integration_capacitance * takeover_level / pair_current
+let white_part = white_density / (2 * integration_time)
+let flicker_part = flicker_k * ln(1 / (2 * integration_time * cds_frequency))
+let predicted_lsb = prediction_ratio * sqrt(white_part + flicker_part) / lsb
+echo "pair_current = $&pair_current"
+echo "integration_capacitance = $&integration_capacitance"
+echo "takeover_level = $&takeover_level"
+echo "cds_frequency = $&cds_frequency"
+echo "prediction_ratio = $&prediction_ratio"
+echo "supply = $&supply"
+echo "predicted_lsb = $&predicted_lsb"
 destroy all
 alterparam idle = 0
 alterparam force = 1e15
 
 * OFFSET
 * Bisection on noiseless single decisions over +-20 mV in 12 steps, under 0.02 LSB wide at the end,
-* half the level spacing, with CLK high for two windows so that a slow comparator still decides. One
-* that has not resolved by then counts as low. The post script refuses an offset at either end of
-* the search.
+* with CLK high for two windows so that a slow comparator still decides. One that has not resolved
+* by then counts as low, so a comparator that never decides ends at the top of the search, and the
+* run stops there before its decisions.
 let long_window = 2 * nominal_window
 alterparam window = $&long_window
 let limit = 20e-3
@@ -196,7 +211,7 @@ let read = start + long_window
 let stop = read + 0.5e-9
 while step < 12
   let centre = (low + high) / 2
-  alterparam centre = $&centre
+  alterparam level0 = $&centre
   reset
   tran 0.125n $&stop 0 $&decision_cap
   meas tran out find v(outp) at=$&read > /dev/null
@@ -217,6 +232,7 @@ let offset_limit_lsb = limit / lsb
 echo "offset_lsb = $&offset_lsb"
 echo "offset_limit_lsb = $&offset_limit_lsb"
 alterparam window = $&nominal_window
+let balanced = abs(offset_lsb) lt 0.99 * offset_limit_lsb
 
 * COUNT
 let decisions = cool_decisions
@@ -234,22 +250,40 @@ echo "stop_count = $&stop_count"
 * Every decision is read at the end of its window, as CLK starts to fall, and written with the
 * transient that took it. A transient that stops short ends the decisions there, so the post script
 * finds fewer than asked for and fails.
-alterparam centre = $&offset
-alterparam spacing = $&level_spacing
 alterparam white = $&white_amplitude
 alterparam flicker = $&flicker_amplitude
-reset
 shell rm -f decisions.txt
+shell touch decisions.txt
 let k = 0
 let batch = 0
 let missed = 0
 let stopped_early = 0
+if balanced eq 0
+  let stopped_early = 1
+  let k = decisions
+end
 while k lt decisions
-  let count = decisions - k
-  if count gt chunk
-    let count = chunk
-  end
-  let stop = start + (count - 1) * cycle + nominal_window + 0.5e-9
+  let first = batch - chunk * floor(batch / chunk)
+  let position = first
+  let level = offset + predicted_lsb * lsb * multiples[position]
+  alterparam level0 = $&level
+  let position = first + 1 - chunk * floor((first + 1) / chunk)
+  let level = offset + predicted_lsb * lsb * multiples[position]
+  alterparam level1 = $&level
+  let position = first + 2 - chunk * floor((first + 2) / chunk)
+  let level = offset + predicted_lsb * lsb * multiples[position]
+  alterparam level2 = $&level
+  let position = first + 3 - chunk * floor((first + 3) / chunk)
+  let level = offset + predicted_lsb * lsb * multiples[position]
+  alterparam level3 = $&level
+  let position = first + 4 - chunk * floor((first + 4) / chunk)
+  let level = offset + predicted_lsb * lsb * multiples[position]
+  alterparam level4 = $&level
+  let position = first + 5 - chunk * floor((first + 5) / chunk)
+  let level = offset + predicted_lsb * lsb * multiples[position]
+  alterparam level5 = $&level
+  reset
+  let stop = start + (chunk - 1) * cycle + nominal_window + 0.5e-9
   save v(ready) v(outp)
   tran 0.5n $&stop 0 $&decision_cap
   let last = time[length(time) - 1]
@@ -258,11 +292,12 @@ while k lt decisions
     break
   end
   let j = 0
-  while j lt count
+  while j lt chunk
     let read = start + nominal_window + j * cycle
     meas tran ready_end find v(ready) at=$&read > /dev/null
     meas tran high_end find v(outp) at=$&read > /dev/null
-    let level_lsb = offset_lsb + spacing_lsb * (j - levels * floor(j / levels) - middle)
+    let position = first + j - chunk * floor((first + j) / chunk)
+    let level_lsb = offset_lsb + predicted_lsb * multiples[position]
     let resolved = ready_end gt half
     let high = high_end gt half
     if resolved

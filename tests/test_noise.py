@@ -1,6 +1,7 @@
 import math
 import os
 import re
+import statistics
 import subprocess
 import tomllib
 from pathlib import Path
@@ -9,30 +10,46 @@ import pytest
 
 from mobile_bridge.check.noise import CheckError, Point, judge, points, report, white_deck
 from mobile_bridge.kit import load_kit
-from mobile_bridge.measure import noise
+from mobile_bridge.measure import noise, noise_model
 from mobile_bridge.measure.noise import Level, NoiseError
 from mobile_bridge.sizing.block import size_block
+from mobile_bridge.sizing.comparator import TAKEOVER_LEVEL
 from mobile_bridge.spec import load_spec
 
 ROOT = Path(__file__).parents[1]
 DECK = ROOT / "benches" / "noise.sp"
+NORMAL = statistics.NormalDist()
 
+# The figures of a signoff sim run of the deck on the schematic at tt
 LOG = """\
 Circuit: * comparator noise
-white_density = 6.23994E-17
-flicker_k = 3.65745E-10
-fit_error_10mhz = 5.30308E-05
-white_amplitude = 0.000176634
-flicker_amplitude = 2.39689E-05
+white_density = 6.21816E-18
+flicker_k = 5.46644E-11
+fit_error_10mhz = -3.57595E-06
+white_amplitude = 5.57591E-05
+flicker_amplitude = 9.26643E-06
 noise_step = 5E-10
 flicker_scale = 1
-offset_lsb = -0.107176
-offset_limit_lsb = 37.9259
-decisions = 42
-chunk = 21
-stop_count = 42
+pair_current = 0.000792661
+integration_capacitance = 4.938E-13
+takeover_level = 0.47
+cds_frequency = 100000
+prediction_ratio = 0.8
+supply = 1.2
+predicted_lsb = 0.104018
+offset_lsb = -0.15
+offset_limit_lsb = 34.1333
+decisions = 24
+chunk = 6
+stop_count = 12
 stopped_early = 0
 """
+OFFSET, PREDICTED = -0.15, 0.104018
+
+
+def row_limit():
+    limits = tomllib.loads((ROOT / "signoff" / "cdc.limits.toml").read_text())
+    return next(row for row in limits["spec"] if row["name"] == "noise")["max"]
 
 
 def gaussian_levels(sigma, mean=0.0, count=100000, spacing=0.1):
@@ -45,8 +62,19 @@ def gaussian_levels(sigma, mean=0.0, count=100000, spacing=0.1):
     return groups
 
 
-def decision_lines(count=42, chunk=21, resolved=lambda k: True, high=lambda k: k % 21 > 10):
-    return [f"{k} {k // chunk} {(k % 21 - 10) * 0.1:.4f} {int(resolved(k))} {int(high(k))}" for k in range(count)]
+def placed(multiple, predicted=PREDICTED, offset=OFFSET):
+    return offset + multiple * predicted
+
+
+def decision_lines(count=24, resolved=lambda k: True, high=None, predicted=PREDICTED, offset=OFFSET):
+    """Decisions in the deck's order, by default high above the offset."""
+    lines = []
+    for k in range(count):
+        transient, slot = divmod(k, 6)
+        level = placed(noise.MULTIPLES[(transient + slot) % 6], predicted, offset)
+        answer = level > offset if high is None else high(k, level)
+        lines.append(f"{k} {transient} {level:.6f} {int(resolved(k))} {int(answer)}")
+    return lines
 
 
 def write_run(folder, log=LOG, lines=None):
@@ -56,6 +84,10 @@ def write_run(folder, log=LOG, lines=None):
         lines = decision_lines()
     (folder / "decisions.txt").write_text("".join(line + "\n" for line in lines))
     return folder
+
+
+def figure(name, value, log=LOG):
+    return re.sub(rf"^{name} = .*$", f"{name} = {value}", log, flags=re.M)
 
 
 def decision(level, resolved, high, transient=0):
@@ -70,7 +102,7 @@ def test_three_levels_by_hand():
     result = noise.fit(groups)
     assert result.sigma_lsb == pytest.approx(0.5, rel=1e-3)
     assert result.mean_lsb == pytest.approx(0.0, abs=1e-3)
-    assert result.transition
+    assert result.kind == "fit"
 
 
 @pytest.mark.parametrize("sigma, mean", [(0.05, 0.0), (0.19, -0.12), (0.5, 0.3)])
@@ -85,44 +117,106 @@ def test_just_past_the_row():
     assert noise.fit(gaussian_levels(0.295)).sigma_lsb < 0.3
 
 
-def test_flat_curve_gives_the_span():
+@pytest.mark.parametrize("spacing", [0.004, 0.1])
+def test_flat_curve_gives_the_fixed_figure(spacing):
+    # wherever the levels sit, narrow or wide
     for high in (0, 95):
-        result = noise.fit([Level((index - 10) * 0.1, 95, high) for index in range(21)])
-        assert result.sigma_lsb == pytest.approx(2.0)
-        assert not result.transition
+        result = noise.fit([Level((index - 10) * spacing, 95, high) for index in range(21)])
+        assert result.sigma_lsb == noise.NO_TRANSITION_LSB
+        assert result.kind == "none"
+    assert noise.NO_TRANSITION_LSB > row_limit()
 
 
-def test_falling_curve_gives_the_span():
+def test_falling_curve_gives_the_fixed_figure():
     clean = [Level((index - 10) * 0.1, 95, 95 if index < 10 else 0) for index in range(21)]
     noisy = [Level(level.input_lsb, 95, 95 - high) for level, high in
              zip(clean, [level.high for level in gaussian_levels(0.3, count=95)])]
     for groups in (clean, noisy):
         result = noise.fit(groups)
-        assert result.sigma_lsb == pytest.approx(2.0)
-        assert not result.transition
+        assert result.sigma_lsb == noise.NO_TRANSITION_LSB
+        assert result.kind == "none"
 
 
-def test_step_through_one_level_gives_the_spacing():
-    # one level with both answers, all low below it and all high above: no finite fit
-    groups = [Level((index - 10) * 0.04, 3, 0 if index < 8 else 1 if index == 8 else 3) for index in range(21)]
+def test_clean_step_gives_its_binomial_bound():
+    # Levels at +-0.1 LSB, ten decisions each, all right. About a mean of zero a step as clean has
+    # the chance Phi(0.1 / sigma)^20, which is 5 % at sigma = 0.1 / Phi^-1(0.05^(1/20)) = 0.09222.
+    groups = [Level(-0.1, 10, 0), Level(0.1, 10, 10)]
     result = noise.fit(groups)
-    assert result.sigma_lsb == pytest.approx(0.04)
-    assert result.mean_lsb == pytest.approx(-0.08)
-    assert result.transition
-    falling = noise.fit([Level(group.input_lsb, 3, 3 - group.high) for group in groups])
-    assert not falling.transition
+    assert result.kind == "bound"
+    assert result.sigma_lsb == pytest.approx(0.1 / NORMAL.inv_cdf(0.05 ** (1 / 20)), rel=1e-4)
+    assert result.sigma_lsb == pytest.approx(0.09222, rel=1e-3)
+    assert result.mean_lsb == pytest.approx(0.0, abs=1e-6)
 
 
-def test_clean_step_gives_the_spacing():
-    groups = [Level((index - 10) * 0.1, 95, 0 if index < 12 else 95) for index in range(21)]
+def test_step_through_one_level_gives_its_bound():
+    # A middle level of ten decisions, five high, between two clean ones: at a mean of zero the middle
+    # level keeps its best share whatever sigma is, so the bound is that of a clean step of twenty
+    # decisions a side, 0.1 / Phi^-1(0.05^(1/40)).
+    groups = [Level(-0.1, 20, 0), Level(0.0, 10, 5), Level(0.1, 20, 20)]
     result = noise.fit(groups)
-    assert result.sigma_lsb == pytest.approx(0.1)
-    assert result.mean_lsb == pytest.approx(0.15)
+    assert result.kind == "bound"
+    assert result.sigma_lsb == pytest.approx(0.1 / NORMAL.inv_cdf(0.05 ** (1 / 40)), rel=1e-4)
+    assert result.mean_lsb == pytest.approx(0.0, abs=1e-6)
+    falling = noise.fit([Level(group.input_lsb, group.decisions, group.decisions - group.high) for group in groups])
+    assert falling.kind == "none"
+
+
+def test_one_wrong_answer_has_a_finite_fit():
+    groups = [Level(-0.1, 20, 1), Level(0.0, 10, 5), Level(0.1, 20, 20)]
+    assert noise.fit(groups).kind == "fit"
 
 
 def test_one_level_is_refused():
     with pytest.raises(NoiseError, match="two levels"):
         noise.fit([Level(0.0, 10, 5)])
+
+
+# LEVEL PLACEMENT
+
+def test_levels_by_hand():
+    # offset -0.15 LSB, prediction 0.1 LSB: 0.8, 1.2 and 1.6 sigmas either side
+    levels = sorted(placed(multiple, 0.1) for multiple in noise.MULTIPLES)
+    assert levels == pytest.approx([-0.31, -0.27, -0.23, -0.07, -0.03, 0.01])
+    # transient 1 starts at the second place of the deck's order
+    assert [float(line.split()[2]) for line in decision_lines(count=12, predicted=0.1)[6:]] == \
+        pytest.approx([-0.23, -0.03, -0.31, -0.07, -0.27, 0.01])
+
+
+@pytest.mark.parametrize("ratio", [0.5, 1.0, 2.0])
+def test_prediction_off_the_truth(ratio):
+    # Expected counts of 1000 decisions a level about a true sigma of 0.1 LSB at -0.15 LSB: the fit
+    # finds the truth with the prediction at half and at twice it.
+    groups = []
+    for multiple in sorted(noise.MULTIPLES):
+        level = placed(multiple, 0.1 * ratio)
+        groups.append(Level(level, 1000, round(1000 * NORMAL.cdf((level - OFFSET) / 0.1))))
+    result = noise.fit(groups)
+    assert result.kind == "fit"
+    assert result.sigma_lsb == pytest.approx(0.1, rel=0.01)
+    assert result.mean_lsb == pytest.approx(OFFSET, abs=1e-3)
+
+
+def test_clean_step_at_twice_the_truth():
+    # Levels at 1.6, 2.4 and 3.2 true sigmas of 0.1 LSB, 42 decisions each, all right: the bound is the
+    # sigma at which prod Phi(x / sigma)^42 over the six levels is 5 %, found here by bisection.
+    groups = [Level(placed(multiple, 0.2), 42, 42 if multiple > 0 else 0) for multiple in sorted(noise.MULTIPLES)]
+    low, high = 0.01, 1.0
+    for _ in range(100):
+        sigma = (low + high) / 2
+        chance = math.prod(NORMAL.cdf(abs(multiple) * 0.2 / sigma) ** 42 for multiple in noise.MULTIPLES)
+        low, high = (sigma, high) if chance > 0.05 else (low, sigma)
+    result = noise.fit(groups)
+    assert result.kind == "bound"
+    assert result.sigma_lsb == pytest.approx(low, rel=1e-4)
+    assert 0.08 < result.sigma_lsb < 0.1
+
+
+def test_dead_comparator_fails_the_row():
+    # predicted at 0.05 LSB, all decisions low whatever the level, or all late
+    for high, resolved in ((lambda k, level: False, lambda k: True), (None, lambda k: False)):
+        groups = noise.levels([decision(placed(multiple, 0.05), resolved(0),
+                                        high(0, 0) if high else multiple > 0) for multiple in noise.MULTIPLES * 7])
+        assert noise.fit(groups).sigma_lsb > row_limit()
 
 
 # DECISIONS
@@ -142,7 +236,7 @@ def test_unresolved_decision_counts_as_wrong(level, counted):
 def test_unresolved_decisions_flatten_the_curve():
     decisions = [decision((k % 21 - 10) * 0.1, False, k % 21 > 10) for k in range(2000)]
     result = noise.fit(noise.levels(decisions))
-    assert result.sigma_lsb == pytest.approx(2.0)
+    assert result.sigma_lsb == noise.NO_TRANSITION_LSB
 
 
 def test_levels_are_grouped_and_sorted():
@@ -200,64 +294,94 @@ def test_fit_error_needs_a_slope():
         noise.fit_error([Level(0.2, 100, 50), Level(0.2, 100, 50)], 0.1, 0.2)
 
 
-def test_short_form_levels():
-    # The deck's spacing against the best equal spacing of 21 levels at each sigma
-    spacing = float(_parameter("spacing_lsb"))
-    candidates = [0.005 + 0.0005 * index for index in range(200)]
-    for sigma, allowance in ((0.07, 1.44), (0.1, 1.21), (0.13, 1.08), (0.17, 1.02), (0.2, 1.02), (0.25, 1.08),
-                             (0.3, 1.19)):
-        best = min(noise.spacing_error(candidate, sigma) for candidate in candidates)
-        assert noise.spacing_error(spacing, sigma) < allowance * best
-    limit = tomllib.loads((ROOT / "signoff" / "cdc.limits.toml").read_text())
-    row = next(row for row in limit["spec"] if row["name"] == "noise")
-    assert 20 * spacing > row["max"]
+# SHORT FORM MODEL
+
+def test_short_form_reads_within_a_fifth():
+    # 2000 synthetic runs of 252 decisions at the row's 0.3 LSB, with the prediction right and 15 %
+    # low, and 180 decisions, just past the bound
+    assert noise_model.share_within(0.3, 0.3, 252) >= 0.95
+    assert noise_model.share_within(0.3, 0.255, 252) >= 0.95
+    assert noise_model.share_within(0.3, 0.3, 180) < 0.95
 
 
-def test_short_form_counts():
-    chunk, stop_count = int(_parameter("chunk")), int(_parameter("stop_count"))
-    assert chunk % 21 == 0
-    assert 21 <= stop_count <= chunk
-    for name in ("hot_decisions", "cool_decisions"):
-        assert int(_parameter(name)) % chunk == 0
-    assert int(_parameter("hot_decisions")) > int(_parameter("cool_decisions"))
+def test_batch_means_error_sees_the_offsets():
+    # With a third of the variance drawn once a transient, the printed error follows the spread of
+    # the runs' sigmas, where the binomial error alone would read low.
+    results = noise_model.readings(0.1, 0.1, 252, runs=400, offset_share=1 / 3)
+    sigmas = [sigma for sigma, _ in results]
+    errors = [error for _, error in results if error is not None]
+    assert statistics.median(errors) == pytest.approx(statistics.pstdev(sigmas), rel=0.15)
 
 
-@pytest.mark.parametrize("name, sigmas, decisions", [("hot_decisions", (0.13, 0.15), 1000),
-                                                     ("cool_decisions", (0.07, 0.1), 300)])
-def test_short_form_matches_the_planned_error(name, sigmas, decisions):
-    # The short form against the plan's counts on levels 0.1 LSB apart, within 8 %
-    spacing, count = float(_parameter("spacing_lsb")), int(_parameter(name))
-    for sigma in sigmas:
-        short = noise.spacing_error(spacing, sigma) / math.sqrt(count)
-        planned = noise.spacing_error(0.1, sigma) / math.sqrt(decisions)
-        assert short < 1.08 * planned
+def test_model_draws_the_decks_levels():
+    taken = noise_model.synthetic_run(noise_model.random.Random(1), 0.1, 0.1, 12)
+    assert [decision.level for decision in taken[6:]] == pytest.approx(
+        [0.1 * noise.MULTIPLES[(1 + slot) % 6] for slot in range(6)])
+    with pytest.raises(ValueError):
+        noise_model.synthetic_run(noise_model.random.Random(1), 0.1, 0.1, 10)
+
+
+# PREDICTED SIGMA
+
+def test_predicted_sigma_by_hand(tmp_path):
+    # T = 2 x 493.8 fF x 0.47 V / 792.661 uA = 0.5856 ns, bandwidth 1 / 2T = 853.8 MHz:
+    # 6.21816e-18 x 853.8e6 + 5.46644e-11 x ln(8538) = 5.3090e-9 + 4.948e-10 V2, 76.18 uV,
+    # x 0.8 / 585.94 uV = 0.10402 LSB
+    figures = noise.read_figures(write_run(tmp_path) / "run.log")
+    assert noise.predicted_sigma(figures) == pytest.approx(0.10402, rel=2e-4)
+
+
+@pytest.mark.parametrize("name", ["white_density", "flicker_k", "pair_current", "predicted_lsb"])
+def test_prediction_needs_its_figures(tmp_path, name):
+    log = "\n".join(line for line in LOG.splitlines() if not line.startswith(name + " "))
+    with pytest.raises(NoiseError, match=name):
+        noise.measure(write_run(tmp_path, log=log))
+
+
+@pytest.mark.parametrize("name, value", [("white_density", "6.2I816E-18"), ("flicker_k", "5.46644E-1l"),
+                                         ("pair_current", "0..000792661")])
+def test_garbled_density_fails(tmp_path, name, value):
+    with pytest.raises(NoiseError, match="not a number"):
+        noise.measure(write_run(tmp_path, log=figure(name, value)))
+
+
+@pytest.mark.parametrize("inside, outside", [("0.103935", "0.10391"), ("0.104100", "0.10413")])
+def test_prediction_off_the_density(tmp_path, inside, outside):
+    # within 0.1 % of 0.104018 passes, just past it fails
+    lines = decision_lines(predicted=float(inside))
+    assert noise.measure(write_run(tmp_path / "inside", log=figure("predicted_lsb", inside), lines=lines)).levels == 6
+    lines = decision_lines(predicted=float(outside))
+    with pytest.raises(NoiseError, match="predicted_lsb"):
+        noise.measure(write_run(tmp_path / "outside", log=figure("predicted_lsb", outside), lines=lines))
+
+
+def test_prediction_needs_a_current(tmp_path):
+    with pytest.raises(NoiseError, match="pair_current"):
+        noise.measure(write_run(tmp_path, log=figure("pair_current", "-0.000792661")))
 
 
 # RUN FOLDERS
 
 def test_measure_a_clean_run(tmp_path):
     result = noise.measure(write_run(tmp_path))
-    assert result.fit.sigma_lsb == pytest.approx(0.1)
-    assert result.batch_error_lsb == pytest.approx(0.0)
+    assert result.fit.kind == "bound"
+    assert result.fit.sigma_lsb < 0.1
+    assert result.batch_error_lsb is None
     assert result.unresolved == 0
-    assert result.levels == 21
-    assert result.transients == 2
+    assert result.levels == 6
+    assert result.transients == 4
     assert not result.stopped_early
 
 
-def test_measure_gives_the_batch_means_error(tmp_path):
-    # Two transients of 2100 decisions with sigmas of 0.1 and 0.2 LSB: the error is half their spread
-    lines = []
-    for transient, sigma in enumerate((0.1, 0.2)):
-        for group in gaussian_levels(sigma, count=100):
-            for index in range(group.decisions):
-                lines.append(f"{len(lines)} {transient} {group.input_lsb:.4f} 1 {int(index < group.high)}")
-    log = LOG.replace("decisions = 42", "decisions = 4200").replace("chunk = 21", "chunk = 2100")
-    result = noise.measure(write_run(tmp_path, log=log, lines=lines))
-    # about half the spread of the two transients' own sigmas, as batch means of two estimates give
-    assert result.batch_error_lsb == pytest.approx(0.05, rel=0.15)
-    assert result.batch_error_lsb > 3 * result.fit_error_lsb
-    assert 0.1 < result.fit.sigma_lsb < 0.2
+def test_measure_gives_both_errors(tmp_path):
+    # one wrong answer at each inner level, in different transients
+    def answer(k, level):
+        inner = k // 6 == 0 and abs(level - placed(-0.8)) < 1e-6 or k // 6 == 1 and abs(level - placed(0.8)) < 1e-6
+        return (level > OFFSET) != inner
+    result = noise.measure(write_run(tmp_path, lines=decision_lines(high=answer)))
+    assert result.fit.kind == "fit"
+    assert result.batch_error_lsb is not None
+    assert result.fit_error_lsb > 0
 
 
 def test_missing_decisions(tmp_path):
@@ -285,74 +409,126 @@ def test_garbled_decision(tmp_path, line):
 
 def test_empty_decisions(tmp_path):
     with pytest.raises(NoiseError, match="no decisions"):
-        noise.read_decisions(write_run(tmp_path, lines=[]) / "decisions.txt")
+        noise.measure(write_run(tmp_path, lines=[]))
 
 
 def test_decision_count_must_match(tmp_path):
-    with pytest.raises(NoiseError, match="41 decisions"):
-        noise.measure(write_run(tmp_path, lines=decision_lines(41)))
+    with pytest.raises(NoiseError, match="18 decisions"):
+        noise.measure(write_run(tmp_path, lines=decision_lines(18)))
 
 
 def test_transient_must_hold_a_chunk(tmp_path):
-    lines = decision_lines(chunk=20) + []
-    with pytest.raises(NoiseError, match="transient 0 holds 20"):
-        noise.measure(write_run(tmp_path, lines=lines[:42]))
+    lines = []
+    for k in range(23):
+        transient, slot = (0, k) if k < 5 else (1 + (k - 5) // 6, (k - 5) % 6)
+        lines.append(f"{k} {transient} {placed(noise.MULTIPLES[(transient + slot) % 6]):.6f} 1 1")
+    with pytest.raises(NoiseError, match="transient 0 holds 5"):
+        noise.measure(write_run(tmp_path, lines=lines))
+
+
+@pytest.mark.parametrize("index, value", [(4, 0.0), (7, placed(1.6))])
+def test_level_off_its_place(tmp_path, index, value):
+    # a level moved, and transient 1 not rotated
+    lines = decision_lines()
+    fields = lines[index].split()
+    fields[2] = f"{value:.6f}"
+    lines[index] = " ".join(fields)
+    with pytest.raises(NoiseError, match=f"transient {index // 6}"):
+        noise.measure(write_run(tmp_path, lines=lines))
+
+
+def test_levels_need_transients_of_six(tmp_path):
+    with pytest.raises(NoiseError, match="chunk"):
+        noise.measure(write_run(tmp_path, log=figure("chunk", "12")))
 
 
 # EARLY STOP
 
-STOPPED = LOG.replace("decisions = 42", "decisions = 84").replace("stopped_early = 0", "stopped_early = 1")
+STOPPED = figure("stopped_early", "1", figure("decisions", "36"))
 
 
 def test_early_stop_at_its_count(tmp_path):
-    lines = decision_lines(resolved=lambda k: k < 0)
+    lines = decision_lines(count=18, resolved=lambda k: k < 6)
     result = noise.measure(write_run(tmp_path, log=STOPPED, lines=lines))
     assert result.stopped_early
-    assert result.fit.sigma_lsb == pytest.approx(2.0)
+    assert result.fit.sigma_lsb == noise.NO_TRANSITION_LSB
     assert result.batch_error_lsb is None
 
 
 def test_early_stop_one_short_of_its_count(tmp_path):
-    lines = decision_lines(resolved=lambda k: k < 1)
-    with pytest.raises(NoiseError, match="41 missed decisions in a row, fewer than 42"):
+    lines = decision_lines(count=18, resolved=lambda k: k < 7)
+    with pytest.raises(NoiseError, match="11 missed decisions in a row, fewer than 12"):
         noise.measure(write_run(tmp_path, log=STOPPED, lines=lines))
 
 
 def test_early_stop_needs_a_whole_transient(tmp_path):
-    lines = decision_lines(count=60, resolved=lambda k: k < 5)
+    lines = decision_lines(count=16, resolved=lambda k: k < 2)
     with pytest.raises(NoiseError, match="says it stopped early"):
-        noise.measure(write_run(tmp_path, log=STOPPED.replace("decisions = 84", "decisions = 126"), lines=lines))
+        noise.measure(write_run(tmp_path, log=STOPPED, lines=lines))
 
 
 def test_run_that_went_on_past_its_stop(tmp_path):
-    lines = decision_lines(count=63, resolved=lambda k: k >= 42)
+    lines = decision_lines(count=24, resolved=lambda k: k >= 12)
     with pytest.raises(NoiseError, match="went on after transient 1"):
-        noise.measure(write_run(tmp_path, log=LOG.replace("decisions = 42", "decisions = 63"), lines=lines))
+        noise.measure(write_run(tmp_path, lines=lines))
 
 
 def test_run_one_short_of_its_stop_goes_on(tmp_path):
-    lines = decision_lines(count=63, resolved=lambda k: k == 0 or k >= 42)
-    result = noise.measure(write_run(tmp_path, log=LOG.replace("decisions = 42", "decisions = 63"), lines=lines))
+    lines = decision_lines(count=24, resolved=lambda k: k == 0 or k >= 12)
+    result = noise.measure(write_run(tmp_path, lines=lines))
     assert not result.stopped_early
-    assert result.unresolved == 41
+    assert result.unresolved == 11
 
 
 def test_early_stop_is_a_flag(tmp_path):
     with pytest.raises(NoiseError, match="not a run's"):
-        noise.measure(write_run(tmp_path, log=LOG.replace("stopped_early = 0", "stopped_early = 2")))
+        noise.measure(write_run(tmp_path, log=figure("stopped_early", "2")))
 
 
-def test_main_says_the_run_stopped_early(tmp_path, capsys):
-    lines = decision_lines(resolved=lambda k: False)
-    assert noise.main([str(write_run(tmp_path, log=STOPPED, lines=lines))]) == 0
+def test_dead_comparator_run_fails_the_row(tmp_path, capsys):
+    # predicted at 0.05 LSB; no decision resolves, and the run stops after two transients
+    ratio = 0.8 * 0.05 / PREDICTED
+    log = figure("prediction_ratio", f"{ratio:.9f}", figure("predicted_lsb", "0.05", STOPPED))
+    lines = decision_lines(count=12, resolved=lambda k: False, predicted=0.05)
+    assert noise.main([str(write_run(tmp_path, log=log, lines=lines))]) == 0
     output = capsys.readouterr().out
-    assert "input_lsb = 2.0000" in output
+    assert f"input_lsb = {noise.NO_TRANSITION_LSB:.4f}" in output
+    assert noise.NO_TRANSITION_LSB > row_limit()
     assert "stopped early" in output
     assert "input_error_lsb" not in output
 
 
+# OFFSET SEARCH
+
+@pytest.mark.parametrize("offset", ["33.8", "-33.8"])
+def test_no_balance_stops_the_run(tmp_path, offset, capsys):
+    log = figure("offset_lsb", offset, STOPPED)
+    result = noise.measure(write_run(tmp_path, log=log, lines=[]))
+    assert result.stopped_early
+    assert result.fit.sigma_lsb == noise.NO_TRANSITION_LSB
+    assert noise.main([str(tmp_path)]) == 0
+    assert "found no balance" in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("offset", ["33.8", "-33.8"])
+def test_no_balance_must_stop_the_run(tmp_path, offset):
+    with pytest.raises(NoiseError, match="end of the search"):
+        noise.measure(write_run(tmp_path / "went_on", log=figure("offset_lsb", offset)))
+    with pytest.raises(NoiseError, match="end of the search"):
+        noise.measure(write_run(tmp_path / "decided", log=figure("offset_lsb", offset, STOPPED),
+                                lines=decision_lines(count=12, resolved=lambda k: False)))
+
+
+@pytest.mark.parametrize("offset", ["33.7", "-33.7"])
+def test_offset_inside_its_search(tmp_path, offset):
+    lines = decision_lines(offset=float(offset))
+    assert noise.measure(write_run(tmp_path, log=figure("offset_lsb", offset), lines=lines)).fit.kind == "bound"
+
+
+# LOG
+
 @pytest.mark.parametrize("name", ["white_density", "white_amplitude", "flicker_scale", "decisions", "offset_lsb",
-                                  "offset_limit_lsb", "chunk", "stop_count", "stopped_early"])
+                                  "offset_limit_lsb", "chunk", "stop_count", "stopped_early", "supply"])
 def test_missing_figure(tmp_path, name):
     log = "\n".join(line for line in LOG.splitlines() if not line.startswith(name + " "))
     with pytest.raises(NoiseError, match=name):
@@ -360,7 +536,7 @@ def test_missing_figure(tmp_path, name):
 
 
 @pytest.mark.parametrize("old, new", [("noise_step = 5E-10", "noise_step = 5E-1O"),
-                                      ("offset_lsb = -0.107176", "offset_lsb = 1..2")])
+                                      ("offset_lsb = -0.15", "offset_lsb = 1..2")])
 def test_garbled_figure(tmp_path, old, new):
     with pytest.raises(NoiseError, match="not a number"):
         noise.measure(write_run(tmp_path, log=LOG.replace(old, new)))
@@ -368,7 +544,7 @@ def test_garbled_figure(tmp_path, old, new):
 
 def test_figure_that_is_not_finite(tmp_path):
     with pytest.raises(NoiseError, match="offset_lsb is not finite"):
-        noise.measure(write_run(tmp_path, log=LOG.replace("offset_lsb = -0.107176", "offset_lsb = nan")))
+        noise.measure(write_run(tmp_path, log=figure("offset_lsb", "nan")))
 
 
 @pytest.mark.parametrize("name", ["chunk", "offset_lsb"])
@@ -380,32 +556,18 @@ def test_doubled_figure(tmp_path, name):
 
 def test_other_lines_of_the_log_are_passed_over(tmp_path):
     log = LOG + "Doing analysis at TEMP = 27.000000 and TNOM = 27.000000\nwhen_pulled = 1..2\nwhen_pulled = 1\n"
-    assert noise.measure(write_run(tmp_path, log=log)).fit.sigma_lsb == pytest.approx(0.1)
+    assert noise.measure(write_run(tmp_path, log=log)).levels == 6
 
 
 def test_a_garbled_fit_error_fails(tmp_path):
     with pytest.raises(NoiseError, match="fit_error_10mhz is not finite"):
-        noise.measure(write_run(tmp_path, log=LOG.replace("fit_error_10mhz = 5.30308E-05", "fit_error_10mhz = nan")))
+        noise.measure(write_run(tmp_path, log=figure("fit_error_10mhz", "nan")))
 
 
-@pytest.mark.parametrize("name, value", [("white_amplitude", "0.000177"), ("flicker_amplitude", "2.4e-05")])
+@pytest.mark.parametrize("name, value", [("white_amplitude", "5.5815e-05"), ("flicker_amplitude", "9.276e-06")])
 def test_amplitude_off_the_density(tmp_path, name, value):
-    log = re.sub(rf"^{name} = .*$", f"{name} = {value}", LOG, flags=re.M)
     with pytest.raises(NoiseError, match=name):
-        noise.measure(write_run(tmp_path, log=log))
-
-
-@pytest.mark.parametrize("offset", ["37.6", "-37.6"])
-def test_offset_at_the_end_of_its_search(tmp_path, offset):
-    log = LOG.replace("offset_lsb = -0.107176", f"offset_lsb = {offset}")
-    with pytest.raises(NoiseError, match="end of the search"):
-        noise.measure(write_run(tmp_path, log=log))
-
-
-@pytest.mark.parametrize("offset", ["37.5", "-37.5"])
-def test_offset_inside_its_search(tmp_path, offset):
-    log = LOG.replace("offset_lsb = -0.107176", f"offset_lsb = {offset}")
-    assert noise.measure(write_run(tmp_path, log=log)).fit.sigma_lsb == pytest.approx(0.1)
+        noise.measure(write_run(tmp_path, log=figure(name, value)))
 
 
 def test_main_fails_without_a_run(tmp_path, capsys):
@@ -416,9 +578,9 @@ def test_main_fails_without_a_run(tmp_path, capsys):
 def test_main_prints_the_figure(tmp_path, capsys):
     assert noise.main([str(write_run(tmp_path))]) == 0
     output = capsys.readouterr().out
-    assert "input_lsb = 0.1000" in output
-    assert "input_error_lsb = 0.0000" in output
-    assert "transients = 2" in output
+    assert re.search(r"^input_lsb = 0\.0\d\d\d$", output, flags=re.M)
+    assert "upper 95 % bound" in output
+    assert "transients = 4" in output
 
 
 # TRNOISE AMPLITUDES
@@ -490,10 +652,69 @@ def _parameter(name):
     return match.group(1)
 
 
+def _si(value):
+    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "k": 1e3}
+    return float(value[:-1]) * scale[value[-1]] if value[-1] in scale else float(value)
+
+
 def test_deck_follows_the_sizing():
     comparator = size_block(load_spec(ROOT / "specs" / "cdc.toml"), load_kit()).comparator
     assert float(_parameter("share")) == pytest.approx(comparator.vcm / comparator.vdda, abs=5e-5)
     assert _parameter("window") == f"{comparator.window * 1e9:g}n"
+    assert _si(_parameter("integration_capacitance")) == pytest.approx(comparator.integration_capacitance, rel=1e-3)
+    assert float(_parameter("takeover_level")) == TAKEOVER_LEVEL
+
+
+def test_deck_places_the_levels_of_the_post_script():
+    places = re.findall(r"^let multiples\[(\d)\] = (\S+)$", DECK.read_text(), flags=re.M)
+    assert [(int(index), float(value)) for index, value in places] == list(enumerate(noise.MULTIPLES))
+    assert int(_parameter("chunk")) == len(noise.MULTIPLES)
+
+
+def test_short_form_counts():
+    chunk, stop_count = int(_parameter("chunk")), int(_parameter("stop_count"))
+    assert stop_count == 2 * chunk
+    for name in ("hot_decisions", "cool_decisions"):
+        assert int(_parameter(name)) % chunk == 0
+    assert int(_parameter("cool_decisions")) == 252
+    assert int(_parameter("hot_decisions")) > int(_parameter("cool_decisions"))
+
+
+@pytest.mark.usefixtures("ngspice")
+def test_transients_of_six_hold_the_cds_band(tmp_path):
+    # Second simulation of the low frequencies, with the 1/f part alone: each transient of six
+    # decisions, 300 samples, draws a constant part from ngspice's generator. Its variance must hold
+    # the band from the CDS frequency to 1 / T, K ln(1 / (T f)), which the transient itself can't;
+    # 600 transients gave 5.7 K. Past 9 K the generator has changed and the bench would read high.
+    step, coefficient, length = 0.5e-9, 1.0, 150e-9
+    count = 600
+    (tmp_path / "flicker.sp").write_text(f"""* 1/f generator over short transients
+vflicker flicker 0 trnoise(0 {step} 1 {noise.flicker_amplitude(2 * coefficient)})
+rflicker flicker 0 1k
+.control
+let runs = 0
+while runs < {count}
+  tran {step} {length}
+  linearize v(flicker)
+  wrdata run$&runs v(flicker)
+  setplot const
+  destroy all
+  let runs = runs + 1
+end
+.endc
+.end
+""")
+    result = subprocess.run(["ngspice", "-b", "flicker.sp"], cwd=tmp_path, capture_output=True, text=True,
+                            timeout=300, env=dict(os.environ, OMP_NUM_THREADS="1"))
+    assert result.returncode == 0, result.stdout + result.stderr
+    means = []
+    for index in range(count):
+        values = [float(line.split()[1]) for line in (tmp_path / f"run{index}").read_text().splitlines()]
+        assert len(values) == round(length / step) + 1
+        means.append(sum(values) / len(values))
+    spread = statistics.pvariance(means) / coefficient
+    band = math.log(1 / (length * float(_si(_parameter("cds_frequency")))))
+    assert band < spread < 9
 
 
 # NOISE EQUATION CHECK
@@ -541,15 +762,18 @@ def test_check_needs_two_points():
 def test_white_deck_turns_the_flicker_off():
     spec = load_spec(ROOT / "specs" / "cdc.toml")
     corner = next(corner for corner in spec.corners if corner.name == "slow_hot")
-    text = white_deck(DECK.read_text(), corner, "comparator.spice")
+    text = white_deck(DECK.read_text(), corner, "comparator.spice", 246.9e-15)
     assert ".param flicker_scale=0\n" in text
+    assert ".param integration_capacitance=2.469e-13\n" in text
     assert ".param flicker_scale=1" not in text
     lines = text.splitlines()
     assert lines[0] == DECK.read_text().splitlines()[0]
     assert lines[1:6] == [".lib cornerMOSlv.lib mos_ss", ".lib cornerCAP.lib cap_wcs", ".temp 125",
                           ".param vdd=1.08", ".include comparator.spice"]
     with pytest.raises(CheckError, match="flicker_scale"):
-        white_deck("* title\n.end\n", corner, "comparator.spice")
+        white_deck("* title\n.end\n", corner, "comparator.spice", 246.9e-15)
+    with pytest.raises(CheckError, match="integration_capacitance"):
+        white_deck("* title\n.param flicker_scale=1\n.end\n", corner, "comparator.spice", 246.9e-15)
 
 
 def test_check_points_halve_the_capacitance():

@@ -1,5 +1,6 @@
 import math
 import os
+import re
 import subprocess
 from dataclasses import dataclass, replace
 from pathlib import Path
@@ -89,11 +90,16 @@ def header(corner, netlist):
             f".param vdd={corner.vdd:g}\n.include {netlist}\n")
 
 
-def white_deck(text, corner, netlist):
-    """The bench with the corner in front and its 1/f part off."""
+def white_deck(text, corner, netlist, capacitance):
+    """The bench with the corner in front, its 1/f part off and its levels placed for the
+    integration capacitance drawn."""
     title, rest = text.split("\n", 1)
     if ".param flicker_scale=1\n" not in rest:
         raise CheckError(f"{DECK.name} has no .param flicker_scale=1 to turn off")
+    rest, count = re.subn(r"^\.param integration_capacitance=\S+$", f".param integration_capacitance={capacitance:.6g}",
+                          rest, flags=re.M)
+    if count != 1:
+        raise CheckError(f"{DECK.name} has no .param integration_capacitance to set")
     return f"{title}\n{header(corner, netlist)}{rest.replace('.param flicker_scale=1', '.param flicker_scale=0')}"
 
 
@@ -125,7 +131,7 @@ def run(spec, kit, block, scratch):
         folder.mkdir(parents=True, exist_ok=True)
         (folder / ".spiceinit").write_text(spiceinit)
         (folder / "comparator.spice").write_text(comparator_circuit(devices).spice())
-        (folder / "noise.sp").write_text(white_deck(text, corner, "comparator.spice"))
+        (folder / "noise.sp").write_text(white_deck(text, corner, "comparator.spice", capacitance))
         log = open(folder / noise.LOG, "w")
         try:
             process = subprocess.Popen(["ngspice", "-b", "noise.sp"], cwd=folder, env=environment,

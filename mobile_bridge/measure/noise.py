@@ -12,16 +12,34 @@ LOG = "run.log"
 # Every figure the deck prints, each once. fit_error_10mhz is read only so that a garbled one
 # fails; ngspice's own lines are passed over.
 FIGURES = ("white_density", "flicker_k", "fit_error_10mhz", "noise_step", "flicker_scale", "white_amplitude",
-           "flicker_amplitude", "offset_lsb", "offset_limit_lsb", "decisions", "chunk", "stop_count", "stopped_early")
+           "flicker_amplitude", "pair_current", "integration_capacitance", "takeover_level", "cds_frequency",
+           "prediction_ratio", "supply", "predicted_lsb", "offset_lsb", "offset_limit_lsb", "decisions", "chunk",
+           "stop_count", "stopped_early")
 
-# Agreement asked of the deck's trnoise amplitudes with the hand formulas below
+# Agreement asked of the deck's trnoise amplitudes and predicted sigma with the hand formulas below
 AMPLITUDE_TOLERANCE = 1e-3
 
 # Share of the offset search's range beyond which the offset counts as not found
 OFFSET_RANGE = 0.99
 
+# Agreement asked of each decision's level with its place in predicted sigmas; the deck prints six
+# significant digits
+LEVEL_TOLERANCE = 1e-3
+
+# Levels of the short form in predicted sigmas about the offset, in the order of a transient's
+# decisions before its rotation
+MULTIPLES = (1.6, -0.8, 1.2, -1.6, 0.8, -1.2)
+
+# A curve with no rising transition, and a run that stopped early, print this figure whatever the
+# levels; it lies past the row's 0.3 LSB.
+NO_TRANSITION_LSB = 1.0
+
+# Chance of the decisions seen at the sigma printed for a curve with no finite fit
+STEP_CHANCE = 0.05
+
 NEWTON_STEPS = 100
 HALVINGS = 60
+SEARCH_STEPS = 200
 
 
 class NoiseError(Exception):
@@ -37,9 +55,11 @@ class Level:
 
 @dataclass(frozen=True)
 class Fit:
+    """sigma and mean of the curve; kind is "fit" for a maximum-likelihood fit, "bound" for the
+    upper bound of a curve with no finite fit, and "none" for one with no rising transition."""
     sigma_lsb: float
     mean_lsb: float
-    transition: bool
+    kind: str
 
 
 @dataclass(frozen=True)
@@ -102,8 +122,6 @@ def read_decisions(path):
         if not math.isfinite(level):
             raise NoiseError(f"{path}, line {number}: level is not finite: {line!r}")
         decisions.append(Decision(transient, level, bool(resolved), bool(high)))
-    if not decisions:
-        raise NoiseError(f"{path} holds no decisions")
     return decisions
 
 
@@ -180,52 +198,107 @@ def check_count(decisions, figures):
 def fit(groups):
     """Maximum-likelihood probit fit of P(high) = Phi((x - mean) / sigma).
 
-    A curve with no rising transition, all one answer or falling, gives the span of the levels as
-    sigma. A clean step between two neighbouring levels, or through one level with both answers,
-    has no finite fit; it gives the spacing of the levels there as an upper bound."""
+    A curve with no rising transition, all one answer or falling, gives NO_TRANSITION_LSB, wherever
+    its levels lie. A clean step, or a step through one level with both answers there, has no finite
+    fit; it gives the upper bound of step_bound."""
     if len(groups) < 2:
         raise NoiseError("a probit fit needs at least two levels")
-    span = groups[-1].input_lsb - groups[0].input_lsb
     middle = (groups[-1].input_lsb + groups[0].input_lsb) / 2
     highs = sum(group.high for group in groups)
     total = sum(group.decisions for group in groups)
     if highs in (0, total):
-        return Fit(span, middle, False)
+        return Fit(NO_TRANSITION_LSB, middle, "none")
 
-    if _clean_step(groups[::-1]) or _step_through_one_level(groups[::-1]):
-        return Fit(span, middle, False)
-    step = _clean_step(groups) or _step_through_one_level(groups)
-    if step is not None:
-        return step
+    if _separated(groups[::-1]):
+        return Fit(NO_TRANSITION_LSB, middle, "none")
+    if _separated(groups):
+        sigma, mean = step_bound(groups)
+        return Fit(sigma, mean, "bound")
 
     a, b = _newton(groups)
     if b <= 0:
-        return Fit(span, middle, False)
-    return Fit(1 / b, -a / b, True)
+        return Fit(NO_TRANSITION_LSB, middle, "none")
+    return Fit(1 / b, -a / b, "fit")
 
 
-def _clean_step(groups):
-    """A step from all low to all high between two neighbours in the order given, if there is one."""
-    for position in range(1, len(groups)):
-        below, above = groups[:position], groups[position:]
-        if all(group.high == 0 for group in below) and all(group.high == group.decisions for group in above):
-            lower, upper = below[-1].input_lsb, above[0].input_lsb
-            return Fit(abs(upper - lower), (upper + lower) / 2, True)
-    return None
-
-
-def _step_through_one_level(groups):
-    """All low below one level and all high above it, in the order given, with both answers at it."""
+def _separated(groups):
+    """All low up to some level and all high above it, in the order given, with both answers at
+    one level at most: the likelihood then grows without end as sigma falls."""
     mixed = [index for index, group in enumerate(groups) if 0 < group.high < group.decisions]
-    if len(mixed) != 1 or mixed[0] in (0, len(groups) - 1):
-        return None
-    index = mixed[0]
-    if all(group.high == 0 for group in groups[:index]) and \
-            all(group.high == group.decisions for group in groups[index + 1:]):
-        level = groups[index].input_lsb
-        spacing = max(abs(level - groups[index - 1].input_lsb), abs(groups[index + 1].input_lsb - level))
-        return Fit(spacing, level, True)
-    return None
+    if len(mixed) > 1:
+        return False
+    for position in range(len(groups) + 1):
+        below, above = groups[:position], groups[position:]
+        if mixed and mixed[0] not in (position - 1, position):
+            continue
+        low = all(group.high == 0 for group in below if not 0 < group.high < group.decisions)
+        high = all(group.high == group.decisions for group in above if not 0 < group.high < group.decisions)
+        if low and high and below and above:
+            return True
+    return False
+
+
+# BOUND OF A STEP
+
+def _binomial_likelihood(groups, sigma, mean):
+    total = 0.0
+    for group in groups:
+        z = (group.input_lsb - mean) / sigma
+        total += (math.lgamma(group.decisions + 1) - math.lgamma(group.high + 1)
+                  - math.lgamma(group.decisions - group.high + 1)
+                  + group.high * _log_phi(z) + (group.decisions - group.high) * _log_phi(-z))
+    return total
+
+
+def _saturated(groups):
+    """Log-likelihood of the decisions with each level at its own share, the most any curve gives."""
+    total = 0.0
+    for group in groups:
+        n, k = group.decisions, group.high
+        total += math.lgamma(n + 1) - math.lgamma(k + 1) - math.lgamma(n - k + 1)
+        if 0 < k < n:
+            total += k * math.log(k / n) + (n - k) * math.log(1 - k / n)
+    return total
+
+
+def _best_mean(groups, sigma):
+    """Mean that gives the decisions their greatest likelihood at this sigma, by golden section;
+    the probit log-likelihood is concave in the mean."""
+    low = groups[0].input_lsb - 10 * sigma
+    high = groups[-1].input_lsb + 10 * sigma
+    ratio = (math.sqrt(5) - 1) / 2
+    for _ in range(SEARCH_STEPS):
+        left = high - ratio * (high - low)
+        right = low + ratio * (high - low)
+        if _binomial_likelihood(groups, sigma, left) < _binomial_likelihood(groups, sigma, right):
+            low = left
+        else:
+            high = right
+    mean = (low + high) / 2
+    return mean, _binomial_likelihood(groups, sigma, mean)
+
+
+def step_bound(groups):
+    """Upper 95 % bound of sigma for a curve with no finite fit, and the mean that goes with it.
+
+    It is the sigma at which the decisions, at the best mean, are STEP_CHANCE times as likely as
+    they can be at all. For a clean step that is the sigma at which a step as clean comes with a
+    5 % chance, the binomial 95 % bound; with one level of both answers the greatest likelihood is
+    that of its share, which a vanishing sigma reaches."""
+    gaps = [upper.input_lsb - lower.input_lsb for lower, upper in zip(groups, groups[1:])]
+    target = _saturated(groups) + math.log(STEP_CHANCE)
+    low, high = 1e-6 * min(gaps), 10 * (groups[-1].input_lsb - groups[0].input_lsb)
+    if _best_mean(groups, high)[1] > target:
+        raise NoiseError("no bound of sigma within ten times the span of the levels")
+    for _ in range(SEARCH_STEPS):
+        middle = math.sqrt(low * high)
+        if _best_mean(groups, middle)[1] > target:
+            low = middle
+        else:
+            high = middle
+        if high / low < 1 + 1e-9:
+            break
+    return high, _best_mean(groups, high)[0]
 
 
 def _likelihood(groups, a, b):
@@ -313,12 +386,6 @@ def fit_error(groups, sigma, mean):
     return math.sqrt(matrix[0][0] / determinant)
 
 
-def spacing_error(spacing, sigma, count=21):
-    """Relative error of sigma a decision over equally spaced levels centred on the mean."""
-    groups = [Level(spacing * (index - (count - 1) / 2), 1, 0) for index in range(count)]
-    return fit_error(groups, sigma, 0.0) * math.sqrt(count) / sigma
-
-
 def batch_error(batches, sigma, mean):
     """Batch-means error of sigma from the spread of the fit's score summed over each batch.
 
@@ -375,30 +442,74 @@ def check_amplitudes(figures):
             raise NoiseError(f"{name} is {figures[name]:.6g}, the density gives {value:.6g}")
 
 
-def check_offset(figures):
-    """The levels are centred on the offset, so an offset at the end of its search is no centre."""
-    if abs(figures["offset_lsb"]) >= OFFSET_RANGE * figures["offset_limit_lsb"]:
-        raise NoiseError(f"offset of {figures['offset_lsb']:.3g} LSB is at the end of the search, "
-                         f"+-{figures['offset_limit_lsb']:.3g} LSB")
+def predicted_sigma(figures):
+    """The deck's predicted sigma in LSB: the white density over twice the integration time, in
+    which half the pair current lifts the integration capacitance to take-over, with the 1/f part
+    from the CDS frequency to the integration's bandwidth, times the bench's ratio to that figure."""
+    for name in ("pair_current", "integration_capacitance", "takeover_level", "cds_frequency",
+                 "prediction_ratio", "supply"):
+        if figures[name] <= 0:
+            raise NoiseError(f"{name} = {figures[name]:g} is not positive")
+    integration_time = 2 * figures["integration_capacitance"] * figures["takeover_level"] / figures["pair_current"]
+    bandwidth = 1 / (2 * integration_time)
+    if bandwidth <= figures["cds_frequency"]:
+        raise NoiseError(f"the integration's bandwidth of {bandwidth:.3g} Hz lies below the CDS frequency")
+    variance = figures["white_density"] * bandwidth + figures["flicker_k"] * math.log(bandwidth / figures["cds_frequency"])
+    lsb = 2 * figures["supply"] / 4096
+    return figures["prediction_ratio"] * math.sqrt(variance) / lsb
+
+
+def check_prediction(figures):
+    expected = predicted_sigma(figures)
+    if abs(figures["predicted_lsb"] - expected) > AMPLITUDE_TOLERANCE * expected:
+        raise NoiseError(f"predicted_lsb is {figures['predicted_lsb']:.6g}, the density gives {expected:.6g}")
+
+
+def offset_found(figures):
+    """The levels are centred on the offset, so an offset at the end of its search is no centre; the
+    deck then takes no decisions."""
+    return abs(figures["offset_lsb"]) < OFFSET_RANGE * figures["offset_limit_lsb"]
+
+
+def check_levels(decisions, figures):
+    """Decision j of transient b sits at MULTIPLES[(b + j) mod 6] predicted sigmas from the offset."""
+    chunk = len(MULTIPLES)
+    if figures["chunk"] != chunk:
+        raise NoiseError(f"chunk = {figures['chunk']:g}, the levels ask for transients of {chunk}")
+    for batch in transients(decisions):
+        for slot, decision in enumerate(batch):
+            multiple = (decision.level - figures["offset_lsb"]) / figures["predicted_lsb"]
+            expected = MULTIPLES[(decision.transient + slot) % chunk]
+            if abs(multiple - expected) > LEVEL_TOLERANCE:
+                raise NoiseError(f"decision {slot} of transient {decision.transient} sits at {multiple:.4f} "
+                                 f"predicted sigmas, not {expected:g}")
 
 
 def measure(folder):
     folder = Path(folder)
     figures = read_figures(folder / LOG)
     check_amplitudes(figures)
-    check_offset(figures)
+    check_prediction(figures)
     decisions = read_decisions(folder / DECISIONS)
+    if not offset_found(figures):
+        if figures["stopped_early"] != 1 or decisions:
+            raise NoiseError(f"offset of {figures['offset_lsb']:.3g} LSB is at the end of the search, "
+                             f"+-{figures['offset_limit_lsb']:.3g} LSB, and the run did not stop there")
+        return Result(Fit(NO_TRANSITION_LSB, figures["offset_lsb"], "none"), None, None, 0, 0, 0, True)
+    if not decisions:
+        raise NoiseError(f"{DECISIONS} holds no decisions")
+
+    check_levels(decisions, figures)
     stopped = check_count(decisions, figures)
     groups = levels(decisions)
     batches = transients(decisions)
     unresolved = sum(1 for decision in decisions if not decision.resolved)
     if stopped:
-        span = groups[-1].input_lsb - groups[0].input_lsb
         middle = (groups[-1].input_lsb + groups[0].input_lsb) / 2
-        return Result(Fit(span, middle, False), None, None, unresolved, len(groups), len(batches), True)
+        return Result(Fit(NO_TRANSITION_LSB, middle, "none"), None, None, unresolved, len(groups), len(batches), True)
 
     result = fit(groups)
-    if not result.transition:
+    if result.kind != "fit":
         return Result(result, None, None, unresolved, len(groups), len(batches), False)
     batch_levels = [levels(batch) for batch in batches]
     return Result(result, batch_error(batch_levels, result.sigma_lsb, result.mean_lsb),
@@ -421,10 +532,16 @@ def main(argv=None):
     print(f"unresolved = {result.unresolved}")
     print(f"levels = {result.levels}")
     print(f"transients = {result.transients}")
-    if result.stopped_early:
-        print("note: the run stopped early, its last decisions missed the window; sigma is the span of the levels")
-    elif not result.fit.transition:
-        print("note: no rising transition across the levels; sigma is their span")
+    if result.stopped_early and result.levels == 0:
+        print(f"note: the offset search found no balance and the run stopped before its decisions; "
+              f"sigma is the fixed {NO_TRANSITION_LSB:g} LSB")
+    elif result.stopped_early:
+        print(f"note: the run stopped early, its last decisions missed the window; sigma is the fixed "
+              f"{NO_TRANSITION_LSB:g} LSB")
+    elif result.fit.kind == "none":
+        print(f"note: no rising transition across the levels; sigma is the fixed {NO_TRANSITION_LSB:g} LSB")
+    elif result.fit.kind == "bound":
+        print("note: the curve has no finite fit; sigma is its upper 95 % bound")
     return 0
 
 
