@@ -73,7 +73,7 @@ build/crossings/%.txt: views FORCE
 FORCE:
 
 # Full form of the noise bench, 2016 decisions at each corner, outside CI; each corner is a target
-# of its own for make -j. About 38 minutes a corner (make -j3 noise on 98d2a84).
+# of its own for make -j. About 37 minutes a corner (make -j3 noise on d7eaee5).
 NOISE_CORNERS = tt slow_hot fast_cold
 
 noise: $(foreach corner,$(NOISE_CORNERS),build/noise/$(corner).txt)

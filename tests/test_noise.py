@@ -355,6 +355,14 @@ def test_prediction_off_the_density(tmp_path, inside, outside):
         noise.measure(write_run(tmp_path / "outside", log=figure("predicted_lsb", outside), lines=lines))
 
 
+def test_prediction_needs_a_bandwidth_above_the_cds_frequency(tmp_path):
+    # the bandwidth is I / (4 C Vto), I / 0.9283 pF V: 100 nA gives 107.7 kHz, 90 nA 96.9 kHz
+    figures = noise.read_figures(write_run(tmp_path) / "run.log")
+    assert noise.predicted_sigma(dict(figures, pair_current=100e-9)) > 0
+    with pytest.raises(NoiseError, match="below the CDS frequency"):
+        noise.predicted_sigma(dict(figures, pair_current=90e-9))
+
+
 def test_prediction_needs_a_current(tmp_path):
     with pytest.raises(NoiseError, match="pair_current"):
         noise.measure(write_run(tmp_path, log=figure("pair_current", "-0.000792661")))

@@ -241,13 +241,11 @@ def _separated(groups):
 # BOUND OF A STEP
 
 def _binomial_likelihood(groups, sigma, mean):
-    total = 0.0
-    for group in groups:
-        z = (group.input_lsb - mean) / sigma
-        total += (math.lgamma(group.decisions + 1) - math.lgamma(group.high + 1)
-                  - math.lgamma(group.decisions - group.high + 1)
-                  + group.high * _log_phi(z) + (group.decisions - group.high) * _log_phi(-z))
-    return total
+    """The probit log-likelihood with the binomial coefficients, so that it is the chance of the
+    counts seen."""
+    coefficients = sum(math.lgamma(group.decisions + 1) - math.lgamma(group.high + 1)
+                       - math.lgamma(group.decisions - group.high + 1) for group in groups)
+    return coefficients + _likelihood(groups, -mean / sigma, 1 / sigma)
 
 
 def _saturated(groups):

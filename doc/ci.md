@@ -2,6 +2,52 @@
 
 CI runs `.ci/run` on a machine with two cores and must end within 60 minutes. This table holds the measured time of each step, so that a new bench can be costed before it is written (first review, R8). We add a row when a cell or bench joins CI.
 
+## With the short form placed by its predicted sigma
+
+Run: `taskset -c 0,1 bash .ci/run` on a clean clone with an empty HOME of d7eaee5, the first with the noise bench's six placed levels in transients of six, 252 decisions at tt and fast_cold and 378 at slow_hot, and starved_tail stopping early at every corner. Our own `make noise` and `signoff sim` runs used cores 2 to 7 throughout. It ended SIGNOFF OPEN, exit 0. The times come from the run folders, from the deck's start to the end of its post script.
+
+| step | d7eaee5 |
+|---|---|
+| CI in all | 17 min 57 s |
+| install, build and pytest (`make test`) | 86 s, pytest 72 s of it, 636 tests |
+| signoff drc | 12 s |
+| signoff lvs and pex | 2 s each |
+| noise row, tt, 252 decisions | 296 s |
+| noise row, slow_hot, 378 decisions | 434 s |
+| noise row, fast_cold, 252 decisions | 284 s |
+| offset bench, four runs | 371 CPU-s, 85 to 103 s each |
+| linearity, 30 samples at tt and the two extremes | 221 CPU-s |
+| signoff spec in all | 830 s |
+| starved_tail, tt, no balance in the offset search | 40 s |
+| starved_tail, slow_hot, no balance in the offset search | 40 s |
+| starved_tail, fast_cold, stopped after 12 decisions | 29 s |
+| undersized_msb, build and 30 samples at tt | 159 s, 310 CPU-s of runs |
+| signoff faults in all | 160 s |
+| noise row and starved_tail, both cores | 1123 CPU-s, 9.4 min |
+
+The noise row takes 1014 CPU-seconds for 882 decisions, about 1.1 s a decision with the offset search and `.noise` included, and starved_tail 109 CPU-seconds where it took 637 to 691 before, since each of its runs now stops in the offset search or after two transients. Together they take 9.4 minutes of both cores against the 14 that the repair allows.
+
+### Budget
+
+The plan's CI time table gives the blocks still to come their share of the 60 minutes. We keep 15 % of the whole for the spread between runs, so the steps may take 52 minutes. The measured steps count at today's figures, the others at the top of the plan's range, with the logic and conversion benches of issues 11 and 12 costed from the plan's 30 to 45 s a conversion.
+
+| step | minutes on two cores | from |
+|---|---|---|
+| install, build and pytest | 1.4 | CI of d7eaee5 |
+| DRC, LVS, PEX and LEF, comparator and cdac | 0.3 | CI of d7eaee5 |
+| the same for sar_logic, adc and cdc | 1.7 | plan, 2 minutes for five cells |
+| noise row and starved_tail | 9.4 | CI of d7eaee5 |
+| offset bench, four runs | 3.1 | CI of d7eaee5 |
+| linearity, 30 samples and the extremes, and undersized_msb | 4.4 | CI of d7eaee5 |
+| sar_logic's logic bench at three corners, six codes and the time-out case | 2 | estimate, about 20 logic runs of a few seconds |
+| adc's conversion bench at three corners, three inputs | 3.5 | 9 conversions at up to 45 s |
+| carry, the two codes either side of each of the 7 thermometer carries at three corners | 16 | plan |
+| frame, energy and sleep at three corners | 4 | plan |
+| steps in all | 45.8 | |
+| with 15 % kept for the spread | 52.7 | against 60 |
+
+The remaining margin, about 7 minutes, is what a second common mode for the carry bench could take. The one extracted conversion of the adc that issue 12 times at slow_hot will replace the plan's 30 to 45 s a conversion in the last four rows.
+
 ## With the pair in wide fingers
 
 Runs: `taskset -c 0,1 bash .ci/run` on clean clones with an empty HOME of 98d2a84, the first with the pair in 18 fingers, the latch drive in one, the offset bench at one window a decision and the slow-cold rows at -40 C alone, of 99f81ed, which adds two tests, and of 6820534, which changes only notes. During the first run our own `signoff sim` runs and `make crossings` used cores 2 to 7, and during the second `make noise` used cores 2 to 4. The third had the machine to itself. All three ended SIGNOFF OPEN, exit 0. The times of the runs come from their folders, from the deck's start to the end of its post script, or to the end of its log where there is none.
@@ -99,12 +145,3 @@ In b819b95 the offset bench takes half as long again a corner, since the extract
 The noise bench took half as long on the channel in mirror order as on the greedy one, with the same deck and decision count. We have not found why. The greedy channel kicked QP and QN apart by up to 130 mV as CLK rose, which may have cost ngspice shorter steps at every decision.
 
 The Magic extraction of the cdac cell, 270 element MIMs, 4 attenuation MIMs and 60 transistors, takes about 2 s within the lvs and pex checks. The pytest total includes `tests/test_cdac.py` and `tests/test_octet.py`, which run two Magic extractions of cdac (signoff's and one of our own) and one ngspice transient of the extracted cdac, and `tests/test_symmetry.py`, which runs signoff's extraction of the comparator.
-
-## Still to come
-
-These benches are not written yet. The estimates are the plan's, and each turns into a measured row when its bench joins CI.
-
-| step | estimate |
-|---|---|
-| carry, the two codes either side of each thermometer carry, 42 conversions at three corners | 11 to 16 min on two cores |
-| frame, energy and sleep at three corners | 4 min |

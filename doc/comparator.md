@@ -166,10 +166,19 @@ Its thermal noise is the larger effect. 4 kT R on each input gives 1.6e-18 V^2/H
 
 `benches/noise.sp` measures the noise row on the extracted comparator at the lowest 4x common mode. signoff runs it as the bench `noise`, so the specification's noise row judges it at tt, slow_hot and fast_cold, and `mobile_bridge/measure/noise.py` turns each run into `noise.input_lsb`.
 
-1. `.noise` at the integration operating point. Resistors hold DP and DN at 0.195 V, half the take-over level, and the tail gate at VSS, with CLK high. The output is the difference of the two currents into DP and DN, so the input-referred density is that of the differential input. It is fitted as white + K / f through 100 kHz and 100 MHz.
-2. A noiseless bisection of 12 decisions over +-20 mV finds the offset to under 0.02 LSB, half the level spacing, with CLK high for two windows so that a slow comparator still decides.
-3. The decisions, 18 ns of evaluation and 6 ns of reset each, over 21 levels 0.04 LSB apart and centred on the offset, in transients of 63 with the step capped at 24 ps (Where ngspice stops). Decision k of a transient takes level k mod 21, so a slow drift falls on every level alike. Each input carries an independent trnoise source with half the density, sampled every 0.5 ns, with ngspice's 1/f generator for the K / f part.
-4. Each decision is read at the end of its window. One that has not raised READY by then counts as wrong, that is high for a negative input and low for the rest. The post script fits P(high) = Phi((x - mean) / sigma) by maximum likelihood and prints sigma in LSB of 2 VDD / 4096. A curve with no rising transition gives the span of the levels, 0.8 LSB.
+1. `.noise` at the integration operating point. Resistors hold DP and DN at 0.195 V, half the take-over level, and the tail gate at VSS, with CLK high. The output is the difference of the two currents into DP and DN, so the input-referred density is that of the differential input. It is fitted as white + K / f through 100 kHz and 100 MHz. The sum of the two currents is the pair current.
+2. A predicted sigma from the density and the pair current (Predicted sigma).
+3. A noiseless bisection of 12 decisions over +-20 mV finds the offset to under 0.02 LSB, with CLK high for two windows so that a slow comparator still decides. A comparator that decides nothing in that time ends at the top of the search, and the run stops there.
+4. The decisions, 18 ns of evaluation and 6 ns of reset each, at six levels 0.8, 1.2 and 1.6 predicted sigmas either side of the offset, one decision at each level in a transient of six, with the step capped at 24 ps (Where ngspice stops). Transient b takes the levels in the order +1.6, -0.8, +1.2, -1.6, +0.8, -1.2 from place b mod 6 on, so that each level comes first in one transient of six. Each input carries an independent trnoise source with half the density, sampled every 0.5 ns, with ngspice's 1/f generator for the K / f part.
+5. Each decision is read at the end of its window. One that has not raised READY by then counts as wrong, that is high for a negative input and low for the rest. The post script fits P(high) = Phi((x - mean) / sigma) by maximum likelihood and prints sigma in LSB of 2 VDD / 4096.
+
+The post script prints one of three kinds of figure.
+
+| curve | figure printed |
+|---|---|
+| both answers at some level, or wrong answers at two levels or more | the fitted sigma, with its batch-means and binomial errors |
+| a clean step, or a step through one level with both answers there | the upper 95 % bound of sigma, with no errors |
+| no rising transition, all one answer or falling, and every run that stopped early | 1 LSB, past the row's 0.3 LSB, wherever the levels sit |
 
 The resolve times and energies come from the offset bench below, which runs both common modes and both loads without noise, so they add no noise runs.
 
@@ -177,15 +186,33 @@ The resolve times and energies come from the offset bench below, which runs both
 
 | form | where | decisions | transients | run by |
 |---|---|---|---|---|
-| short | slow_hot | 378 | 6 | `signoff run signoff/cdc.toml`, CI |
-| short | tt, fast_cold | 126 | 2 | `signoff run signoff/cdc.toml`, CI |
-| full | every corner | 2016 | 32 | `make noise`, with `signoff/noise.toml` |
+| short | slow_hot | 378 | 63 | `signoff run signoff/cdc.toml`, CI |
+| short | tt, fast_cold | 252 | 42 | `signoff run signoff/cdc.toml`, CI |
+| full | every corner | 2016 | 336 | `make noise`, with `signoff/noise.toml` |
 
-The deck reads its corner's temperature from a behavioural source at the operating point and takes the long count above 100 C. The full form sets `noise_decisions` in `.spiceinit`. The short form puts its decisions where the margin is least, at slow_hot, the corner the noise is sized for.
+The deck reads its corner's temperature from a behavioural source at the operating point and takes the long count above 100 C, where the noise is sized and the margin to the row is least. The full form sets `noise_decisions` in `.spiceinit`.
 
-The levels sit where the probit fit learns most. From the fit's expected information, 21 levels 0.04 LSB apart give an error of sigma within 8 % of the best equal spacing for sigmas of 0.13 to 0.25 LSB, and 18 % over at the row's 0.3 LSB. At 0.1 LSB apart, as before, the error a decision was 1.5 to 1.6 times larger, so 378 decisions now carry about the error that 870 to 920 did on the old levels, and 126 the error of 300 (`test_short_form_matches_the_planned_error`). The span of 0.8 LSB stays past the row, so a curve that loses its transition fails.
+### Predicted sigma
 
-A run ends early once 42 decisions in a row, two passes over the levels, have missed the window. The deck checks this at the end of each transient, so a comparator that never resolves costs one transient of 63 decisions. The post script then gives the span of the levels as sigma, and it refuses a run that stopped with fewer misses in a row or went on past them.
+The levels follow a prediction, so that they sit where the fit learns most whatever the corner. The deck takes the integration time as the time in which half the pair current lifts the integration capacitance to take-over, T = 2 C Vto / I, with the sizing's 493.8 fF and 0.47 V. The prediction is the white density over 2T, with the 1/f part K ln(1 / (2 T fcds)) from the CDS frequency of 100 kHz up to the integration's bandwidth, times the ratio of the bench to that hand figure. The post script computes it again from the printed figures and fails a run whose levels or prediction disagree.
+
+The ratio, 0.80, is the full form of 98d2a84 at slow_hot over the hand figure of the same drawing. The densities and currents are those of the deck's `.noise` run on the extracted cell (a copy of the deck cut after its density section, this session's tree of 9e2e08c).
+
+| corner | white density | K | pair current | T | hand figure | full form, 98d2a84 | bench over hand | prediction over the full form of d7eaee5 |
+|---|---|---|---|---|---|---|---|---|
+| tt | 6.22e-18 V^2/Hz | 5.47e-11 V^2 | 793 uA | 0.586 ns | 0.1300 LSB | 0.1063 LSB | 0.82 | 1.10 |
+| slow_hot | 1.40e-17 V^2/Hz | 8.11e-11 V^2 | 467 uA | 0.994 ns | 0.1670 LSB | 0.1344 LSB | 0.80 | 1.02, against both runs pooled |
+| fast_cold | 3.23e-18 V^2/Hz | 3.96e-11 V^2 | 1286 uA | 0.361 ns | 0.1079 LSB | 0.0761 LSB | 0.71 | 1.28 |
+
+The prediction thus lands within 0.98 to 1.14 of the full form of 98d2a84, and within 1.02 to 1.28 of that of d7eaee5, whose transients of six read lower at tt and fast_cold (`doc/datasheet.md`). The hand figure runs high, since DP starts rising only about 0.7 ns after CLK and take-over comes 2.09 ns after it at slow_hot (Hand checks). The K ln term is 8 to 9 % of the predicted variance.
+
+### Curves with no finite fit
+
+Placed levels change what a curve without a fit can print (design review P10 and P11). A curve with no rising transition, and a run that stopped early, print a fixed 1 LSB, so that a dead comparator fails the row wherever its prediction put the levels. A clean step, or a step through one level with both answers there and clean levels either side, has no finite maximum-likelihood fit, since the likelihood grows as sigma falls. Such a curve prints its upper 95 % bound, the sigma at which the decisions, at their best mean, are a twentieth as likely as they can be at all. For a clean step that is the sigma at which a step as clean comes with a 5 % chance, the binomial 95 % bound. For levels at +-0.1 LSB with ten decisions each it is 0.1 / Phi^-1(0.05^(1/20)) = 0.0922 LSB (`test_clean_step_gives_its_binomial_bound`). With the prediction twice the truth and 42 decisions a level, a clean step gives 0.087 of a true 0.1 LSB (`test_clean_step_at_twice_the_truth`).
+
+### Early stop
+
+A run ends after the transient in which 12 decisions in a row, two passes over the levels, have missed the window, and before its decisions when the offset search ends at either end of its range. The post script refuses a run that stopped with fewer misses in a row, went on past them, or stopped the search without an offset at its end. The starved_tail fault starves the tail until no decision resolves in the window at any corner (`tests/faults/starved_tail.patch`). In the CI of d7eaee5 its runs took 40 s at tt and slow_hot, where the search found no balance, and 29 s at fast_cold, where the run stopped after 12 decisions.
 
 ### Errors
 
@@ -196,11 +223,44 @@ The post script prints two errors of sigma beside it.
 | `input_error_lsb` | batch-means error: the spread of each transient's share of the fit's score, taken through the fit's information to sigma |
 | `fit_error_lsb` | binomial error of the fit over all decisions, from the expected information at the fitted mean and sigma |
 
-The design review found five slow_hot runs of 2000 decisions, at the old levels and steps, spread 1.9 times the binomial error (P8). In the full form at 24 ps the two errors lie within 16 % of each other (doc/datasheet.md). Each transient draws its noise afresh, 1/f included, so transients are independent batches, and their spread holds what the binomial error leaves out. A transient of 63 decisions is too short for a fit of its own, and at tt one in the full form gave a step through one level with no finite fit. The score of each transient at the fit over all of them needs no fit of its own, and for batches large enough to fit it gives the spread of their sigmas over the square root of their count. `test_batch_means_error_by_hand` holds it to that hand case. With two transients at tt and fast_cold the error has one degree of freedom, and the datasheet gives both errors.
+Each transient draws its noise afresh, so transients are independent batches, and their spread holds what the binomial error leaves out. An offset that a transient draws moves its score for sigma only at second order, since the levels lie symmetric about the mean. With two transients that left the error blind, and it printed 0.0000 LSB (History). With 42 to 63 transients the second-order part is sampled. In the model below, with a third of the variance drawn once a transient, the median printed error lies within 15 % of the spread of the runs' sigmas (`test_batch_means_error_sees_the_offsets`). `test_batch_means_error_by_hand` holds the error to a hand case.
+
+### Model of the short form
+
+`mobile_bridge/measure/noise_model.py` draws synthetic short forms with the deck's levels, order and counts and reads them with the post script's fit. Each transient draws an offset holding 8.5 % of the variance, the share that ngspice's 1/f generator gives a transient of six at these corners (Low frequency), and each decision its own white part. Run: `python -m mobile_bridge.measure.noise_model 0.3 N RATIOS` on d7eaee5, 2000 runs with seed 26. The model scales with sigma, so the shares hold at any true sigma for the same ratio of prediction to truth.
+
+| prediction over truth | within 20 %, 252 decisions | within 20 %, 378 decisions |
+|---|---|---|
+| 0.5 | 86.8 % | 92.4 % |
+| 0.65 | 92.7 % | 96.9 % |
+| 0.85 | 96.1 % | 98.9 % |
+| 1.0 | 97.1 % | 99.5 % |
+| 1.15 | 97.6 % | 99.8 % |
+| 1.5 | 96.5 % | 99.2 % |
+| 2.0 | 92.7 % | 96.9 % |
+
+With the prediction right the median reads 1.3 % low. At 180 decisions the share falls to 94.1 %, just past the bound, and at 126 it is 88.5 % (`test_short_form_reads_within_a_fifth`). The bench's predictions lie within 1.02 to 1.28 of today's full form, so tt and fast_cold at 252 decisions and slow_hot at 378 read within 20 % in 96.5 to 99.5 % of runs by the model. The model holds no run-to-run spread beyond what each run draws, which the runs at slow_hot show (`doc/datasheet.md`, Noise).
+
+### Low frequency
+
+The short form of the earlier bench read transients that each carried an offset of their own (History). A run with the 1/f part off settles where it comes from. Run: `signoff sim` at tt of copies of the earlier deck with `flicker_scale` at 0, and with transients of 21, 63 and 126 decisions, 1008 decisions each on the tree of 9e2e08c, side by side. Each transient's own mean is fitted at the run's sigma, and the spread of those means over what their binomial error allows is the offset a transient carries.
+
+| transient | 1/f part | sigma | transients | spread of their means | binomial | offset a transient |
+|---|---|---|---|---|---|---|
+| 63 decisions, 1.5 us | off | 0.0825 LSB | 16 | 0.0246 LSB | 0.0247 LSB | none |
+| 21 decisions, 0.5 us | on | 0.0885 LSB | 48 | 0.0509 LSB | 0.0443 LSB | 0.025 LSB |
+| 63 decisions, 1.5 us | on | 0.0945 LSB | 16 | 0.0442 LSB | 0.0264 LSB | 0.035 LSB |
+| 126 decisions, 3 us | on | 0.0927 LSB | 8 | 0.0361 LSB | 0.0185 LSB | 0.031 LSB |
+
+With the 1/f part off the transients carry no offset. The offset is therefore ngspice's 1/f generator, which gives each transient a constant part as large as the 1/f variance within it. With the 1/f part alone on one source of K = 1 V^2 (a deck of 0.5 ns samples, transients of 150 ns, 1.5 us and 3 us, 600, 300 and 200 of them), the transients' means spread 5.7 K, 8.2 K and 9.4 K in variance, and the samples about their transient's mean 5.4 K, 7.6 K and 8.2 K, close to K ln(T / 0.5 ns). At tt K is 1.6e-4 LSB^2, so a 1.5 us transient carries about 0.036 LSB rms, as measured. The earlier estimate from five runs, 0.053 LSB, held fewer transients.
+
+CDS passes the band from about 100 kHz up. A transient of six, 150 ns, holds no 1/f below about 6.7 MHz, so by itself it would miss K ln 67 = 4.2 K (design review P14). The generator's constant part, 5.7 to 6.3 K in two runs of 600 such transients, holds more than that, so the bench keeps the low frequencies through the transient length and adds no shift of its own. It holds about 2 K more than CDS sees, about 3 % of sigma squared at the three corners, so the bench reads about 1.5 % high from it. `test_transients_of_six_hold_the_cds_band` runs the generator alone each time and fails if the constant part falls below K ln 67 or rises past 9 K.
+
+The full forms of d7eaee5 read 0.0948 and 0.0676 LSB at tt and fast_cold, against 0.1063 and 0.0761 LSB in transients of 63 on 98d2a84. A transient of 63 holds about 2 K more of the generator's constant part and the 1/f from 660 kHz up, a few per cent of sigma squared, which does not make up the difference. The study's runs of the earlier deck at tt gave 0.0885 to 0.0945 LSB, so the earlier full form at tt was itself a high run.
 
 ### Amplitudes
 
-The amplitudes follow from the density by two formulas. Linear interpolation of independent samples of rms A every dt gives a one-sided density of 2 A^2 dt, and ngspice's 1/f generator gives A^2 / (pi f). The post script checks the deck's amplitudes against them on every run. `test_trnoise_carries_the_density` in tests/test_noise.py drives the formulas through ngspice and averages the sources over 20 ns windows. The white and 1/f variances come out within its tolerances of 12 % and 15 % of the hand values.
+The amplitudes follow from the density by two formulas. Linear interpolation of independent samples of rms A every dt gives a one-sided density of 2 A^2 dt, and ngspice's 1/f generator gives A^2 / (pi f). The post script checks the deck's amplitudes against them on every run. `test_trnoise_carries_the_density` in tests/test_noise.py drives the formulas through ngspice and averages the sources over 20 ns windows. The white and 1/f variances come out within its tolerances of 12 % and 15 % of the hand values. The 1/f density was also read from periodograms of 40 transients of 8.192 us, where f S(f) lay within 8 % of 1 / pi from 1 to 200 MHz.
 
 The inputs come from ideal sources, so coupling onto an input does not move the balance, and the offset bench below puts them on the DAC's top plates instead. The bench centres its levels on the offset it finds, so an offset does not enter the noise figure.
 
@@ -211,13 +271,23 @@ The bench has these limits, and `signoff/pending` lists each.
 - The latch's own noise. The trnoise sources model the preamplifier at its integration operating point. The sizing's latch term, 33.7 uV at slow_hot for five units, added in quadrature to the bench's figure, gives the total in the datasheet.
 - The linear interpolation between noise samples removes about 0.47 dt / T of the white variance that an integration of length T sees. At slow_hot take-over comes about 2.1 ns after CLK, so it removes about 11 % of the variance.
 - ngspice fills the pool that trnoise draws from when it starts, from its own seed, before `.spiceinit` or the deck can set `rndseed`. Two runs of the bench therefore differ. The count, levels and order of the decisions are fixed.
-- A transient spans 1.5 us, half of the 3 us that the plan's budget gives a CDS measurement, and its 1/f noise starts afresh. The bench holds none below about 660 kHz. CDS passes the band from about 100 kHz up, and the part between 100 and 660 kHz, K ln 6.6, is 3.4 % of sigma squared at slow_hot.
-- The short form's 126 decisions at tt and fast_cold read 6 to 7 % low on average and spread 0.012 to 0.014 LSB rms (doc/datasheet.md).
-- At fast_cold the cap is 1.7 regeneration time constants, short of the trapezoidal rule's pole at two (Where ngspice stops).
+- The low frequencies rest on the constant part that ngspice's generator gives each transient, which the test above holds between K ln 67 and 9 K.
+- At fast_cold the cap is about three regeneration time constants, past the trapezoidal rule's pole at two (Where ngspice stops).
+- At slow_hot separate runs spread about 1.5 times their batch-means error, and two full forms differ by 2.6 times their errors combined. At tt 20 runs spread as their errors allow. With the 1/f part off the excess at slow_hot is smaller, 1.3 times. Each generator, tried alone over many runs, shows no variance, correlation or drift that differs from run to run, and we have not found the cause (`doc/datasheet.md`, Noise).
+
+### History
+
+Until d7eaee5 the bench spread its decisions over 21 levels 0.04 LSB apart about the offset, in transients of 63, three passes over the levels, 1.5 us each. CI took 378 decisions at slow_hot and 126, two transients, at tt and fast_cold, and a curve with no transition printed the levels' span, 0.8 LSB. A run stopped after 42 missed decisions in a row, and starved_tail, a twentieth of the tail's width, stopped early only at slow_hot. Its runs at tt and fast_cold resolved in time and read 0.055 to 0.089 LSB, which passed the row, and the noise row with the fault took 11.7 to 12.4 minutes of both cores (`doc/ci.md`).
+
+That short form could read a comparator three times quieter than it was. Six CI runs with the pair in 56 fingers gave 0.052, 0.090, 0.086, 0.085, 0.078 and 0.036 LSB at tt, 0.133, 0.122, 0.128, 0.115, 0.120 and 0.122 LSB at slow_hot and 0.049, 0.082, 0.112, 0.077, 0.058 and 0.056 LSB at fast_cold (CI of 0b560b8 and 12bba24, the noise row of the CI of 16d308c, and CI of 0eb9ed1, 7336dfd and a0214ba), against a full form of 0.0992, 0.1324 and 0.0723 LSB (`make noise` on c81d7d1). The 0.036 LSB of a0214ba came from two transients that each turned within one level spacing, 0.07 LSB apart, with a batch-means error of 0.0000 LSB against a binomial one of 0.0104 LSB. Five more runs at tt (`signoff sim` on 421900d) gave 0.075 to 0.135 LSB, and fitted alone their ten transients turned at points that spread 0.059 LSB rms where 63 decisions allow 0.025. On the pair in 18 fingers the full form gave 0.1063, 0.1344 and 0.0761 LSB (`make noise` on 98d2a84), and three CI runs 0.0809, 0.0976 and 0.0823 LSB at tt and 0.0729, 0.0684 and 0.0359 LSB at fast_cold (CI of 98d2a84, 99f81ed and 6820534). The CI of 4b3b3de and 9e2e08c gave 0.1031 and 0.0871 LSB at tt, 0.1274 and 0.1316 LSB at slow_hot, and 0.0773 and 0.0569 LSB at fast_cold. The per-transient offset was later traced to ngspice's 1/f generator (Low frequency), and two transients pooled it with one degree of freedom.
+
+With the pair in 56 fingers the full form's batch-means error was 0.84 to 1.00 times the binomial one. Cut into pairs of transients the full form gave 0.092 LSB on average at tt, 0.014 LSB rms about it, and 0.068 LSB at fast_cold, 0.012 LSB rms about it, 6 to 7 % low. Before the step cap was chosen, with the tail of 104 uA on 845d785, the bench gave 0.175 LSB at slow_hot over 2000 decisions in CI and 0.110 LSB at fast_cold by hand, and on b819b95 at a 100 ps cap 0.133 and 0.168 LSB at slow_hot. The figures at fast_cold and tt of those caps are not to be trusted (Where ngspice stops).
 
 ## Noise equation check
 
 `mobile-bridge check SPEC` runs the noise bench on the schematic at slow_hot with the 1/f part turned off, at the sized integration capacitance and at half of it, and compares the sigma with the sizing's preamplifier equation. It fails when the bench gives more than 10 % over the equation at either capacitance, or when sigma does not grow as the square root of the capacitance ratio within 15 %.
+
+The check sets the deck's integration capacitance for each point, so that the levels follow the prediction at half the capacitance too. The datasheet gives the run of d7eaee5. On 4b3b3de, with the earlier levels, the bench gave 60.5 and 87.0 uV, ratios of 0.61 and 0.62 and a rise of 1.44 times. On 0b560b8, with the pair in 56 fingers, it gave 64.5 and 82.0 uV, a rise of 1.27 times, which we took then for the capacitance of the drive gates and pair drains on DP and DN that does not halve with the MIM. Runs of 378 decisions spread too much to tell these rises apart. On 131ca7b, with 603 fF a side and the uncapped bench, the ratios were 0.77 and 0.70.
 
 ## Where ngspice stops
 
@@ -250,7 +320,7 @@ At 100 ps every decision at fast_cold comes out inverted, and at tt the resolve 
 
 The deck runs at 24 ps. At 25 ps ngspice stopped it at tt in the offset search with a timestep of 3e-23 s at 1.1625 ns, the end of the first level edge, which lies four cap lengths after its start. At 24 ps the edges do not fall on a whole number of steps. In the table 24 ps decides as 25 ps and 12 ps do, with resolve times within 0.15 % of those at 25 ps. The offset bench keeps the 25 ps that its own halving chose (Offset bench, Step cap), since its runs have not stopped.
 
-At 24 ps no noisy run has stopped, in 25 runs of the bench on the extracted comparator from the choice of the cap to the CI run of 12bba24: 9 runs at slow_hot with 3339 decisions in all, 8 at tt and 8 at fast_cold with 2898 decisions each, among them the full form, two CI runs of the short form with the fault, and `signoff sim` runs on the trees of c81d7d1 and 0b560b8. The noiseless runs of this section, and two runs of 378 decisions on the schematic by `mobile-bridge check`, did not stop either. The CI runs of 0eb9ed1 and 7336dfd added 12 runs, the noise row and starved_tail at each corner, and none of them stopped.
+At 24 ps no noisy run has stopped, in 25 runs of the bench on the extracted comparator from the choice of the cap to the CI run of 12bba24: 9 runs at slow_hot with 3339 decisions in all, 8 at tt and 8 at fast_cold with 2898 decisions each, among them the full form, two CI runs of the short form with the fault, and `signoff sim` runs on the trees of c81d7d1 and 0b560b8. The noiseless runs of this section, and two runs of 378 decisions on the schematic by `mobile-bridge check`, did not stop either. The CI runs of 0eb9ed1 and 7336dfd added 12 runs, the noise row and starved_tail at each corner, and none of them stopped. With transients of six on d7eaee5, 48 runs of `signoff sim` and `make noise`, 22,176 decisions on the extracted comparator, and the noise row of its CI did not stop either.
 
 ### Halving on the wider fingers
 

@@ -51,25 +51,48 @@ The comparator of the SAR converter, after "Low Power Versatile All-Dynamic Sens
 
 The noise is the probit sigma of the decisions within the 18 ns window on the extracted comparator at the lowest 4x common mode, in LSB of 2 VDD / 4096, with the inputs from ideal sources (`doc/comparator.md`, Noise bench). Each figure has its batch-means error across transients beside it, and the binomial error of the fit after it.
 
-| corner | full form, 2016 decisions | CI, short form | fitted mean, full form | noiseless offset |
+| corner | full form, 2016 decisions | CI, short form | predicted | fitted mean, full form | noiseless offset |
+|---|---|---|---|---|---|
+| tt | 0.0948 +- 0.0030 (0.0030) LSB | 0.0899 +- 0.0081 (0.0081) LSB, 252 decisions | 0.1040 LSB | -0.140 LSB | -0.142 LSB |
+| slow_hot | 0.1381 +- 0.0043 (0.0045) LSB, and 0.1231 +- 0.0037 LSB in a second run | 0.1330 +- 0.0093 (0.0098) LSB, 378 decisions | 0.1335 LSB | -0.174 LSB | -0.176 LSB |
+| fast_cold | 0.0676 +- 0.0021 (0.0021) LSB | 0.0713 +- 0.0059 (0.0062) LSB, 252 decisions | 0.0864 LSB | -0.148 LSB | -0.144 LSB |
+
+Runs. Full form: `make noise` on d7eaee5, 336 transients of six decisions at each corner, 36 to 37 minutes a corner, and a second `signoff sim signoff/noise.toml noise --corner slow_hot` on the same tree. CI: `bash .ci/run` of d7eaee5 on two cores (`doc/ci.md`). The predicted sigma, from which the deck places its levels, and the noiseless offset are the bench's own. The two full forms at slow_hot differ by 2.6 times their errors combined, and pooled they give 0.1306 +- 0.0028 LSB.
+
+The bench keeps the low-frequency noise that CDS passes through the length of its transients, by the constant part that ngspice's 1/f generator gives each transient, and adds no shift of its own (`doc/comparator.md`, Low frequency).
+
+Short form outside CI. Run: `signoff sim signoff/cdc.toml noise --corner NAME` on d7eaee5, 20 runs at tt and 10 at slow_hot, up to eight side by side. The ratios are to the full form of `make noise`.
+
+| run | tt | ratio to the full form | slow_hot | ratio to the full form |
 |---|---|---|---|---|
-| tt | 0.1063 +- 0.0051 (0.0045) LSB | 0.0809 +- 0.0004 (0.0156) LSB, 126 decisions | -0.146 LSB | -0.142 LSB |
-| slow_hot | 0.1344 +- 0.0056 (0.0051) LSB | 0.1171 +- 0.0108 (0.0109) LSB, 378 decisions | -0.166 LSB | -0.176 LSB |
-| fast_cold | 0.0761 +- 0.0042 (0.0038) LSB | 0.0729 +- 0.0034 (0.0148) LSB, 126 decisions | -0.144 LSB | -0.144 LSB |
+| 1 | 0.0919 +- 0.0087 (0.0083) | 0.97 | 0.1313 +- 0.0109 (0.0097) | 0.95 |
+| 2 | 0.1096 +- 0.0097 (0.0101) | 1.16 | 0.1052 +- 0.0074 (0.0075) | 0.76 |
+| 3 | 0.0938 +- 0.0081 (0.0083) | 0.99 | 0.1074 +- 0.0074 (0.0076) | 0.78 |
+| 4 | 0.0883 +- 0.0077 (0.0077) | 0.93 | 0.1228 +- 0.0094 (0.0089) | 0.89 |
+| 5 | 0.0906 +- 0.0075 (0.0082) | 0.96 | 0.1179 +- 0.0077 (0.0085) | 0.85 |
+| 6 | 0.0939 +- 0.0082 (0.0083) | 0.99 | 0.1271 +- 0.0092 (0.0092) | 0.92 |
+| 7 | 0.0891 +- 0.0069 (0.0078) | 0.94 | 0.1510 +- 0.0103 (0.0117) | 1.09 |
+| 8 | 0.0927 +- 0.0093 (0.0085) | 0.98 | 0.1329 +- 0.0079 (0.0099) | 0.96 |
+| 9 | 0.0905 +- 0.0079 (0.0079) | 0.95 | 0.1283 +- 0.0102 (0.0093) | 0.93 |
+| 10 | 0.0930 +- 0.0074 (0.0082) | 0.98 | 0.1204 +- 0.0084 (0.0086) | 0.87 |
+| 11 | 0.1005 +- 0.0094 (0.0090) | 1.06 |  |  |
+| 12 | 0.1034 +- 0.0110 (0.0095) | 1.09 |  |  |
+| 13 | 0.0861 +- 0.0062 (0.0076) | 0.91 |  |  |
+| 14 | 0.1038 +- 0.0080 (0.0095) | 1.09 |  |  |
+| 15 | 0.0778 +- 0.0073 (0.0068) | 0.82 |  |  |
+| 16 | 0.1020 +- 0.0087 (0.0092) | 1.08 |  |  |
+| 17 | 0.1024 +- 0.0090 (0.0092) | 1.08 |  |  |
+| 18 | 0.0931 +- 0.0062 (0.0082) | 0.98 |  |  |
+| 19 | 0.0943 +- 0.0084 (0.0083) | 0.99 |  |  |
+| 20 | 0.1018 +- 0.0108 (0.0092) | 1.07 |  |  |
 
-Runs. Full form: `make noise` on 98d2a84, with the pair in 18 fingers, 32 transients of 63 decisions at each corner, 36 to 39 minutes a corner. CI: `bash .ci/run` of 98d2a84 on two cores. The CI of 99f81ed gave 0.0976 +- 0.0196 (0.0172), 0.1370 +- 0.0098 (0.0120) and 0.0684 +- 0.0128 (0.0144) LSB, and that of 6820534 0.0823 +- 0.0133 (0.0158), 0.1244 +- 0.0065 (0.0113) and 0.0359 +- 0.0000 (0.0104) LSB. The last fast_cold figure is under half the full form's, as the short form can read (`signoff/pending`, weak:noise:short_form). The noiseless offset is the noise bench's own search.
+At tt the 20 runs give 0.0949 LSB on average, 0.0075 LSB rms about it, and all lie within 0.82 to 1.16 of the full form. Their median batch-means error, 0.0082 LSB, matches that spread. At slow_hot the 10 runs give 0.1244 LSB on average, 0.0132 LSB rms about it, against a median batch-means error of 0.0088 LSB. Two of them, 0.1052 and 0.1074 LSB, lie 24 and 22 % below the first full form, and against the pooled full forms all ten lie within 0.81 to 1.16. At slow_hot separate runs thus spread about 1.5 times what each run's errors allow, as the two full forms do, and we have not found why (`signoff/pending`, weak:noise:short_form). Fourteen runs with the 1/f part off spread 0.0103 LSB rms about 0.1141 LSB, 1.3 times their median error of 0.0082 LSB (`signoff sim` of a copy of the deck with `flicker_scale` at 0, d7eaee5).
 
-Notes. With the pair in 56 fingers, `make noise` on c81d7d1 gave 0.0992 +- 0.0043 (0.0043), 0.1324 +- 0.0044 (0.0051) and 0.0723 +- 0.0031 (0.0037) LSB at tt, slow_hot and fast_cold, with the offset search of that commit, 14 decisions over three windows, and the figures printed again by a later post script, whose batch-means error takes the spread of each transient's score where the earlier one fitted each transient alone and failed on a transient at tt with one level of both answers. The wider fingers moved the full form by 1.1, 0.3 and 0.7 times the two runs' errors combined. The CI figures of 0b560b8, with the pair in 56 fingers and the errors printed again by the same post script, were 0.0521 +- 0.0013 (0.0126), 0.1332 +- 0.0099 (0.0118) and 0.0490 +- 0.0105 (0.0122) LSB. Side by side at slow_hot, the short form gave 0.1458 +- 0.0071 LSB on 3512ebf and 0.1395 +- 0.0172 LSB on 98d2a84 (`signoff sim`, one run each). With two transients at tt and fast_cold the batch-means error has one degree of freedom, and at tt it came out ten times below the binomial one.
+The specification's noise row is 0.3 LSB rms. The bench drives the preamplifier's noise only. With the sizing's latch noise of 33.7 uV at slow_hot added in quadrature, the first full form's 0.1381 LSB becomes 0.152 LSB. The pair's gate resistance, which no bench simulates, would add about 5 % more (`doc/comparator.md`, Gate resistance). The largest figure above, 0.151 LSB in short-form run 7 at slow_hot, keeps 0.149 LSB to the row.
 
-The specification's noise row is 0.3 LSB rms. The bench drives the preamplifier's noise only. With the sizing's latch noise of 33.7 uV at slow_hot added in quadrature, 0.1344 LSB becomes 0.149 LSB. The pair's gate resistance, which no bench simulates, would add about 5 % more (`doc/comparator.md`, Gate resistance).
-
-In the full form of c81d7d1 the batch-means error is 0.84 to 1.00 times the binomial one, so the transients of 63 decisions do not spread more than their counts allow. Cut into short forms, the full form's transients give the spread that CI's figures should show. Two transients at a time give 0.092 LSB on average at tt, 0.014 LSB rms about it and 0.059 to 0.108 LSB, and 0.068 LSB at fast_cold, 0.012 LSB rms about it. Six at a time at slow_hot give 0.129 LSB, 0.011 LSB rms about it. The short forms thus read 6 to 7 % low at tt and fast_cold, as a probit fit of few decisions does, and CI's 0.052 LSB at tt lies below all 16 of the full form's pairs. Six CI runs spread more than that. They gave 0.052, 0.090, 0.086, 0.085, 0.078 and 0.036 LSB at tt, 0.133, 0.122, 0.128, 0.115, 0.120 and 0.122 LSB at slow_hot and 0.049, 0.082, 0.112, 0.077, 0.058 and 0.056 LSB at fast_cold (CI of 0b560b8 and 12bba24, the noise row of the CI of 16d308c, which we stopped after it, and CI of 0eb9ed1, 7336dfd and a0214ba), 0.022, 0.006 and 0.023 LSB rms. The lowest, 0.036 LSB at tt in the CI of a0214ba, is a third of the full form's figure. Each of its two transients turned from low to high within about one level spacing of 0.04 LSB, the first near -0.12 LSB and the second near -0.19 LSB, and its batch-means error came out at 0.0000 LSB against a binomial error of 0.0104 LSB. Five more runs of the short form at tt, by `signoff sim` on the sources of 421900d, gave 0.109, 0.087, 0.075, 0.089 and 0.135 LSB. Fitted alone, their ten transients give sigmas of 0.029 to 0.123 LSB and turn points from -0.199 to -0.015 LSB. The turn points spread 0.059 LSB rms, where 63 decisions at a sigma of 0.085 LSB would hold them to 0.025 LSB rms. Each transient therefore carries an offset of its own, about 0.053 LSB rms, most likely the low-frequency noise that it draws afresh, and the full form pools that offset into sigma. The full form's pairs of transients hold that offset as well, so it does not explain why separate runs spread more than those pairs, 0.023 LSB rms for these five. Consecutive transients of one run agree in their decisions as independent ones would, and we have not found why runs differ more than transients (`signoff/pending`, weak:noise:short_form). The largest CI figure, 0.137 LSB at slow_hot in the CI of 99f81ed, keeps 0.163 LSB to the row.
+The starved_tail fault of `signoff/cdc.toml` fails the row at every corner with the fixed 1 LSB. In the CI of d7eaee5 its offset search found no balance at tt and slow_hot, and at fast_cold its first 12 decisions all missed the window.
 
 The resolve times and energies of a decision come from the offset bench below, on the DAC's top plates.
-
-Before the step cap was chosen, with the tail of 104 uA on 845d785, the bench gave 0.175 LSB at slow_hot over 2000 decisions in CI and 0.110 LSB at fast_cold by hand, and on b819b95 at a 100 ps cap 0.133 and 0.168 LSB at slow_hot. The figures at fast_cold and tt of those caps are not to be trusted (`doc/comparator.md`, Where ngspice stops).
-
-The starved_tail fault of `signoff/cdc.toml` fails the row at slow_hot. In the CI runs of 98d2a84 and 99f81ed all 63 decisions of its first transient missed the window, the run stopped early, and the post script gave the span of the levels, 0.8 LSB. At tt and fast_cold the starved comparator resolves in time and gave 0.089 and 0.077 LSB in the first and 0.088 and 0.078 LSB in the second, which pass the row. The CI runs of 6820534 and 4b3b3de gave the same at slow_hot, and 0.063 and 0.081 LSB, then 0.055 and 0.069 LSB, at tt and fast_cold. In the CI run of 0b560b8, with the pair in 56 fingers, it behaved alike.
 
 ### Offset
 
@@ -157,11 +180,11 @@ Run: `make review` on 98d2a84, resolve deck, 0.1 LSB input. `doc/comparator.md` 
 
 ### Noise equation
 
-Run: `mobile-bridge check specs/cdc.toml --step noise` on 4b3b3de, on the schematic at slow_hot with the 1/f part off, 378 decisions a point at the 24 ps step cap, one run each.
+Run: `mobile-bridge check specs/cdc.toml --step noise` on the sources of d7eaee5, on the schematic at slow_hot with the 1/f part off, 378 decisions a point at the 24 ps step cap, with the levels placed for each capacitance, one run each.
 
 | integration capacitance a side | noise equation | bench, white only | bench over equation |
 |---|---|---|---|
-| 494 fF, as sized | 99.9 uV | 60.5 uV | 0.61 |
-| 247 fF | 141.3 uV | 87.0 uV | 0.62 |
+| 494 fF, as sized | 99.9 uV | 63.7 uV | 0.64 |
+| 247 fF | 141.3 uV | 84.0 uV | 0.59 |
 
-The bench gives 38 to 40 % less than the equation, so the sizing errs on the safe side. Halving the capacitance raises the bench's sigma 1.44 times against the 1.41 of the equation. On 0b560b8, with the pair in 56 fingers, the bench gave 64.5 and 82.0 uV, ratios of 0.65 and 0.58, a rise of only 1.27 times, which we took then for the capacitance of the drive gates and pair drains on DP and DN that does not halve with the MIM. Two runs of 378 decisions spread too much to tell whether the wider fingers changed that. On 131ca7b, with 603 fF a side and the uncapped bench, the ratios were 0.77 and 0.70.
+The bench gives 36 to 41 % less than the equation, so the sizing errs on the safe side. Halving the capacitance raises the bench's sigma 1.32 times against the 1.41 of the equation, within the check's 15 %.
