@@ -4,28 +4,28 @@ CI runs `.ci/run` on a machine with two cores and must end within 60 minutes. Th
 
 ## With the short form placed by its predicted sigma
 
-Run: `taskset -c 0,1 bash .ci/run` on a clean clone with an empty HOME of d7eaee5, the first with the noise bench's six placed levels in transients of six, 252 decisions at tt and fast_cold and 378 at slow_hot, and starved_tail stopping early at every corner. Our own `make noise` and `signoff sim` runs used cores 2 to 7 throughout. It ended SIGNOFF OPEN, exit 0. The times come from the run folders, from the deck's start to the end of its post script.
+Runs: `taskset -c 0,1 bash .ci/run` on clean clones with an empty HOME of d7eaee5, the first with the noise bench's six placed levels in transients of six, 252 decisions at tt and fast_cold and 378 at slow_hot, and starved_tail stopping early at every corner, and of 7f69d38, which adds notes and one test. During the first our own `make noise` and `signoff sim` runs used cores 2 to 7 throughout, and the second had the machine to itself. Both ended SIGNOFF OPEN, exit 0. The times come from the run folders, from the deck's start to the end of its post script.
 
-| step | d7eaee5 |
-|---|---|
-| CI in all | 17 min 57 s |
-| install, build and pytest (`make test`) | 86 s, pytest 72 s of it, 636 tests |
-| signoff drc | 12 s |
-| signoff lvs and pex | 2 s each |
-| noise row, tt, 252 decisions | 296 s |
-| noise row, slow_hot, 378 decisions | 434 s |
-| noise row, fast_cold, 252 decisions | 284 s |
-| offset bench, four runs | 371 CPU-s, 85 to 103 s each |
-| linearity, 30 samples at tt and the two extremes | 221 CPU-s |
-| signoff spec in all | 830 s |
-| starved_tail, tt, no balance in the offset search | 40 s |
-| starved_tail, slow_hot, no balance in the offset search | 40 s |
-| starved_tail, fast_cold, stopped after 12 decisions | 29 s |
-| undersized_msb, build and 30 samples at tt | 159 s, 310 CPU-s of runs |
-| signoff faults in all | 160 s |
-| noise row and starved_tail, both cores | 1123 CPU-s, 9.4 min |
+| step | d7eaee5 | 7f69d38 |
+|---|---|---|
+| CI in all | 17 min 57 s | 16 min 17 s |
+| install, build and pytest (`make test`) | 86 s, pytest 72 s of it, 636 tests | 72 s, pytest 62 s of it, 637 tests |
+| signoff drc | 12 s | 16 s |
+| signoff lvs and pex | 2 s each | 1 s each |
+| noise row, tt, 252 decisions | 296 s | 272 s |
+| noise row, slow_hot, 378 decisions | 434 s | 402 s |
+| noise row, fast_cold, 252 decisions | 284 s | 258 s |
+| offset bench, four runs | 371 CPU-s, 85 to 103 s each | 318 CPU-s, 75 to 82 s each |
+| linearity, 30 samples at tt and the two extremes | 221 CPU-s | 197 CPU-s |
+| signoff spec in all | 830 s | 742 s |
+| starved_tail, tt, no balance in the offset search | 40 s | 40 s |
+| starved_tail, slow_hot, no balance in the offset search | 40 s | 40 s |
+| starved_tail, fast_cold, stopped after 12 decisions | 29 s | 29 s |
+| undersized_msb, build and 30 samples at tt | 159 s, 310 CPU-s of runs | 162 s, 318 CPU-s of runs |
+| signoff faults in all | 160 s | 162 s |
+| noise row and starved_tail, both cores | 1123 CPU-s, 9.4 min | 1041 CPU-s, 8.7 min |
 
-The noise row takes 1014 CPU-seconds for 882 decisions, about 1.1 s a decision with the offset search and `.noise` included, and starved_tail 109 CPU-seconds where it took 637 to 691 before, since each of its runs now stops in the offset search or after two transients. Together they take 9.4 minutes of both cores against the 14 that the repair allows.
+The noise row takes 932 to 1014 CPU-seconds for 882 decisions, about 1.1 s a decision with the offset search and `.noise` included, and starved_tail 109 CPU-seconds where it took 637 to 691 before, since each of its runs now stops in the offset search or after two transients. Together they take 8.7 to 9.4 minutes of both cores against the 14 that the repair allows. The noise figures of the CI of 7f69d38 were 0.0855 +- 0.0080, 0.1122 +- 0.0082 and 0.0688 +- 0.0060 LSB at tt, slow_hot and fast_cold.
 
 ### Budget
 
