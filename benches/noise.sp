@@ -28,7 +28,7 @@
 * DECISIONS
 * CI runs the short form: 378 decisions at a corner above 100 C, where the noise is sized and the
 * margin to the row is least, and 252 at the others. A model of the bench puts 97 % of runs of 252
-* within 20 % of the truth (mobile_bridge/measure/noise_model.py). The deck reads its temperature
+* within 20 % of the truth with the prediction right (mobile_bridge/measure/noise_model.py). The deck reads its temperature
 * from a behavioural source at the operating point. make noise runs the full form, with the count
 * set by noise_decisions in .spiceinit at every corner.
 .param hot_decisions=378

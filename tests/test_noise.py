@@ -12,6 +12,7 @@ from mobile_bridge.check.noise import CheckError, Point, judge, points, report, 
 from mobile_bridge.kit import load_kit
 from mobile_bridge.measure import noise, noise_model
 from mobile_bridge.measure.noise import Level, NoiseError
+from mobile_bridge.measure.symmetry import SCALE
 from mobile_bridge.sizing.block import size_block
 from mobile_bridge.sizing.comparator import TAKEOVER_LEVEL
 from mobile_bridge.spec import load_spec
@@ -661,7 +662,7 @@ def _parameter(name):
 
 
 def _si(value):
-    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "k": 1e3}
+    scale = {**SCALE, "k": 1e3}
     return float(value[:-1]) * scale[value[-1]] if value[-1] in scale else float(value)
 
 

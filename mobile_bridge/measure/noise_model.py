@@ -6,8 +6,9 @@ import sys
 from . import noise
 
 # Share of the variance that each transient draws as one offset for all its decisions. ngspice's 1/f
-# generator gives a transient of six decisions a constant part of about 5.7 K, and K is about 1.5 %
-# of sigma squared at the three corners (doc/comparator.md, Low frequency).
+# generator gives a transient of six decisions a constant part of about 5.7 K, and K was 1.5 % of
+# sigma squared by the full forms of 98d2a84; by those of d7eaee5 it is 1.7 to 2.1 %, a share of
+# about 0.12, which moves the shares within 20 % by under 0.5 % (doc/comparator.md, Low frequency).
 OFFSET_SHARE = 0.085
 
 SEED = 26
@@ -50,10 +51,14 @@ def readings(true_sigma, predicted, decisions, runs=RUNS, seed=SEED, offset_shar
     return results
 
 
+def within(sigmas, true_sigma, tolerance=TOLERANCE):
+    return sum(1 for sigma in sigmas if abs(sigma / true_sigma - 1) <= tolerance) / len(sigmas)
+
+
 def share_within(true_sigma, predicted, decisions, runs=RUNS, seed=SEED, tolerance=TOLERANCE,
                  offset_share=OFFSET_SHARE):
     sigmas = [sigma for sigma, _ in readings(true_sigma, predicted, decisions, runs, seed, offset_share)]
-    return sum(1 for sigma in sigmas if abs(sigma / true_sigma - 1) <= tolerance) / len(sigmas)
+    return within(sigmas, true_sigma, tolerance)
 
 
 def main(argv=None):
@@ -65,8 +70,7 @@ def main(argv=None):
         results = readings(true_sigma, ratio * true_sigma, decisions)
         sigmas = sorted(sigma for sigma, _ in results)
         errors = [error for _, error in results if error is not None]
-        within = sum(1 for sigma in sigmas if abs(sigma / true_sigma - 1) <= TOLERANCE) / len(sigmas)
-        print(f"{ratio:10.2f} {within:12.3f} {statistics.median(sigmas):8.4f} {sigmas[len(sigmas) // 20]:8.4f} "
+        print(f"{ratio:10.2f} {within(sigmas, true_sigma):12.3f} {statistics.median(sigmas):8.4f} {sigmas[len(sigmas) // 20]:8.4f} "
               f"{statistics.pstdev(sigmas):8.4f} {statistics.median(errors) if errors else float('nan'):13.4f}")
     return 0
 

@@ -25,7 +25,7 @@ Runs: `taskset -c 0,1 bash .ci/run` on clean clones with an empty HOME of d7eaee
 | signoff faults in all | 160 s | 162 s |
 | noise row and starved_tail, both cores | 1123 CPU-s, 9.4 min | 1041 CPU-s, 8.7 min |
 
-The noise row takes 932 to 1014 CPU-seconds for 882 decisions, about 1.1 s a decision with the offset search and `.noise` included, and starved_tail 109 CPU-seconds where it took 637 to 691 before, since each of its runs now stops in the offset search or after two transients. Together they take 8.7 to 9.4 minutes of both cores against the 14 that the repair allows. The noise figures of the CI of 7f69d38 were 0.0855 +- 0.0080, 0.1122 +- 0.0082 and 0.0688 +- 0.0060 LSB at tt, slow_hot and fast_cold.
+The noise row takes 932 to 1014 CPU-seconds for 882 decisions, about 1.1 s a decision with the offset search and `.noise` included, and starved_tail 109 CPU-seconds where it took 637 to 691 before, since each of its runs now stops in the offset search or after two transients. Together they take 8.7 to 9.4 minutes of both cores against the 14 that the repair allows. The noise figures of the CI of 7f69d38 were 0.0855 +- 0.0080, 0.1122 +- 0.0082 and 0.0688 +- 0.0060 LSB at tt, slow_hot and fast_cold. The CI of dd8d337, which changes only notes, took 15 min 33 s, with 856 CPU-s of noise row and 114 of starved_tail, and gave 0.1150, 0.1333 and 0.0649 LSB. Its 0.1150 LSB at tt is 21 % above the full form (`signoff/pending`, weak:noise:short_form).
 
 ### Budget
 

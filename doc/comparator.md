@@ -196,7 +196,7 @@ The deck reads its corner's temperature from a behavioural source at the operati
 
 The levels follow a prediction, so that they sit where the fit learns most whatever the corner. The deck takes the integration time as the time in which half the pair current lifts the integration capacitance to take-over, T = 2 C Vto / I, with the sizing's 493.8 fF and 0.47 V. The prediction is the white density over 2T, with the 1/f part K ln(1 / (2 T fcds)) from the CDS frequency of 100 kHz up to the integration's bandwidth, times the ratio of the bench to that hand figure. The post script computes it again from the printed figures and fails a run whose levels or prediction disagree.
 
-The ratio, 0.80, is the full form of 98d2a84 at slow_hot over the hand figure of the same drawing. The densities and currents are those of the deck's `.noise` run on the extracted cell (a copy of the deck cut after its density section, this session's tree of 9e2e08c).
+The ratio, 0.80, is the full form of 98d2a84 at slow_hot over the hand figure of the same drawing. The densities and currents are those of the deck's `.noise` run on the extracted cell (a copy of the deck cut after its density section, on the tree of 9e2e08c).
 
 | corner | white density | K | pair current | T | hand figure | full form, 98d2a84 | bench over hand | prediction over the full form of d7eaee5 |
 |---|---|---|---|---|---|---|---|---|
@@ -227,7 +227,7 @@ Each transient draws its noise afresh, so transients are independent batches, an
 
 ### Model of the short form
 
-`mobile_bridge/measure/noise_model.py` draws synthetic short forms with the deck's levels, order and counts and reads them with the post script's fit. Each transient draws an offset holding 8.5 % of the variance, the share that ngspice's 1/f generator gives a transient of six at these corners (Low frequency), and each decision its own white part. Run: `python -m mobile_bridge.measure.noise_model 0.3 N RATIOS` on d7eaee5, 2000 runs with seed 26. The model scales with sigma, so the shares hold at any true sigma for the same ratio of prediction to truth.
+`mobile_bridge/measure/noise_model.py` draws synthetic short forms with the deck's levels, order and counts and reads them with the post script's fit. Each transient draws an offset holding 8.5 % of the variance, the generator's 5.7 K with K at 1.5 % of sigma squared as in the full forms of 98d2a84 (Low frequency), and each decision its own white part. By the full forms of d7eaee5 K is 1.7 to 2.1 % of sigma squared; at a share of 12 % the model gives 97.4 % within 20 % at 252 decisions and 93.9 % at 180. Run: `python -m mobile_bridge.measure.noise_model 0.3 N RATIOS` on d7eaee5, 2000 runs with seed 26. The model scales with sigma, so the shares hold at any true sigma for the same ratio of prediction to truth.
 
 | prediction over truth | within 20 %, 252 decisions | within 20 %, 378 decisions |
 |---|---|---|
@@ -252,9 +252,9 @@ The short form of the earlier bench read transients that each carried an offset 
 | 63 decisions, 1.5 us | on | 0.0945 LSB | 16 | 0.0442 LSB | 0.0264 LSB | 0.035 LSB |
 | 126 decisions, 3 us | on | 0.0927 LSB | 8 | 0.0361 LSB | 0.0185 LSB | 0.031 LSB |
 
-With the 1/f part off the transients carry no offset. The offset is therefore ngspice's 1/f generator, which gives each transient a constant part as large as the 1/f variance within it. With the 1/f part alone on one source of K = 1 V^2 (a deck of 0.5 ns samples, transients of 150 ns, 1.5 us and 3 us, 600, 300 and 200 of them), the transients' means spread 5.7 K, 8.2 K and 9.4 K in variance, and the samples about their transient's mean 5.4 K, 7.6 K and 8.2 K, close to K ln(T / 0.5 ns). At tt K is 1.6e-4 LSB^2, so a 1.5 us transient carries about 0.036 LSB rms, as measured. The earlier estimate from five runs, 0.053 LSB, held fewer transients.
+With the 1/f part off the transients carry no offset. The offset is therefore ngspice's 1/f generator, which gives each transient a constant part as large as the 1/f variance within it. With the 1/f part alone on one source of K = 1 V^2 (a deck of 0.5 ns samples, transients of 144 ns, 1.5 us and 3 us, 600, 300 and 200 of them), the transients' means spread 5.7 K, 8.2 K and 9.4 K in variance, and the samples about their transient's mean 5.4 K, 7.6 K and 8.2 K, close to K ln(T / 0.5 ns). At tt K is 1.6e-4 LSB^2, so a 1.5 us transient carries about 0.036 LSB rms, as measured. The earlier estimate from five runs, 0.053 LSB, held fewer transients.
 
-CDS passes the band from about 100 kHz up. A transient of six, 150 ns, holds no 1/f below about 6.7 MHz, so by itself it would miss K ln 67 = 4.2 K (design review P14). The generator's constant part, 5.7 to 6.3 K in two runs of 600 such transients, holds more than that, so the bench keeps the low frequencies through the transient length and adds no shift of its own. It holds about 2 K more than CDS sees, about 3 % of sigma squared at the three corners, so the bench reads about 1.5 % high from it. `test_transients_of_six_hold_the_cds_band` runs the generator alone each time and fails if the constant part falls below K ln 67 or rises past 9 K.
+CDS passes the band from about 100 kHz up. A transient of six, 150 ns, holds no 1/f below about 6.7 MHz, so by itself it would miss K ln 67 = 4.2 K (design review P14). The generator's constant part, 5.7 K over 600 transients of 144 ns and 6.3 K over 600 of 150 ns, and 5.4 to 6.1 K in eight runs of 300 of 150 ns, holds more than that, so the bench keeps the low frequencies through the transient length and adds no shift of its own. It holds about 2 K more than CDS sees, about 3 % of sigma squared at the three corners, so the bench reads about 1.5 % high from it. `test_transients_of_six_hold_the_cds_band` runs the generator alone each time and fails if the constant part falls below K ln 67 or rises past 9 K.
 
 The full forms of d7eaee5 read 0.0948 and 0.0676 LSB at tt and fast_cold, against 0.1063 and 0.0761 LSB in transients of 63 on 98d2a84. A transient of 63 holds about 2 K more of the generator's constant part and the 1/f from 660 kHz up, a few per cent of sigma squared, which does not make up the difference. The study's runs of the earlier deck at tt gave 0.0885 to 0.0945 LSB, so the earlier full form at tt was itself a high run.
 
