@@ -14,6 +14,9 @@ RAIL_HEIGHT = 0.8
 EDGE = 0.6
 STRIP_INSET = 0.3
 
+# A power spine is as wide as the rails, since it feeds the rails of every cell in the column
+SPINE_POWER_WIDTH = 0.8
+
 ROUTING = ("Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1")
 
 
@@ -31,6 +34,10 @@ class Slot:
     fingers: int | None = None
     mirror: bool = False
 
+    # Slots of one tile in the two rows start at one distance from the axis, such as a gate's
+    # NMOS under its PMOS
+    tile: str | None = None
+
 
 @dataclass(frozen=True)
 class Row:
@@ -45,6 +52,14 @@ class Row:
 
 
 @dataclass(frozen=True)
+class Spine:
+    """One Metal5 column in the margin left of the devices, with the nets that it carries to the
+    cell's top and bottom edges."""
+    top: str | None
+    bottom: str | None
+
+
+@dataclass(frozen=True)
 class Placement:
     nmos: Row
     pmos: Row
@@ -52,6 +67,13 @@ class Placement:
     sides: dict = field(default_factory=dict)
     ground: str = "VSS"
     supply: str = "VDDA"
+
+    # Spine columns, left to right, at the same places in every cell built with the same list
+    spines: tuple = ()
+
+    # Pitches between the rows of the nets without a partner. Two keep an analog cell's long
+    # tracks from coupling; logic can take one.
+    track_step: int = 2
 
 
 @dataclass(frozen=True)
@@ -73,6 +95,9 @@ class Drawn:
     tracks: dict
     shields: tuple
     pins: dict
+
+    # The place of each spine column over the cell's height, whatever it carries
+    spines: tuple = ()
 
 
 # RULES IN NANOMETRES
@@ -105,6 +130,10 @@ class _Rules:
         self.rail = self.up(round(RAIL_HEIGHT * 1000))
         self.edge = self.up(round(EDGE * 1000))
         self.inset = self.up(round(STRIP_INSET * 1000))
+        self.spine_power = self.up(round(SPINE_POWER_WIDTH * 1000))
+        self.spine_space = nm("M5.b")
+        self.spine_wide_space = nm("M5.e")
+        self.spine_rows = -(-(self.spine_space + 2 * self.cap) // self.pitch)
         self.spaces = {layer: nm(f"{rule}.b") for layer, rule in (
             ("Metal2", "M2"), ("Metal3", "M3"), ("Metal4", "M4"), ("Metal5", "M5"), ("TopMetal1", "TM1"))}
 
@@ -138,6 +167,7 @@ class _Part:
         self.kind = kind
         self.fingers = slot.fingers or device.fingers
         self.mirror = slot.mirror
+        self.tile = slot.tile
         self.scratch = layout.create_cell(f"scratch_{device.name}")
         width = round(device.w * self.fingers / device.fingers, 6)
         drawn = mos(self.scratch, kit, kind, width, device.l, self.fingers, 0, 0, flip=kind == "pmos")
@@ -255,6 +285,8 @@ def _check(circuit, placement):
                 raise PlacementError(f"{slot.device}: a part of {slot.fingers!r} fingers out of {device.fingers}")
             if not isinstance(slot.mirror, bool):
                 raise PlacementError(f"{slot.device}: mirror is {slot.mirror!r}, not True or False")
+            if slot.tile is not None and (not isinstance(slot.tile, str) or slot is row.middle):
+                raise PlacementError(f"{slot.device}: tile {slot.tile!r} is not a name on a side of the row")
             drawn.setdefault(slot.device, []).append(slot.fingers)
 
     for device in circuit.devices:
@@ -299,6 +331,37 @@ def _check(circuit, placement):
         sides = (placement.sides.get(first), placement.sides.get(second))
         if sides[0] is not None and sides[0] == sides[1]:
             raise PlacementError(f"{first}, {second}: a mirror pair with both pins on the {sides[0]}")
+    step = placement.track_step
+    if not isinstance(step, int) or isinstance(step, bool) or step < 1:
+        raise PlacementError(f"track_step: {step!r} is not a whole number of pitches of at least 1")
+    _check_spines(circuit, placement)
+
+
+def _check_spines(circuit, placement):
+    rails = (placement.ground, placement.supply)
+    paired = {net for pair in circuit.mirror_pairs for net in pair}
+    tops = {device.top for device in circuit.devices if isinstance(device, Capacitor)}
+    for index, spine in enumerate(placement.spines):
+        if not isinstance(spine, Spine):
+            raise PlacementError(f"spine column {index}: {spine!r} is not a Spine")
+        for end in ("top", "bottom"):
+            net = getattr(spine, end)
+            if net is None:
+                continue
+            if not isinstance(net, str):
+                raise PlacementError(f"spine column {index}: {end} net {net!r} is not a name")
+            if net not in circuit.nets and net not in circuit.ports:
+                raise PlacementError(
+                    f"spine column {index}: {circuit.name} has no device or port on its {end} net {net}")
+            if net in paired or net in tops:
+                raise RoutingError(
+                    f"spine column {index}: {net} is a mirror or MIM net, whose track cannot run out to a spine")
+
+        # Nothing lies below the ground rail or above the supply rail
+        if None not in (spine.top, spine.bottom) and spine.top != spine.bottom:
+            if spine.top == placement.ground or spine.bottom == placement.supply:
+                raise RoutingError(
+                    f"spine column {index}: {spine.top} cannot lie above {spine.bottom} in the cell")
 
 
 # ROWS
@@ -322,6 +385,45 @@ def _arrange(parts, row, rules):
     for part in right:
         part.x = edge
         edge += part.width + rules.device_gap
+
+
+def _align_tiles(rows, placement, rules):
+    """Moves parts outward, each side of the axis on its own, until every tile that both rows
+    hold starts at one distance from the axis in both."""
+    for side in ("left", "right"):
+        sequences = {}
+        for kind, row in (("nmos", placement.nmos), ("pmos", placement.pmos)):
+            count = len(row.left)
+            if side == "left":
+                sequences[kind] = list(reversed(rows[kind][:count]))
+            else:
+                sequences[kind] = rows[kind][count + (1 if row.middle else 0):]
+        order = {kind: list(dict.fromkeys(part.tile for part in parts if part.tile is not None))
+                 for kind, parts in sequences.items()}
+        shared = [tile for tile in order["nmos"] if tile in order["pmos"]]
+        if shared != [tile for tile in order["pmos"] if tile in order["nmos"]]:
+            raise PlacementError(f"{side} of the rows: the tiles shared by both rows come in two orders")
+        if not shared:
+            continue
+
+        # Distances are measured outward from the axis, to the part's inner edge
+        def inner(part):
+            return part.x if side == "right" else -part.x - part.width
+
+        def put(part, distance):
+            part.x = distance if side == "right" else -distance - part.width
+
+        edge = {kind: inner(parts[0]) for kind, parts in sequences.items() if parts}
+        taken = dict.fromkeys(sequences, 0)
+        for tile in shared + [None]:
+            for kind, parts in sequences.items():
+                while taken[kind] < len(parts) and (tile is None or parts[taken[kind]].tile != tile):
+                    put(parts[taken[kind]], edge[kind])
+                    edge[kind] += parts[taken[kind]].width + rules.device_gap
+                    taken[kind] += 1
+            if tile is not None:
+                start = max(edge.values())
+                edge = dict.fromkeys(edge, start)
 
 
 def _arrange_capacitors(capacitors, rules):
@@ -378,7 +480,7 @@ class _Wiring:
                             f"near {where}")
 
 
-def _nest_rows(circuit, nets, mim_nets, others, extent, rules):
+def _nest_rows(circuit, nets, mim_nets, others, extent, rules, below, track_step):
     """Track rank of every channel net, the ranks of the ground shields, and the spans of the nets
     of a nest that fits one row, with its left nets left of the axis."""
     paired = {net for pair in circuit.mirror_pairs for net in pair}
@@ -394,7 +496,7 @@ def _nest_rows(circuit, nets, mim_nets, others, extent, rules):
     sided = {}
     for nest in holding + [None] + rest:
         if nest is None:
-            row = _pack(others, nets, extent, rules, rank, row)
+            row = _pack(others, nets, extent, rules, rank, row, below, track_step)
             continue
         if not shields or shields[-1] != row - 1:
             shields.append(row)
@@ -415,21 +517,35 @@ def _nest_rows(circuit, nets, mim_nets, others, extent, rules):
     return rank, shields, sided
 
 
-def _pack(others, nets, extent, rules, rank, row):
-    """Rows two pitches apart for the nets without a partner, shared where their spans allow;
-    returns the next free row."""
-    ends = []
-    for net in sorted(others, key=lambda item: (extent(item)[0], nets.index(item))):
+def _pack(others, nets, extent, rules, rank, row, below, step):
+    """Rows step pitches apart for the nets without a partner, shared where their spans allow,
+    each net far enough above every net that a spine column holds below it; returns the next
+    free row."""
+    # Nets are taken from the left, each once the nets below it have their rows, so that without
+    # spines this is the first fit of the spans in order of their left ends
+    waiting = sorted(others, key=lambda item: (extent(item)[0], nets.index(item)))
+    rows = []
+    level = {}
+    while waiting:
+        ready = [net for net in waiting if all(lower in level for lower in below.get(net, ()))]
+        if not ready:
+            raise RoutingError(
+                f"spine columns: no track order puts each top net above its bottom net among "
+                f"{', '.join(sorted(waiting))}")
+        net = ready[0]
+        waiting.remove(net)
         low, high = extent(net)
-        for index, end in enumerate(ends):
-            if low >= end + rules.space:
-                ends[index] = high
-                rank[net] = row + 2 * index
-                break
-        else:
-            rank[net] = row + 2 * len(ends)
-            ends.append(high)
-    return row + 2 * len(ends)
+        apart = -(-rules.spine_rows // step)
+        index = max((level[lower] + apart for lower in below.get(net, ())), default=0)
+        while index < len(rows) and not all(
+                low >= end + rules.space or high + rules.space <= start for start, end in rows[index]):
+            index += 1
+        while index >= len(rows):
+            rows.append([])
+        rows[index].append((low, high))
+        level[net] = index
+        rank[net] = row + step * index
+    return row + step * len(rows)
 
 
 def _one_row(nest, extent, rules):
@@ -469,6 +585,7 @@ def draw_cell(layout, kit, circuit, placement, name=None):
             rows[kind] = [_Part(layout, kit, rules, circuit.device(slot.device), slot, kind, placement)
                           for slot in row.slots]
             _arrange(rows[kind], row, rules)
+        _align_tiles(rows, placement, rules)
         capacitors = [_Capacitor(layout, kit, circuit.device(mim_name)) for mim_name in placement.mims]
         _arrange_capacitors(capacitors, rules)
         return _draw(layout, kit, rules, circuit, placement, rows, capacitors, name, rails)
@@ -489,7 +606,13 @@ def _draw(layout, kit, rules, circuit, placement, rows, capacitors, name, rails)
     half_width = max(max(-item.x, item.x + item.width) for item in everything)
     shield_x = rules.up(half_width + rules.clearance)
     cell_right = max(half_width + rules.edge, rules.up(shield_x + rules.wire // 2 + rules.space))
-    cell_left = -cell_right
+    spine_columns, margin = _spine_columns(placement, rules)
+    cell_left = -cell_right - margin
+    spine_x = {}
+    for spine, (offset, _) in zip(placement.spines, spine_columns):
+        for net in dict.fromkeys((spine.top, spine.bottom)):
+            if net is not None and net not in rails:
+                spine_x.setdefault(net, []).append(cell_left + offset)
 
     # CHANNEL NETS AND THEIR COLUMNS
     columns = {}
@@ -503,9 +626,10 @@ def _draw(layout, kit, rules, circuit, placement, rows, capacitors, name, rails)
         if capacitor.device.top not in mim_nets:
             mim_nets.append(capacitor.device.top)
     nets = [net for net in circuit.nets if net not in rails and (net in columns or net in mim_nets)]
+    nets += [net for net in spine_x if net not in nets]
 
     def extent(net, extra=()):
-        xs = [x for x, _ in columns.get(net, [])] + list(extra)
+        xs = [x for x, _ in columns.get(net, [])] + spine_x.get(net, []) + list(extra)
         low, high = min(xs) - rules.cap, max(xs) + rules.cap
         if net in circuit.ports:
             side = placement.sides.get(net) or ("left" if low + high <= 0 else "right")
@@ -516,6 +640,8 @@ def _draw(layout, kit, rules, circuit, placement, rows, capacitors, name, rails)
         if high - low < rules.shortest:
             grow = rules.up(-(-(rules.shortest - (high - low)) // 2))
             low, high = low - grow, high + grow
+        if low < cell_left:
+            low, high = cell_left, high + cell_left - low
         return low, high
 
     # TRACK ROWS
@@ -526,9 +652,17 @@ def _draw(layout, kit, rules, circuit, placement, rows, capacitors, name, rails)
     # Tracks run two pitches apart, since at the least space two long tracks couple about
     # 0.27 fF a micrometre, which in a trial slowed the comparator past its resolve row. A lone pair
     # keeps its tracks on neighbouring rows, so that their verticals differ in length by one pitch.
+    # A spine column that holds two nets needs its top net's track above its bottom net's, with
+    # Metal5 space between the ends of its two segments.
     paired = {net for pair in circuit.mirror_pairs for net in pair}
     others = [net for net in nets if net not in paired and net not in mim_nets]
-    rank, shields, sided = _nest_rows(circuit, nets, mim_nets, others, extent, rules)
+    below = {}
+    for spine in placement.spines:
+        ends = {spine.top, spine.bottom}
+        if len(ends) == 2 and not ends & {None, *rails}:
+            below.setdefault(spine.top, set()).add(spine.bottom)
+    rank, shields, sided = _nest_rows(circuit, nets, mim_nets, others, extent, rules, below,
+                                      placement.track_step)
     track_count = max(list(rank.values()) + shields, default=-1) + 1
     spans = dict(sided)
 
@@ -739,6 +873,43 @@ def _draw(layout, kit, rules, circuit, placement, rows, capacitors, name, rails)
         wiring.wire("Metal5", net, klayout.db.Box(
             x - rules.wire // 2, pad.bottom, x + rules.wire // 2, first_track + highest[net] * rules.pitch + rules.cap))
         wiring.cut("Via4", x, track_y[net], rules.via)
+
+    # SPINES
+    # A column of two nets stops below the top edge at its top net's track or rail and starts again
+    # at its bottom net's. A power column meets its rail through a via stack, and a narrow column
+    # its track through a Via4 and a rail through a Metal4 pad and one cut of each.
+    def reach(net):
+        if net in rails:
+            return rail_boxes[net].bottom, rail_boxes[net].top
+        return track_y[net] - rules.cap, track_y[net] + rules.cap
+
+    spine_boxes = []
+    for spine, (offset, width) in zip(placement.spines, spine_columns):
+        x = cell_left + offset
+        left, right = x - width // 2, x - width // 2 + width
+        spine_boxes.append(klayout.db.Box(left, 0, right, cell_top))
+        if spine.top is not None and spine.top == spine.bottom:
+            pieces = [(spine.top, 0, cell_top)]
+        else:
+            pieces = []
+            if spine.top is not None:
+                pieces.append((spine.top, reach(spine.top)[0], cell_top))
+            if spine.bottom is not None:
+                pieces.append((spine.bottom, 0, reach(spine.bottom)[1]))
+        for net, bottom, top in pieces:
+            wiring.wire("Metal5", net, klayout.db.Box(left, bottom, right, top))
+            if net not in rails:
+                wiring.cut("Via4", x, track_y[net], rules.via)
+            elif width == rules.spine_power:
+                rail = rail_boxes[net]
+                stacks.append((klayout.db.Box(left, rail.bottom, right, rail.top), "Metal3", "Metal5", net))
+            else:
+                rail = rail_boxes[net]
+                middle = (rail.bottom + rail.top) // 2
+                wiring.wire("Metal4", net, klayout.db.Box(left, rail.bottom, right, rail.top))
+                wiring.cut("Via3", x, middle, rules.via)
+                wiring.cut("Via4", x, middle, rules.via)
+
     for box, bottom, top, net in stacks:
         for index in range(ROUTING.index(bottom) if bottom in ROUTING else 0, ROUTING.index(top) + 1):
             wiring.existing(ROUTING[index], net, box)
@@ -796,4 +967,30 @@ def _draw(layout, kit, rules, circuit, placement, rows, capacitors, name, rails)
         tracks={net: moved(box) for net, box in tracks.items()},
         shields=tuple(moved(box) for box in shield_boxes),
         pins={port: (layer, moved(box)) for port, (layer, box) in pins.items()},
+        spines=tuple(moved(box) for box in spine_boxes),
     )
+
+
+def _spine_columns(placement, rules):
+    """Centre and width of each spine column from the cell's left boundary, and the margin that
+    the columns take left of the devices."""
+    rails = (placement.ground, placement.supply)
+    columns = []
+    edge = 0
+    wide_before = False
+    for spine in placement.spines:
+        wide = spine.top == spine.bottom and spine.top in rails
+        width = rules.spine_power if wide else rules.wire
+        space = rules.spine_wide_space if wide or wide_before else rules.spine_space
+
+        # The first column keeps half a wide space from the boundary, so that two such cells can
+        # sit back to back
+        if not columns:
+            space = rules.up(rules.spine_wide_space // 2)
+        left = edge + space
+        columns.append((left + width // 2, width))
+        edge = left + width
+        wide_before = wide
+    if not columns:
+        return columns, 0
+    return columns, edge + (rules.spine_wide_space if wide_before else rules.spine_space)

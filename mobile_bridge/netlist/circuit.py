@@ -46,6 +46,26 @@ class Mim:
 
 
 @dataclass(frozen=True)
+class Instance:
+    """One placed copy of an own subcircuit; ngspice can drop m=, so a copy is never multiplied."""
+    name: str
+    cell: "Circuit"
+    connections: tuple
+
+    def __post_init__(self):
+        if len(self.connections) != len(self.cell.ports):
+            raise ValueError(
+                f"{self.name}: {len(self.connections)} nets for the {len(self.cell.ports)} ports of {self.cell.name}")
+
+    @property
+    def terminals(self):
+        return dict(zip(self.cell.ports, self.connections))
+
+    def spice(self):
+        return f"X{self.name} {' '.join(self.connections)} {self.cell.name}"
+
+
+@dataclass(frozen=True)
 class Circuit:
     name: str
     ports: tuple
@@ -55,12 +75,16 @@ class Circuit:
     # the bottom of the channel up. The layout draws each nest between ground shields.
     mirrors: tuple = ()
 
+    # Ports that only carry a wire through the cell, such as a bus that steps from one spine to the
+    # next, and so touch no device
+    feedthroughs: tuple = ()
+
     def __post_init__(self):
         counts = Counter(device.name for device in self.devices)
         repeated = sorted(name for name, count in counts.items() if count > 1)
         if repeated:
             raise ValueError(f"{self.name}: device names used twice: {', '.join(repeated)}")
-        missing = sorted(set(self.ports) - set(self.nets))
+        missing = sorted(set(self.ports) - set(self.nets) - set(self.feedthroughs))
         if missing:
             raise ValueError(f"{self.name}: ports that no device touches: {', '.join(missing)}")
         self._check_mirrors()
@@ -107,11 +131,28 @@ class Circuit:
                 return device
         raise KeyError(f"{self.name}: no device {name}")
 
+    @property
+    def subcircuits(self):
+        """Own subcircuits that the instances use, each once, those deepest in the hierarchy first."""
+        found = {}
+        for device in self.devices:
+            if isinstance(device, Instance):
+                for cell in device.cell.subcircuits + (device.cell,):
+                    found.setdefault(cell.name, cell)
+        return tuple(found.values())
+
     def spice(self):
+        lines = []
+        for cell in self.subcircuits:
+            lines += [cell.own_spice(), ""]
+        lines.append(self.own_spice())
+        return "\n".join(lines) + "\n"
+
+    def own_spice(self):
         lines = [f".subckt {self.name} {' '.join(self.ports)}"]
         lines += [device.spice() for device in self.devices]
         lines.append(f".ends {self.name}")
-        return "\n".join(lines) + "\n"
+        return "\n".join(lines)
 
 
 def _um(value):
