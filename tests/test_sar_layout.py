@@ -12,7 +12,7 @@ from mobile_bridge.layout import sar_logic as sar_layout
 from mobile_bridge.layout.lef import write_lef
 from mobile_bridge.layout.sar_logic import PINS as SAR_PINS
 from mobile_bridge.layout.sar_logic import balanced_split, draw_sar_logic, gate_name, sar_placement, spines
-from mobile_bridge.netlist.circuit import Circuit, Mos
+from mobile_bridge.netlist.circuit import Circuit, Mim, Mos
 from mobile_bridge.netlist.comparator import comparator_circuit
 from mobile_bridge.netlist.sar_logic import BITS, SPINES, foot_circuit, head_circuit, sar_logic_circuit, slice_circuit
 from mobile_bridge.sizing.comparator import size_comparator
@@ -245,6 +245,47 @@ def test_mirror_net_on_a_spine_is_refused(kit):
         draw_cell(new_layout(), kit, circuit, placement)
 
 
+def test_mim_net_on_a_spine_is_refused(kit):
+    circuit = Circuit("hold", ("A", "T", "VDDA", "VSS"), (
+        Mos("down", "nmos", "T", "A", "VSS", "VSS", 1.0, 0.13),
+        Mos("up", "pmos", "T", "A", "VDDA", "VDDA", 1.0, 0.13),
+        Mim("store", "T", "VSS", 5.0, 5.0),
+    ))
+    placement = Placement(nmos=Row(middle=Slot("down")), pmos=Row(middle=Slot("up")), mims=("store",),
+                          spines=(Spine("T", None),))
+    with pytest.raises(RoutingError, match="T is a mirror or MIM net"):
+        draw_cell(new_layout(), kit, circuit, placement)
+
+
+@pytest.mark.parametrize("step", [1, 2])
+def test_split_column_keeps_its_space_at_either_step(kit, step):
+    # One pitch apart would leave 0.12 um between the two pieces, under M5.b, so a step of one
+    # puts the two tracks two rows apart
+    nmos, pmos = ROWS["toy_slice"]
+    placement = Placement(nmos=nmos, pmos=pmos, spines=SLICE_SPINES, track_step=step)
+    layout = new_layout()
+    drawn = draw_cell(layout, kit, toy_slice(), placement)
+    pitch = kit.rule("M3.a") + kit.rule("M3.b")
+    assert drawn.tracks["E"].center().y - drawn.tracks["DN"].center().y >= 2 * pitch - 1e-9
+    lower, upper = pieces(drawn, kit, 3)
+    assert upper.bottom - lower.top >= kit.rule("M5.b")
+    assert upper.bottom - lower.top - pitch < kit.rule("M5.b")
+
+
+def test_one_pitch_step_packs_closer(kit, slice_cell):
+    nmos, pmos = ROWS["toy_slice"]
+    placement = Placement(nmos=nmos, pmos=pmos, spines=SLICE_SPINES, track_step=1)
+    drawn = draw_cell(new_layout(), kit, toy_slice(), placement)
+    assert drawn.boundary.height() < slice_cell.boundary.height()
+
+
+@pytest.mark.parametrize("step", [0, 1.0, True, "1"])
+def test_bad_track_step_is_refused(kit, step):
+    placement = Placement(*ROWS["toy_slice"], spines=SLICE_SPINES, track_step=step)
+    with pytest.raises(PlacementError, match="track_step: .* is not a whole number of pitches of at least 1"):
+        draw_cell(new_layout(), kit, toy_slice(), placement)
+
+
 # COMPARATOR UNCHANGED
 
 @pytest.fixture(scope="module")
@@ -333,7 +374,7 @@ def test_bad_tile_is_refused(kit, row):
 
 
 # SAR LOGIC COLUMN
-# Sizes of a trial, until the sizing gives its own
+# Trial sizes, until the sizing gives its own
 
 SIZE = TRIAL_DEVICES
 
