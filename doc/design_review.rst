@@ -276,6 +276,11 @@ ends (P5, P9). Each row gives the failing case, what we changed and the run that
      - ``test_tail_hand_calculation``, ``test_operating_points`` (tests/test_sizing.py) and the
        binding tests of tests/test_tail.py; the noise row at slow_hot, 0.3 LSB, on the extracted
        comparator, which signoff judges in CI.
+   * - P10
+     - Extracted, at ss, 1.08 V and -40 C, 6 ns of CLK low between decisions converts 2 of 25
+       codes wrong. XP and XN have no reset device.
+     - CLK stays low at least 12 ns between decisions.
+     - ``doc/comparator.md``, Operation.
 
 Review of the changed comparator items
 --------------------------------------

@@ -4,7 +4,7 @@ The comparator of the cdc is a two-stage dynamic comparator after "Low Power Ver
 
 ## Operation
 
-While CLK is low the comparator resets. CLKB clears the integration capacitors DP and DN to VSS, the latch nodes QP and QN are precharged to VDDA, and the tail is off. While the DAC top plates are sampled, HOLD is high and holds the tail node at VSS, so the PMOS pair is off, draws no current and cannot couple TOPP to TOPN.
+While CLK is low the comparator resets. CLK must stay low for at least 12 ns between decisions, the logic and settling share of a bit. XP and XN have no reset device and recover only through the cross-coupled NMOS. With a reset as short as the DAC's 6 ns, a decision half an LSB from balance that follows a large decision goes the previous decision's way at ss, 1.08 V and -40 C. With 12 ns, one a quarter LSB from balance still does. CLKB clears the integration capacitors DP and DN to VSS, the latch nodes QP and QN are precharged to VDDA, and the tail is off. While the DAC top plates are sampled, HOLD is high and holds the tail node at VSS, so the PMOS pair is off, draws no current and cannot couple TOPP to TOPN.
 
 When CLK rises the current-limited tail turns on and the pair charges DP and DN, the side with the lower input faster. Once DP and DN reach about an NMOS threshold the latch drive devices pull QP or QN down and the latch regenerates. READY rises when either latch node has fallen, and a NAND of CLK, QP and QN turns the tail off, so DP and DN stop charging once the decision is made. The NMOS stack of each NAND is drawn twice, once with QP on top and once with QN on top, so that the two latch nodes carry the same gates, drains and inner nodes.
 
@@ -13,7 +13,7 @@ HOLD and CLK are never high together, since that would turn on both the tail and
 | port | direction | function |
 |---|---|---|
 | INP, INN | input | top plates of the DAC |
-| CLK | input | high evaluates, low resets |
+| CLK | input | high evaluates, low resets, at least 12 ns between decisions |
 | HOLD | input | high holds the tail node at VSS during sampling |
 | OUTP, OUTN | output | OUTP high when INP is above INN |
 | READY | output | high once the latch has resolved |
