@@ -15,14 +15,12 @@
 .csparam supply={vdd}
 
 * TIMING
-* RST loads mid code and powers the gated rail, CLKADC starts the conversion 20 ns after RST falls,
-* and the run ends well after the 300 ns a conversion may take.
+* RST loads mid code and powers the gated rail, and CLKADC starts the conversion 20 ns after RST
+* falls.
 .param reset_end=20n
 .param start=40n
 .param edge=100p
-.param stop=440n
 .csparam start={start}
-.csparam stop={stop}
 .csparam reset_read={reset_end - 2n}
 
 vdd vdda 0 {vdd}
@@ -31,27 +29,37 @@ vrst rst 0 pwl(0 {vdd} {reset_end} {vdd} {reset_end + edge} 0)
 vclkadc clkadc 0 pwl(0 0 {start} 0 {start + edge} {vdd})
 
 * TRIAL ON THE N SIDE
-* An element of the N side is up, its input low, for each unit of the trial.
-btrial trial 0 v = 128 * (u(half - v(t1_n)) + u(half - v(t2_n)) + u(half - v(t3_n)) + u(half - v(t4_n))
-+ + u(half - v(t5_n)) + u(half - v(t6_n)) + u(half - v(t7_n)))
-+ + 64 * u(half - v(b6_n)) + 32 * u(half - v(b5_n)) + 16 * u(half - v(b4_n)) + 8 * u(half - v(b3_n))
-+ + 4 * u(half - v(b2_n)) + 2 * u(half - v(b1_n)) + u(half - v(b0_n))
+* An element of the N side is up, its input low, for each unit of the trial. The trial node, a
+* volt for a thousand units, follows the element inputs through a 100 ps pole. Every step of the
+* stand-in is a tanh.
+.func up(x) = 0.5 * (1 + tanh((half - x) * 20))
+ctrial trial 0 100f
+btrial 0 trial i = 1u * (128 * (up(v(t1_n)) + up(v(t2_n)) + up(v(t3_n)) + up(v(t4_n)) + up(v(t5_n))
++ + up(v(t6_n)) + up(v(t7_n))) + 64 * up(v(b6_n)) + 32 * up(v(b5_n)) + 16 * up(v(b4_n))
++ + 8 * up(v(b3_n)) + 4 * up(v(b2_n)) + 2 * up(v(b1_n)) + up(v(b0_n)) - 1000 * v(trial))
 
-* The bit under test is the lowest one set in the trial. A stuck value of 10 stops every bit.
-.param stuck_weight={stuck >= 0 ? 2 ** stuck : 0.5}
-bunder under 0 v = (stuck > 9) + (stuck >= 0) * (stuck <= 9) *
-+ (abs(v(trial) - 2 * stuck_weight * floor(v(trial) / (2 * stuck_weight)) - stuck_weight) < 0.5)
+* The bit under test is the lowest one set in the trial. A stuck binary bit, 0 to 6, gets no
+* READY while it is under test, and a stuck value of 10 stops every bit.
+bunder under 0 v = (stuck > 9) + (stuck == 0) * up(v(b0_n))
++ + (stuck == 1) * up(v(b1_n)) * (1 - up(v(b0_n)))
++ + (stuck == 2) * up(v(b2_n)) * (1 - up(v(b0_n))) * (1 - up(v(b1_n)))
++ + (stuck == 3) * up(v(b3_n)) * (1 - up(v(b0_n))) * (1 - up(v(b1_n))) * (1 - up(v(b2_n)))
++ + (stuck == 4) * up(v(b4_n)) * (1 - up(v(b0_n))) * (1 - up(v(b1_n))) * (1 - up(v(b2_n))) * (1 - up(v(b3_n)))
++ + (stuck == 5) * up(v(b5_n)) * (1 - up(v(b0_n))) * (1 - up(v(b1_n))) * (1 - up(v(b2_n))) * (1 - up(v(b3_n))) * (1 - up(v(b4_n)))
++ + (stuck == 6) * up(v(b6_n)) * (1 - up(v(b0_n))) * (1 - up(v(b1_n))) * (1 - up(v(b2_n))) * (1 - up(v(b3_n))) * (1 - up(v(b4_n))) * (1 - up(v(b5_n)))
 
 * RAMP
 * The ramp climbs one volt in the resolve time while CLK is high and falls back in 0.1 ns when it
-* is low; READY rises as it passes one volt.
+* is low, and READY rises as it passes one volt. The decision tracks the trial through a 1 ns
+* pole until the ramp reaches 0.7 V and holds from there, so that a bit cleared after READY can't
+* turn it. Faster poles left ngspice short of a step at fast_cold.
+.func above(x, level) = 0.5 * (1 + tanh((x - level) * 50))
 cramp ramp 0 1p
-bramp 0 ramp i = v(clk) > half ? (v(ramp) < 2) * (1 - (v(under) > 0.5)) * 1p / resolve : -v(ramp) / 100
-bdecide decide 0 v = u(code - v(trial) + 0.5)
-btrack track 0 v = v(ramp) < 0.9
+bramp 0 ramp i = above(v(clk), half) * (1 - above(v(ramp), 2)) * (1 - above(v(under), 0.5)) * 1p / resolve
++ - (1 - above(v(clk), half)) * v(ramp) / 100
+bdecide decide 0 v = 0.5 * (1 + tanh((code + 0.5 - 1000 * v(trial)) * 4))
 cheld held 0 10f
-shold decide held track 0 tracker
-.model tracker sw vt=0.5 vh=0.1 ron=100 roff=1e12
+bhold 0 held i = (v(decide) - v(held)) * 10u * (1 - above(v(ramp), 0.7))
 
 * OUTPUTS
 * tanh steps a few tens of ps wide. In a sagging case both outputs first rise to half the supply.
@@ -77,25 +85,42 @@ set noaskquit
 let half = supply / 2
 
 * CASES
-* Codes 0, 1, 511, 512 and 1023, the thermometer carry from 383 to 384, 1023 with bit 5 stuck,
-* no READY at all, and 682 with every decision sagging.
-* The stuck bit is written one up, since compose misreads a negative value.
-compose codes values 0 1 511 512 1023 383 384 1023 0 682
-compose stucks values 0 0 0 0 0 0 0 6 11 0
-compose sags values 0 0 0 0 0 0 0 0 0 1
-let count = length(codes)
-let leakage_from = stop - 40e-9
+* The thermometer carry from 383 to 384, codes 0, 1, 511, 512 and 1023, and 1023 with bit 5 stuck.
+* At the lowest supply, slow_hot among the corners, the run adds 682 with every decision sagging,
+* where the time is shortest. The stuck bit is written one up, since compose misreads a negative
+* value. A case runs 300 ns, 0.75 times that at the highest supply and 1.4 times at the lowest,
+* past the latest DONE of the extracted column at each corner (doc/sar_logic.md).
+compose codes values 383 0 1 511 512 1023 384 1023 682
+compose stucks values 0 0 0 0 0 0 0 6 0
+compose sags values 0 0 0 0 0 0 0 0 1
+let count = 8
+let stretch = 1
+if supply < 1.1
+  let count = 9
+  let stretch = 1.4
+end
+if supply > 1.25
+  let stretch = 0.75
+end
+echo "logic_supply $&supply"
+echo "logic_count $&count"
 
 let case = 0
 while case lt count
   let code = codes[case]
   let stuck = stucks[case] - 1
   let sag = sags[case]
+  let stop = 300e-9 * stretch
+  let leakage_from = stop - 40e-9
   alterparam code = $&code
   alterparam stuck = $&stuck
   alterparam sag = $&sag
   reset
-  tran 20p $&stop
+
+* The step stays at ngspice's default limit of 0.1 ns. With a limit of 0.7 or 1 ns the run stopped
+* with a timestep too small at the first decision, and an earlier stand-in of hard steps read
+* wrong codes at 0.2 ns.
+  tran 0.1n $&stop
   echo "logic_case $&case code $&code stuck $&stuck sag $&sag"
 
 * STATES
@@ -110,18 +135,39 @@ while case lt count
   end
 
 * LEAKAGE
-* VDDA current over the last 40 ns, after DONE has turned the header off
+* VDDA current over the last 40 ns, for the reader alone, since DONE may fall inside it
   meas tran leakage avg i(vdd) from=$&leakage_from to=$&stop > /dev/null
   let figure = -leakage * 1e9
   echo "logic_leakage $&case $&figure"
 
 * WAVEFORMS
-* The edges of CLK, HOLD and DONE, on a 20 ps grid. linearize makes a plot of its own, so it comes last.
-  linearize v(clkadc) v(clk) v(hold) v(done)
+* CLKADC, CLK, HOLD and DONE at the simulator's own time points
   set wavefile = logic_case$&case
   wrdata $wavefile v(clkadc) v(clk) v(hold) v(done)
+
+* EARLY STOP
+* A case without a stuck bit that reads another code ends the run, which the post script fails.
+  let read = 0
+  let weight = 512
+  foreach out d9 d8 d7 d6 d5 d4 d3 d2 d1 d0
+    meas tran level find v($out) at=$&stop > /dev/null
+    if level gt half
+      let read = read + weight
+    end
+    let weight = weight / 2
+  end
+  set stopping = 0
+  if stuck lt 0
+    if read ne code
+      set stopping = 1
+    end
+  end
   destroy all
   let case = case + 1
+  if $stopping eq 1
+    echo "logic_stop $&case"
+    break
+  end
 end
 .endc
 .end

@@ -8,7 +8,9 @@ from mobile_bridge.check.characterise import (CharacteriseError, Comparison, che
                                               probe_netlist, worst)
 from mobile_bridge.kit import load_kit
 from mobile_bridge.netlist.comparator import comparator_circuit
+from mobile_bridge.netlist.logic import Gates
 from mobile_bridge.sizing.comparator import size_comparator
+from mobile_bridge.sizing import sar_logic as sar_sizing
 from mobile_bridge.sizing.tail import read_tail_table
 from mobile_bridge.spec import load_spec
 
@@ -166,6 +168,39 @@ def test_the_driver_deck_meets_the_dac_constants(tmp_path):
     comparisons = compare("driver.sp", parse_figures("driver.sp", text))
     assert {comparison.constant for comparison in comparisons} == {"DRIVER_N_OHM_UM", "DRIVER_P_OHM_UM"}
     assert not any(comparison.off for comparison in comparisons)
+
+
+def test_the_delay_deck_repeats_the_sizing_table(tmp_path):
+    comparisons = compare("delay.sp", characterise.run_delay(tmp_path, load_kit()))
+    assert len(comparisons) == 2 * len(sar_sizing.DELAY_NS)
+    assert max(abs(comparison.deviation) for comparison in comparisons) < 1e-3
+
+
+def test_a_delay_run_without_its_figure_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(characterise, "run_deck", lambda *arguments: "delay_small_cap = 8.5E-09\n")
+    with pytest.raises(CharacteriseError, match="delay_large_cap"):
+        characterise.run_delay(tmp_path, load_kit())
+
+
+def test_a_garbled_delay_figure_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(characterise, "run_deck",
+                        lambda *arguments: "delay_small_cap = 8.5E-09\ndelay_large_cap = nan\n")
+    with pytest.raises(CharacteriseError, match="delay_large_cap"):
+        characterise.run_delay(tmp_path, load_kit())
+
+
+def test_the_delay_deck_draws_the_netlists_element():
+    sizes = sar_sizing.GATES
+    gates = Gates(sizes.gated_n_w, sizes.gated_p_w, sizes.gated_l, "VDDL")
+    wide = sar_sizing.DELAY_CAP_WIDTHS[0]
+    drawn = sorted((device.kind, device.w, device.l) for device in gates.delay(
+        "settle", "A", "Y", sar_sizing.DELAY_STARVE_L, wide, sar_sizing.DELAY_CAP_L))
+    deck = (Path(characterise.ROOT) / characterise.BENCHES / "delay.sp").read_text()
+    body = deck.split(".subckt element")[1].split(".ends")[0].replace("{cap_w * 1u}", f"{wide:g}u")
+    found = sorted(("nmos" if "nmos" in line else "pmos", float(line.split("w=")[1].split("u")[0]),
+                    float(line.split("l=")[1].split("u")[0]))
+                   for line in body.splitlines() if line.startswith("XM"))
+    assert found == drawn
 
 
 # TAIL TABLE RUNS

@@ -4,7 +4,6 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from mobile_bridge.kit import load_kit
 from mobile_bridge.layout.cell import Placement, PlacementError, Row, RoutingError, Slot, draw_cell
 from mobile_bridge.layout.comparator import SIDES, comparator_layout, comparator_placement, draw_comparator
 from mobile_bridge.layout.devices import METALS
@@ -12,6 +11,8 @@ from mobile_bridge.netlist.circuit import Circuit, Mim, Mos
 from mobile_bridge.netlist.comparator import comparator_circuit
 from mobile_bridge.sizing.comparator import size_comparator
 from mobile_bridge.spec import load_spec
+
+from drawing import new_layout, region
 
 SPEC = Path(__file__).parents[1] / "specs" / "cdc.toml"
 
@@ -26,17 +27,6 @@ MATCHED = [
 
 # Devices without a partner, a finger either side of the axis
 CENTRED = ["hold", "clock_up", "clock_down", "enable_up_c", "enable_down_c"]
-
-
-def new_layout():
-    layout = db.Layout()
-    layout.dbu = 0.001
-    return layout
-
-
-@pytest.fixture(scope="module")
-def kit():
-    return load_kit()
 
 
 @pytest.fixture(scope="module")
@@ -54,13 +44,6 @@ def drawn(kit, devices):
     # The layout must outlive the test, as Drawn keeps its cell but not the layout
     layout = new_layout()
     yield draw_comparator(layout, devices, kit)
-
-
-def region(cell, kit, layer, purpose="drawing"):
-    index = cell.layout().find_layer(*kit.layer(layer, purpose))
-    if index is None:
-        return db.Region()
-    return db.Region(cell.begin_shapes_rec(index)).merged()
 
 
 def labels(cell, kit):

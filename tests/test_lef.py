@@ -10,6 +10,8 @@ from mobile_bridge.layout.lef import write_lef
 from mobile_bridge.sizing.comparator import size_comparator
 from mobile_bridge.spec import load_spec
 
+from drawing import region
+
 SPEC = Path(__file__).parents[1] / "specs" / "cdc.toml"
 
 
@@ -56,13 +58,6 @@ def read_lef(path):
     return macro
 
 
-def metal(cell, kit, layer, purpose="drawing"):
-    index = cell.layout().find_layer(*kit.layer(layer, purpose))
-    if index is None:
-        return db.Region()
-    return db.Region(cell.begin_shapes_rec(index)).merged()
-
-
 # COMPARATOR ABSTRACT
 
 @pytest.fixture(scope="module")
@@ -105,7 +100,7 @@ def test_obstructions_hold_the_other_metal(kit, comparator):
             pins += entry["layers"].get(layer, db.Region())
         blocked = macro["obs"].get(layer, db.Region())
         assert (pins & blocked).is_empty(), layer
-        assert ((pins + blocked).merged() ^ metal(cell, kit, layer)).is_empty(), layer
+        assert ((pins + blocked).merged() ^ region(cell, kit, layer)).is_empty(), layer
     assert not macro["obs"]["Metal1"].is_empty()
 
 

@@ -16,29 +16,13 @@ from mobile_bridge.netlist.circuit import Circuit, Mim, Mos
 from mobile_bridge.netlist.comparator import comparator_circuit
 from mobile_bridge.netlist.sar_logic import BITS, SPINES, foot_circuit, head_circuit, sar_logic_circuit, slice_circuit
 from mobile_bridge.sizing.comparator import size_comparator
-from mobile_bridge.sizing.sar_logic import TRIAL_DEVICES
+from mobile_bridge.sizing.block import size_block
 from mobile_bridge.spec import load_spec
+
+from drawing import new_layout, region
 
 ROOT = Path(__file__).parents[1]
 SPEC = ROOT / "specs" / "cdc.toml"
-
-
-def new_layout():
-    layout = db.Layout()
-    layout.dbu = 0.001
-    return layout
-
-
-@pytest.fixture(scope="module")
-def kit():
-    return load_kit()
-
-
-def region(cell, kit, layer, purpose="drawing"):
-    index = cell.layout().find_layer(*kit.layer(layer, purpose))
-    if index is None:
-        return db.Region()
-    return db.Region(cell.begin_shapes_rec(index)).merged()
 
 
 def nm(box):
@@ -374,9 +358,8 @@ def test_bad_tile_is_refused(kit, row):
 
 
 # SAR LOGIC COLUMN
-# Trial sizes, until the sizing gives its own
 
-SIZE = TRIAL_DEVICES
+SIZE = size_block(load_spec(SPEC), load_kit()).sar_logic.devices
 
 
 @pytest.fixture(scope="module")

@@ -13,6 +13,7 @@ from ..measure.figures import FigureError, read_output
 from ..netlist.comparator import comparator_circuit
 from ..sizing import cdac as cdac_sizing
 from ..sizing import comparator
+from ..sizing import sar_logic as sar_sizing
 from ..sizing import tail as tail_table
 from ..spec import SpecError, load_spec
 
@@ -24,6 +25,8 @@ COMMAND = "python3 -m mobile_bridge.check.characterise netlist"
 TABLE_COMMAND = "python3 -m mobile_bridge.check.characterise table"
 TAIL_DECK = "tail.sp"
 TAIL_LENGTH = 0.5  # as drawn in the tail deck
+DELAY_DECK = "delay.sp"
+DELAY_FIGURES = ("delay_small_cap", "delay_large_cap")
 SPICEINIT = "libs.tech/ngspice/.spiceinit"
 TIMEOUT = 600
 TOLERANCE = 0.05
@@ -70,8 +73,8 @@ MODULES = {"driver.sp": cdac_sizing}
 # Indices without leading zeros, so that no two names share an index
 TAIL_FIGURE = re.compile(r"tail_(common_mode|current_density)_(0|[1-9][0-9]*)")
 
-# Every deck that `run` knows, the tail table's deck last
-DECKS = tuple(FIGURES) + (TAIL_DECK,)
+# Every deck that `run` knows, the decks run at every point last
+DECKS = tuple(FIGURES) + (DELAY_DECK, TAIL_DECK)
 
 
 class CharacteriseError(Exception):
@@ -171,9 +174,21 @@ def compare_tail(results, table):
     return comparisons
 
 
+def compare_delay(results):
+    """Both delays of a fresh run at each point against the SAR logic sizing's table, in ns."""
+    comparisons = []
+    for point, kept in sar_sizing.DELAY_NS.items():
+        for figure, expected in zip(DELAY_FIGURES, kept):
+            comparisons.append(Comparison(f"{figure} at {point}", f"DELAY_NS {point} {figure.split('_')[1]}",
+                                          expected, results[point][figure] * 1e9))
+    return comparisons
+
+
 def compare(deck, figures):
     if deck == TAIL_DECK:
         return compare_tail(figures, tail_table.read_tail_table())
+    if deck == DELAY_DECK:
+        return compare_delay(figures)
     return [
         Comparison(figure, constant, getattr(MODULES.get(deck, comparator), constant), figures[figure])
         for figure, constant in CONSTANTS[deck].items()
@@ -236,6 +251,19 @@ def run_tail(folder, kit):
     return results
 
 
+def run_delay(folder, kit):
+    """The delay deck at every point of the SAR logic sizing's table, as figures by point."""
+    results = {}
+    for name, process, vdd, temp_c in tail_table.POINTS:
+        corner = f".lib cornerMOSlv.lib mos_{process}\n.temp {temp_c:g}\n.param supply={vdd:g}\n"
+        text = run_deck(DELAY_DECK, Path(folder) / f"delay_{name}", kit, corner)
+        try:
+            results[name] = read_output(text, DELAY_FIGURES, f"{DELAY_DECK} at {name}")
+        except FigureError as error:
+            raise CharacteriseError(str(error)) from None
+    return results
+
+
 def characterise(decks, folder):
     spec = load_spec(ROOT / SPEC)
     kit = load_kit(spec.block.kit)
@@ -246,6 +274,9 @@ def characterise(decks, folder):
     for deck in decks:
         if deck == TAIL_DECK:
             results[deck] = run_tail(folder, kit)
+            continue
+        if deck == DELAY_DECK:
+            results[deck] = run_delay(folder, kit)
             continue
         figures = parse_figures(deck, run_deck(deck, folder, kit))
         if deck == "latch_noise.sp":
@@ -261,6 +292,10 @@ def report(results):
         if deck == TAIL_DECK:
             for point, (grid, currents) in figures.items():
                 lines += [f"  {point} {vcm:.3f} V = {value * 1e6:.5g} uA/um" for vcm, value in zip(grid, currents)]
+            continue
+        if deck == DELAY_DECK:
+            for point, values in figures.items():
+                lines += [f"  {point} {name} = {value * 1e9:.6g} ns" for name, value in values.items()]
             continue
         lines += [f"  {name} = {value:.6g}" for name, value in figures.items()]
     lines += ["", f"{'constant':24} {'sizing':>10} {'deck':>10} {'change':>8}"]

@@ -10,8 +10,8 @@ class Gates:
         self.n_w, self.p_w, self.l = n_w, p_w, l
         self.supply, self.ground, self.well = supply, ground, well
 
-    def nmos(self, name, drain, gate, source, w=None, l=None):
-        return Mos(name, "nmos", drain, gate, source, self.ground, w or self.n_w, l or self.l)
+    def nmos(self, name, drain, gate, source, w=None, l=None, fingers=1):
+        return Mos(name, "nmos", drain, gate, source, self.ground, w or self.n_w, l or self.l, fingers)
 
     def pmos(self, name, drain, gate, source, w=None, l=None):
         return Mos(name, "pmos", drain, gate, source, self.well, w or self.p_w, l or self.l)
@@ -35,18 +35,19 @@ class Gates:
         """Set-reset latch of two NANDs, set and reset active low; with both low, both outputs are high."""
         return self.nand(f"{name}_q", (set_low, qb), q, l) + self.nand(f"{name}_qb", (reset_low, q), qb, l)
 
-    def delay(self, name, a, y, starve_l, cap_w, cap_l):
+    def delay(self, name, a, y, starve_l, cap_w, cap_l, squares=3, cap_fingers=1):
         """Rising edge delayed, falling edge fast: a long NMOS discharges a gate capacitor slowly
-        after A rises, a PMOS recharges it at once when A falls, and three inverters square the ramp."""
+        after A rises, a PMOS recharges it at once when A falls, and inverters square the ramp. Y
+        follows A with three of them and is its complement with two."""
         ramp = f"{name}_ramp"
         devices = [
             self.pmos(f"{name}_reset", ramp, a, self.supply, w=2 * self.p_w),
             self.nmos(f"{name}_starve", ramp, a, self.ground, l=starve_l),
-            self.nmos(f"{name}_cap", self.ground, ramp, self.ground, w=cap_w, l=cap_l),
+            self.nmos(f"{name}_cap", self.ground, ramp, self.ground, w=cap_w, l=cap_l, fingers=cap_fingers),
         ]
-        devices += self.inverter(f"{name}_square1", ramp, f"{name}_edge1")
-        devices += self.inverter(f"{name}_square2", f"{name}_edge1", f"{name}_edge2")
-        devices += self.inverter(f"{name}_square3", f"{name}_edge2", y)
+        stages = [ramp] + [f"{name}_edge{index}" for index in range(1, squares)] + [y]
+        for index, (input_net, output) in enumerate(zip(stages, stages[1:]), start=1):
+            devices += self.inverter(f"{name}_square{index}", input_net, output)
         return devices
 
     def _stack(self, name, kind, inputs, top, bottom, w, l):

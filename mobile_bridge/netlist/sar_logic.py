@@ -47,6 +47,10 @@ def _held(size):
     return Gates(size.held_n_w, size.held_p_w, size.held_l, "VDDA")
 
 
+def _broadcast(size):
+    return Gates(size.broadcast_n_w, size.broadcast_p_w, size.gated_l, "VDDL")
+
+
 def slice_circuit(size):
     """One bit: token latches and register control on VDDL, the register and its drivers on VDDA."""
     gated, held = _gated(size), _held(size)
@@ -90,8 +94,8 @@ def slice_circuit(size):
     # The cdac's own inverter puts an element's bottom plate at VDDA while its input is low, so the
     # P side takes the bit and the N side its complement.
     devices += held.inverter("bit_out", "QB", "D")
-    devices += held.inverter("drive_p", "QB", "BP")
-    devices += held.inverter("drive_n", "Q", "BN")
+    devices += held.inverter("drive_p", "QB", "BP", n_w=size.bus_n_w, p_w=size.bus_p_w)
+    devices += held.inverter("drive_n", "Q", "BN", n_w=size.bus_n_w, p_w=size.bus_p_w)
     return Circuit("sar_slice", SLICE_PORTS, tuple(devices), feedthroughs=("J1", "J2"))
 
 
@@ -123,35 +127,54 @@ def head_circuit(size):
     devices += gated.nor("zero", ("READYB", "OUTNB", "OUTP"), "VN")
 
     # TIME-OUT
-    devices += gated.delay("timeout", "CLK", "TO", size.timeout_starve_l, size.timeout_cap_w, size.timeout_cap_l)
+    devices += gated.delay("timeout", "CLK", "TO", size.timeout_starve_l, size.timeout_cap_w, size.timeout_cap_l,
+                           cap_fingers=size.timeout_cap_fingers)
 
     # ADVANCE
-    # CLR0DB follows CLR0 by three stages and ADVD follows the advance by six long stages, so that a zero
-    # decision clears the register well before DN closes it.
+    # CLR0DB follows CLR0 by three stages and ADVD follows the advance by five long stages and a
+    # broadcast driver, so that a zero decision clears the register before DN closes it.
     devices += gated.nor("advance", ("VP", "VN", "TO"), "ADVB")
     devices += gated.inverter("advance_invert", "ADVB", "ADV")
+    broadcast = _broadcast(size)
     devices += gated.nor("zero_or_late", ("VN", "TO"), "CLR0B")
-    devices += gated.inverter("clear_invert", "CLR0B", "CLR0")
+    devices += broadcast.inverter("clear_invert", "CLR0B", "CLR0")
     devices += gated.inverter("clear_delay1", "CLR0", "CLR0_D1")
     devices += gated.inverter("clear_delay2", "CLR0_D1", "CLR0_D2")
-    devices += gated.inverter("clear_delay3", "CLR0_D2", "CLR0DB")
-    stages = ["ADV"] + [f"ADV_D{index}" for index in range(1, 6)] + ["ADVD", "ADVDB"]
+    devices += broadcast.inverter("clear_delay3", "CLR0_D2", "CLR0DB")
+    stages = ["ADV"] + [f"ADV_D{index}" for index in range(1, 6)]
     for index, (a, y) in enumerate(zip(stages, stages[1:]), start=1):
         devices += gated.inverter(f"advance_delay{index}", a, y, l=size.advance_l)
+    devices += broadcast.inverter("advance_delay6", "ADV_D5", "ADVD")
+
+    # ADVDB falls with ADV, before ADVD rises, and rises only once ADVD has fallen. An inverted ADVD
+    # would leave both high for a stage as ADVD rises, and the token would pass two slices at once.
+    devices += broadcast.nor("advance_apart", ("ADV", "ADVD"), "ADVDB")
 
     # SETTLING
     # The settling delay starts when the comparator has been reset and the next trial is on its
     # way to the DAC, and ends the clock's low phase.
-    devices += gated.nand("settle_start", ("RUN", "ADVDB"), "SETTLEB")
-    devices += gated.inverter("settle_invert", "SETTLEB", "SETTLE")
-    devices += gated.delay("settle", "SETTLE", "SD", size.settle_starve_l, size.settle_cap_w, size.settle_cap_l)
+    devices += gated.nor("settle_start", ("RUNB", "ADVD"), "SETTLE")
+    devices += gated.delay("settle", "SETTLE", "SDB", size.settle_starve_l, size.settle_cap_w, size.settle_cap_l,
+                           squares=2, cap_fingers=size.settle_cap_fingers)
+
+    # FIRST DECISION
+    # The DAC has held mid code and the comparator has been reset since RST, so FRESH lets the
+    # first CLK rise without the settling delay. ADVD clears it, as it would end the settling delay,
+    # since an earlier clear would drop CLK before a zero decision has cleared its bit.
+    devices += gated.inverter("advance_end", "ADVD", "ADVDN")
+    devices += gated.latch("fresh", "RSTB", "ADVDN", "FRESH", "FRESHB")
+    devices += gated.nand("settled", ("SDB", "FRESHB"), "GO")
 
     # CLOCK AND HOLD
     # CLK needs HOLD low and HOLD needs CLK low, so the two never overlap. Both sit on VDDA, so the
-    # comparator stays held and unclocked while the gated rail is down.
-    devices += held.nand("clock_gate", ("RUN", "SD", "HOLDB"), "CLKB")
+    # comparator stays held and unclocked while the gated rail is down. RUN reaches them through a
+    # NAND with AWAKE, since a gated output left halfway by the sagging rail would otherwise draw
+    # current through both halves of an ungated gate. GO is safe behind RUN_H in the same stack.
+    devices += held.nand("run_isolate", ("RUN", "AWAKE"), "RUN_HB")
+    devices += held.inverter("run_held", "RUN_HB", "RUN_H")
+    devices += held.nand("clock_gate", ("RUN_H", "GO", "HOLDB"), "CLKB")
     devices += held.inverter("clock_drive", "CLKB", "CLK", n_w=size.clock_n_w, p_w=size.clock_p_w)
-    devices += held.nor("hold_gate", ("RUN", "CLK"), "HOLD")
+    devices += held.nor("hold_gate", ("RUN_H", "CLK"), "HOLD")
     devices += held.inverter("hold_invert", "HOLD", "HOLDB")
 
     # THERMOMETER DECODER
@@ -177,10 +200,12 @@ def foot_circuit(size):
     """DONE latch and the header that powers VDDL, all on VDDA."""
     held = _held(size)
     devices = held.inverter("reset_invert", "RST", "RSTB")
-    devices += held.inverter("done_invert", "DN", "DN_B")
+
+    # DN comes from the gated rail, so AWAKE isolates it as RUN is in the head
+    devices += held.nand("done_invert", ("DN", "AWAKE"), "DN_B")
     devices += held.latch("done", "DN_B", "RSTB", "DONE_Q", "DONE_QB")
     devices += held.inverter("done_out", "DONE_QB", "DONE")
-    devices += held.inverter("awake_out", "DONE_Q", "AWAKE")
+    devices += held.inverter("awake_out", "DONE_Q", "AWAKE", n_w=size.bus_n_w, p_w=size.bus_p_w)
     devices += held.inverter("header_gate", "DONE_QB", "HEADER_G")
 
     # HEADER

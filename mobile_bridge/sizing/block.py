@@ -5,6 +5,7 @@ from . import dac
 from .cdac import CdacSizing, size_cdac
 from .comparator import ComparatorSizing, size_comparator
 from .dac import UnitCapacitor
+from .sar_logic import SarLogicSizing, size_sar_logic
 
 
 @dataclass(frozen=True)
@@ -12,6 +13,7 @@ class BlockSizing:
     unit: UnitCapacitor
     cdac: CdacSizing
     comparator: ComparatorSizing
+    sar_logic: SarLogicSizing
     mim_area_um2: dict
 
     @property
@@ -33,7 +35,8 @@ def size_block(spec, kit):
             f"limits.area_um2_max: the MIMs alone need {total:,.0f} um2 ({parts}), above the "
             f"specification's {spec.limits.area_um2_max:,.0f} um2; the DAC unit is {unit.area_um2:.4g} um2, "
             f"bound by {unit.binding}")
-    return BlockSizing(unit=unit, cdac=cdac, comparator=comparator, mim_area_um2=areas)
+    sar_logic = size_sar_logic(spec, cdac, comparator, kit)
+    return BlockSizing(unit=unit, cdac=cdac, comparator=comparator, sar_logic=sar_logic, mim_area_um2=areas)
 
 
 def mim_areas(spec, kit, cdac, comparator):

@@ -2,6 +2,7 @@ from dataclasses import fields
 
 from . import cdac as cdac_sizing
 from . import dac
+from . import sar_logic as sar_sizing
 from .comparator import CROSSING_TAKEOVER_LEVEL, PAIR_CURRENT_DENSITY, PAIR_GM_ID, TAKEOVER_LEVEL
 
 
@@ -76,6 +77,7 @@ def sizing_report(spec, kit, block, command):
         lines += ["", "These devices are clamped at the kit's smallest legal size:", ""]
         lines += [f"- {clamp}" for clamp in comparator.clamps]
 
+    lines += _sar_logic(block.sar_logic)
     lines += [
         "",
         "## MIM area",
@@ -174,3 +176,56 @@ def _mims(devices):
         return ""
     side = devices.integration_side
     return f", {devices.integration_count} MIMs of {side:g} x {side:g} um in parallel"
+
+
+def _sar_logic(sar):
+    devices = sar.devices
+    lines = [
+        "",
+        "## SAR logic timing",
+        "",
+        f"Each delay element is a {sar_sizing.DELAY_STARVE_L:g} um starving NMOS discharging an NMOS gate "
+        f"capacitor {sar_sizing.DELAY_CAP_L:g} um long. Its rising delay is taken straight through the delays "
+        f"of the {sar_sizing.DELAY_CAP_WIDTHS[0]:g} and {sar_sizing.DELAY_CAP_WIDTHS[1]:g} um capacitors at each "
+        "point (benches/characterise/delay.sp). The settling delay holds CLK low after each decision, and the "
+        "time-out ends a comparison that gives no decision.",
+        "",
+        "| requirement | point | delay | capacitor width |",
+        "|---|---|---|---|",
+    ]
+    for requirement in sar.settle + (sar.timeout,):
+        role = "time-out" if requirement is sar.timeout else "settling delay"
+        mark = " (binds)" if requirement is sar.settle_binding else ""
+        lines.append(f"| {role}, {requirement.name}{mark} | {requirement.point} "
+                     f"({sar_sizing.DELAY_POINTS[requirement.point]}) | {requirement.delay * 1e9:.2f} ns | "
+                     f"{requirement.cap_w:.2f} um |")
+    lines += [
+        "",
+        f"The DAC settles to {sar_sizing.cdac_sizing.SETTLING_ERROR_LSB:g} LSB in "
+        f"{sar.dac_settling * 1e9:.2f} ns at slow_hot. The settling capacitor is drawn "
+        f"{devices.settle_cap_w:g} um wide and the time-out's {devices.timeout_cap_w:g} um.",
+        "",
+        "| point | settling delay | time-out |",
+        "|---|---|---|",
+    ]
+    settle, timeout = sar.settle_delays(), sar.timeout_delays()
+    for point in sar_sizing.DELAY_NS:
+        lines.append(f"| {point} | {settle[point] * 1e9:.2f} ns | {timeout[point] * 1e9:.2f} ns |")
+    verdict = "within" if sar.every_timeout <= sar.conversion else "above"
+    lines += [
+        "",
+        f"Should every comparison time out, a conversion at {sar.timeout.point} takes {sar.bits} x "
+        f"({timeout[sar.timeout.point] * 1e9:.2f} + {settle[sar.timeout.point] * 1e9:.2f}) ns = "
+        f"{sar.every_timeout * 1e9:.1f} ns before the gates' own delays, {verdict} the specification's "
+        f"{sar.conversion * 1e9:g} ns.",
+    ]
+    if sar.clamped:
+        lines += ["", "These capacitors are clamped at the kit's narrowest finger:", ""]
+        lines += [f"- {name}" for name in sar.clamped]
+
+    lines += ["", "## SAR logic devices", "", "| size | value |", "|---|---|"]
+    for item in fields(devices):
+        value = getattr(devices, item.name)
+        unit_name = "" if isinstance(value, int) else " um"
+        lines.append(f"| {item.name} | {value:g}{unit_name} |")
+    return lines

@@ -1,6 +1,6 @@
 # mobile-bridge
 
-mobile-bridge sizes all-dynamic sensor readout blocks for IHP SG13G2. It reads a typed specification, sizes a block from kT/C, comparator-noise and capacitor-mismatch equations, and writes the block's SPICE netlist, GDS and LEF. The first block is the capacitance-to-digital converter of "Low Power Versatile All-Dynamic Sensor Interfaces", chapter 4. Today the tool sizes, draws and signs off the comparator and the capacitive DAC; the other cells are listed in `signoff/pending`.
+mobile-bridge sizes all-dynamic sensor readout blocks for IHP SG13G2. It reads a typed specification, sizes a block from kT/C, comparator-noise and capacitor-mismatch equations, and writes the block's SPICE netlist, GDS and LEF. The first block is the capacitance-to-digital converter of "Low Power Versatile All-Dynamic Sensor Interfaces", chapter 4. Today the tool sizes, draws and signs off the comparator and the capacitive DAC, and draws the SAR logic, whose logic bench is still open at slow_hot; the other cells are listed in `signoff/pending`.
 
 ## Set-up
 
@@ -25,7 +25,7 @@ CI (`.ci/run`) installs what it needs, runs `make test`, then runs `signoff run 
 | `make test` | builds every view and runs pytest |
 | `make signoff` | builds every view and runs `signoff run signoff/cdc.toml` |
 | `make review` | runs the review decks of `benches/review` on the built netlist at each corner |
-| `make characterise` | runs the decks behind the comparator's and the DAC drivers' sizing constants and the tail table, and compares them |
+| `make characterise` | runs the decks behind the comparator's, the DAC drivers' and the SAR logic's delay sizing constants and the tail table, and compares them |
 | `make check` | runs `mobile-bridge check` on `specs/cdc.toml` in `build/check` |
 | `make crossings` | runs the offset and DAC settling benches at the 14 crossings of the ranges, outside CI, and writes their table into `doc/datasheet.md` |
 | `make linearity` | installs the plot extra (matplotlib), runs the linearity bench on the 30 mismatch samples at tt, outside CI, into `build/linearity`, and draws the DNL, INL and folded CDS INL of the worst samples into `doc/` |
@@ -47,6 +47,6 @@ A specification is refused with exit status 2 before anything is drawn, either b
 | `specs/` | the default specification |
 | `views/` | generated netlists and LEF, committed and held to the build by signoff |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `doc/` | datasheet with its linearity plots, sizing report, design review, CI times and notes on the comparator, the DAC and the specifications |
+| `doc/` | datasheet with its linearity plots, sizing report, design review, CI times and notes on the comparator, the DAC, the SAR logic and the specifications |
 | `benches/` | the noise, offset and linearity benches that signoff runs, the settling bench of `make crossings`, the step-halving deck of the noise bench (`benches/step.sp`), and decks for review and characterisation |
 | `tests/` | pytest, own inputs in `tests/cases/`, planted faults in `tests/faults/` |

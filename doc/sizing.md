@@ -115,6 +115,62 @@ Currents from the tail table, with the pair's drains at 0.2 V:
 | logic_p_w | 1 um |
 | logic_l | 0.13 um |
 
+## SAR logic timing
+
+Each delay element is a 4 um starving NMOS discharging an NMOS gate capacitor 3 um long. Its rising delay is taken straight through the delays of the 2 and 8 um capacitors at each point (benches/characterise/delay.sp). The settling delay holds CLK low after each decision, and the time-out ends a comparison that gives no decision.
+
+| requirement | point | delay | capacitor width |
+|---|---|---|---|
+| settling delay, comparator reset (binds) | slow_cold (ss, 1.08 V, -40 C) | 12.00 ns | 5.03 um |
+| settling delay, DAC settling | slow_hot (ss, 1.08 V, 125 C) | 6.00 ns | 1.26 um |
+| time-out, comparator window | slow_hot (ss, 1.08 V, 125 C) | 18.00 ns | 4.77 um |
+
+The DAC settles to 0.25 LSB in 6.00 ns at slow_hot. The settling capacitor is drawn 5.03 um wide and the time-out's 4.77 um.
+
+| point | settling delay | time-out |
+|---|---|---|
+| tt | 10.89 ns | 10.38 ns |
+| slow_hot | 18.92 ns | 18.03 ns |
+| fast_cold | 7.13 ns | 6.80 ns |
+| slow_cold | 12.01 ns | 11.46 ns |
+
+Should every comparison time out, a conversion at slow_hot takes 10 x (18.03 + 18.92) ns = 369.4 ns before the gates' own delays, above the specification's 300 ns.
+
+## SAR logic devices
+
+| size | value |
+|---|---|
+| gated_n_w | 0.3 um |
+| gated_p_w | 0.6 um |
+| gated_l | 0.13 um |
+| held_n_w | 0.3 um |
+| held_p_w | 0.6 um |
+| held_l | 0.3 um |
+| keeper_w | 0.3 um |
+| keeper_l | 0.3 um |
+| register_pull_w | 1 um |
+| late_p_w | 2 um |
+| advance_l | 0.5 um |
+| late_n_l | 0.3 um |
+| clock_n_w | 1 um |
+| clock_p_w | 2 um |
+| header_w | 8 um |
+| header_l | 0.13 um |
+| decouple_w | 4 um |
+| decouple_l | 4 um |
+| settle_starve_l | 4 um |
+| settle_cap_w | 5.03 um |
+| settle_cap_l | 3 um |
+| timeout_starve_l | 4 um |
+| timeout_cap_w | 4.77 um |
+| timeout_cap_l | 3 um |
+| broadcast_n_w | 2 um |
+| broadcast_p_w | 4 um |
+| bus_n_w | 1 um |
+| bus_p_w | 2 um |
+| settle_cap_fingers | 1 |
+| timeout_cap_fingers | 1 |
+
 ## MIM area
 
 The dielectric area of the MIMs is a floor under the block's area, since MIMs can't overlap. The Cr banks are not drawn yet and count unrounded; the DAC and the comparator count as drawn. The sizing refuses a specification whose MIMs alone exceed its area limit.

@@ -1,10 +1,10 @@
 # Characterisation decks
 
-The comparator sizing takes its device and latch facts from these decks, and the DAC sizing its driver resistance. Most decks measure one fact at slow_hot, with the kit's `mos_ss` models at 125 C and 1.08 V, and print it as `name = value` lines. The decks that simulate the whole comparator also use `cap_wcs` for the MIM, as the slow_hot corner of the review benches does. `crossing.sp` runs at the slow-cold crossing instead, ss at 1.08 V and -40 C. `tail.sp` gives a table rather than a fact.
+The comparator sizing takes its device and latch facts from these decks, the DAC sizing its driver resistance and the SAR logic sizing the delays of its delay element. Most decks measure one fact at slow_hot, with the kit's `mos_ss` models at 125 C and 1.08 V, and print it as `name = value` lines. The decks that simulate the whole comparator also use `cap_wcs` for the MIM, as the slow_hot corner of the review benches does. `crossing.sp` runs at the slow-cold crossing instead, ss at 1.08 V and -40 C. `tail.sp` gives a table rather than a fact.
 
 ## Running them
 
-We run all six decks and compare them with the constants in the sizing with
+We run all the decks and compare them with the constants in the sizing with
 
 ```
 python3 -m mobile_bridge.check.characterise run
@@ -37,10 +37,11 @@ By hand, with `PDK=ihp-sg13g2` and `PDK_ROOT` set, copy the kit's `.spiceinit` b
 | `crossing.sp` | DP and DN at take-over at the slow-cold crossing and the highest 1x common mode, with a 0.1 LSB input |
 | `latch_noise.sp` | the latch's own noise referred to its input, and the effective capacitance a latch unit |
 | `driver.sp` | on-resistance of a 1 um NMOS and PMOS at L 0.13 um, gate fully on from 1.08 V, 50 mV across the channel |
+| `delay.sp` | rising delay of the SAR logic's delay element with a 4 um starving NMOS and a gate capacitor 3 um long, 2 and 8 um wide, run at the four points of the tail table |
 
 ## Results
 
-These are the values of our last run, `python3 -m mobile_bridge.check.characterise run pair.sp pair_noise.sp takeover.sp crossing.sp driver.sp tail.sp`, on the comparator of the default specification with the tail sized for the slow-cold crossing. It took 28 s. The latch deck was left out, since it no longer finishes on this netlist (`signoff/pending`), so its row comes from the run on the netlist of 131ca7b, whose latch had three units.
+These are the values of our last run, `python3 -m mobile_bridge.check.characterise run pair.sp pair_noise.sp takeover.sp crossing.sp driver.sp tail.sp`, on the comparator of the default specification with the tail sized for the slow-cold crossing. It took 28 s. The delay row comes from a later run of `run delay.sp` alone, whose eight delays matched the table exactly. The latch deck was left out, since it no longer finishes on this netlist (`signoff/pending`), so its row comes from the run on the netlist of 131ca7b, whose latch had three units.
 
 | deck | figure | value | sizing constant | constant value | change |
 |---|---|---|---|---|---|
@@ -54,6 +55,7 @@ These are the values of our last run, `python3 -m mobile_bridge.check.characteri
 | `crossing.sp` | `crossing_takeover_level` | 0.547 V | CROSSING_TAKEOVER_LEVEL | 0.54 V | +1.4 % |
 | `driver.sp` | `driver_n_ohm_um` | 1137 ohm um | DRIVER_N_OHM_UM | 1137 ohm um | 0.0 % |
 | `driver.sp` | `driver_p_ohm_um` | 2914 ohm um | DRIVER_P_OHM_UM | 2914 ohm um | 0.0 % |
+| `delay.sp` | `delay_small_cap` and `delay_large_cap` at the four points | 3.205 to 29.09 ns | DELAY_NS | the same | 0.0 % |
 | `latch_noise.sp` | `latch_unit_capacitance`, 131ca7b | 31.7 fF | LATCH_UNIT_CAPACITANCE | 31.7 fF | +0.1 % |
 
 Every entry of the tail table came back within 0.01 %. The take-over facts moved when the tail grew for the crossing. On the comparator with the tail of 104 uA, sized for slow_hot alone, the same deck gave a gain of 5.085, take-over at 0.392 V and an end level of 0.554 V. A faster preamplifier carries DP and DN further before the latch answers, which raises the gain, and the sizing was repeated once with the new values, after which they held within 1 %.
