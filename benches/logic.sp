@@ -15,10 +15,10 @@
 .csparam supply={vdd}
 
 * TIMING
-* RST loads mid code and powers the gated rail, and CLKADC starts the conversion 20 ns after RST
+* RST loads mid code and powers the gated rail, and CLKADC starts the conversion 15 ns after RST
 * falls.
-.param reset_end=20n
-.param start=40n
+.param reset_end=10n
+.param start=25n
 .param edge=100p
 .csparam start={start}
 .csparam reset_read={reset_end - 2n}
@@ -85,21 +85,25 @@ set noaskquit
 let half = supply / 2
 
 * CASES
-* The thermometer carry from 383 to 384, codes 0, 1, 511, 512 and 1023, and 1023 with bit 5 stuck.
-* At the lowest supply, slow_hot among the corners, the run adds 682 with every decision sagging,
-* where the time is shortest. The stuck bit is written one up, since compose misreads a negative
-* value. A case runs 300 ns, 0.75 times that at the highest supply and 1.4 times at the lowest,
-* past the latest DONE of the extracted column at each corner (doc/sar_logic.md).
-compose codes values 383 0 1 511 512 1023 384 1023 682
-compose stucks values 0 0 0 0 0 0 0 6 0
+* The thermometer carry from 383 to 384, code 0 and 1023 with bit 5 stuck at every corner. The run
+* at the highest supply, fast_cold among the corners, where a conversion costs least, adds codes 1,
+* 511, 512 and 1023, and the run at the lowest, slow_hot, where the time is shortest, adds 682 with
+* every decision sagging. The stuck bit is written one up, since compose misreads a negative value.
+* A case runs 300 ns, 0.75 times that at the highest supply and 1.45 times at the lowest, past the
+* latest DONE of the extracted column at each corner (doc/sar_logic.md).
+compose codes values 383 384 0 1023 1 511 512 1023 682
+compose stucks values 0 0 0 6 0 0 0 0 0
 compose sags values 0 0 0 0 0 0 0 0 1
-let count = 8
+compose order values 0 1 2 3 4 5 6 7
+let count = 4
 let stretch = 1
 if supply < 1.1
-  let count = 9
-  let stretch = 1.4
+  compose order values 0 1 2 3 8
+  let count = 5
+  let stretch = 1.45
 end
 if supply > 1.25
+  let count = 8
   let stretch = 0.75
 end
 echo "logic_supply $&supply"
@@ -107,9 +111,10 @@ echo "logic_count $&count"
 
 let case = 0
 while case lt count
-  let code = codes[case]
-  let stuck = stucks[case] - 1
-  let sag = sags[case]
+  let pick = order[case]
+  let code = codes[pick]
+  let stuck = stucks[pick] - 1
+  let sag = sags[pick]
   let stop = 300e-9 * stretch
   let leakage_from = stop - 40e-9
   alterparam code = $&code
@@ -117,9 +122,9 @@ while case lt count
   alterparam sag = $&sag
   reset
 
-* The step stays at ngspice's default limit of 0.1 ns. With a limit of 0.7 or 1 ns the run stopped
-* with a timestep too small at the first decision, and an earlier stand-in of hard steps read
-* wrong codes at 0.2 ns.
+* The step stays at ngspice's default limit of 0.1 ns. With a limit of 0.3, 0.7 or 1 ns the run
+* stopped with a timestep too small within its first 120 ns, and an earlier stand-in of hard steps
+* read wrong codes at 0.2 ns.
   tran 0.1n $&stop
   echo "logic_case $&case code $&code stuck $&stuck sag $&sag"
 
@@ -146,7 +151,7 @@ while case lt count
   wrdata $wavefile v(clkadc) v(clk) v(hold) v(done)
 
 * EARLY STOP
-* A case without a stuck bit that reads another code ends the run, which the post script fails.
+* A case without a stuck bit that reads another code ends the run, and logic_codes fails on it.
   let read = 0
   let weight = 512
   foreach out d9 d8 d7 d6 d5 d4 d3 d2 d1 d0

@@ -2,6 +2,25 @@
 
 CI runs `.ci/run` on a machine with two cores and must end within 60 minutes. This table holds the measured time of each step, so that a new bench can be costed before it is written (first review, R8). We add a row when a cell or bench joins CI.
 
+## With the logic bench
+
+Run: `taskset -c 0,1 bash .ci/run` on a clean clone with an empty HOME of 5a64269, the first with the logic bench of sar_logic, eight cases at each corner and the fault early_fresh_clear. Our own decoder and stand-in probes used one or two of cores 2 to 7 for parts of it. We stopped it at 81 minutes, in the fault's run at slow_hot, so it has no verdict. The times come from the run folders.
+
+| step | 5a64269 |
+|---|---|
+| install, build and pytest (`make test`) | pytest 194 s, 804 tests |
+| signoff drc, lvs, pex, lef and rebuilt | 84 s |
+| noise, offset and linearity benches | about 24 min |
+| logic bench, tt, eight cases | 15 min, 1.9 min a case |
+| logic bench, slow_hot, nine cases | 21 min, 2.3 min a case |
+| logic bench, fast_cold, eight cases | 12 min, 1.6 min a case |
+| logic bench, both cores | 27 min |
+| signoff spec in all | 3084 s |
+| starved_tail and undersized_msb | about 3 min |
+| early_fresh_clear, every case at tt and slow_hot, since the extracted column hid the fault | past 23 min, stopped |
+
+A conversion of the extracted column takes 1.6 to 2.3 minutes at the logic bench's step limit of 0.1 ns, about a hundred times the plan's cost of the logic bench. The next commit therefore converts four cases at tt, eight at fast_cold and five at slow_hot, about 33 CPU-minutes or 17 minutes of both cores, and replaces the fault by decoder_miswire, which every corner fails in its first case. The budget below still holds the plan's cost for the conversion benches of the adc, which at this cost a conversion would not fit.
+
 ## With the short form placed by its predicted sigma
 
 Runs: `taskset -c 0,1 bash .ci/run` on clean clones with an empty HOME of d7eaee5, the first with the noise bench's six placed levels in transients of six, 252 decisions at tt and fast_cold and 378 at slow_hot, and starved_tail stopping early at every corner, and of 7f69d38, which adds notes and one test. During the first our own `make noise` and `signoff sim` runs used cores 2 to 7 throughout, and the second had the machine to itself. Both ended SIGNOFF OPEN, exit 0. The times come from the run folders, from the deck's start to the end of its post script.

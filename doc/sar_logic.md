@@ -66,7 +66,7 @@ The figures below come from the logic bench with the stand-in's 3.07 ns resolve 
 | slow_hot | schematic | 0.60 ns | 6.07 to 7.07 ns | 21.33 to 21.52 ns | 264.0 ns | 278.3 ns | 419.6 ns |
 | fast_cold | schematic | 0.38 ns | 4.39 to 4.93 ns | 8.17 to 8.33 ns | 123.2 ns | 126.7 ns | |
 
-Every case read its code, with ten CLK pulses, DONE high at the end and CLK and HOLD never high together, on both views at the three corners. On the schematic at slow_hot the sagging case read 682 in 282.8 ns. On the extracted column at slow_hot that case ran out of the bench's 30 minutes on a loaded machine.
+Every case read its code, with ten CLK pulses, DONE high at the end and CLK and HOLD never high together, on both views at the three corners. On the schematic at slow_hot the sagging case read 682 in 282.8 ns. On the extracted column at slow_hot it read 682 in 373.5 ns in the CI of 5a64269.
 
 The extracted column misses the specification's 300 ns at slow_hot. A bit takes about 37 ns there against a budget of 30 ns: 3.07 ns of resolve, 7 ns from READY through the advance chain to CLK's fall, and 26 ns of CLK low, of which the sizing's model gives the settling delay 18.9 ns and the rest is the advance chain's fall and the clock gate. The CLK-low time is sized for the slow-cold crossing alone, where the delay element is 1.58 times as fast as at slow_hot. At the slow-cold crossing itself the bench has not run. At fast_cold and on the extracted column at tt CLK stays low for less than the comparator's 12 ns, which issue 34 found harmless at fast_cold with 6 ns.
 
@@ -105,7 +105,7 @@ The extracted column puts 445 fF on AWAKE, 368 and 347 fF on CLR0DB and CLR0, 30
 
 `benches/logic.sp` drives the cell from behavioural sources that stand in for the comparator, with the extracted cdac on its element outputs. The stand-in answers each CLK with READY after 3.07 ns, the schematic comparator's resolve time at slow_hot and the highest 4x common mode (`make review`), at every corner. Its decision is a comparator's whose input sits at the centre of the code asked for, high while the trial that the N side's element inputs spell is at most that code.
 
-Each run converts the thermometer carry from 383 to 384, codes 0, 1, 511, 512 and 1023, and 1023 with bit 5 stuck, which gets no READY, so the time-out must clear it and read 991. At the lowest supply, slow_hot among the corners, it adds 682 with every decision sagging for 2 ns, both outputs at half the supply, before they split. A run stops after the first case without a stuck bit that reads another code. The post script, `mobile_bridge/measure/logic.py`, reads the levels at the end and under RST and the wave files of CLKADC, CLK, HOLD and DONE. Its figures feed the rows below, each at tt, slow_hot and fast_cold on the extracted column.
+Every run converts the thermometer carry from 383 to 384, code 0 and 1023 with bit 5 stuck, which gets no READY, so the time-out must clear it and read 991. The run at fast_cold, where a conversion costs least, adds codes 1, 511, 512 and 1023, and the run at slow_hot, where the time is shortest, adds 682 with every decision sagging for 2 ns, both outputs at half the supply, before they split. The case lists are cut for CI's time. The runs of the timing table below converted all eight of the first cases at every corner. A run stops after the first case without a stuck bit that reads another code. The post script, `mobile_bridge/measure/logic.py`, reads the levels at the end and under RST and the wave files of CLKADC, CLK, HOLD and DONE. Its figures feed the rows below, each at tt, slow_hot and fast_cold on the extracted column.
 
 | row | figure | limit |
 |---|---|---|
@@ -118,6 +118,8 @@ Each run converts the thermometer carry from 383 to 384, codes 0, 1, 511, 512 an
 | logic_conversion | CLKADC to DONE, longest of the cases without a stuck bit | 300 ns |
 | logic_conversion_timeout | CLKADC to DONE with bit 5 stuck | 300 ns |
 
-The fault `early_fresh_clear` clears FRESH at the first decision's ADV in place of ADVD and must fail logic_codes. On the schematic at tt it read code 383 as 512. A fault that made ADVDB the inverse of ADVD, the first netlist's fault, converted 383 and 0 right on the schematic at tt once ADVD and ADVDB had broadcast drivers, so it could not stand as the fault.
+The fault `decoder_miswire` wires the NOR of element 3 of the N side to bits 9 and 8, so that the element rises a count early, and must fail logic_codes in the first case at every corner.
 
-The stand-in needs ngspice's default step limit of 0.1 ns. With a limit of 0.3, 0.7 or 1 ns the runs stopped with a timestep too small at the first decision, and an earlier stand-in of hard steps read wrong codes at 0.2 and 0.3 ns. A conversion of the extracted column takes about two CPU-minutes at this limit.
+Two faults were tried first and could not stand. One made ADVDB the inverse of ADVD, the first netlist's fault, and converted 383 and 0 right on the schematic at tt once ADVD and ADVDB had broadcast drivers. The other cleared FRESH at the first decision's ADV in place of ADVD. It read 383 as 512 on the schematic at tt, but on the extracted column it converted all eight cases right at tt in the CI of 5a64269, so the extracted column's slower CLK path hides that race.
+
+The stand-in needs ngspice's default step limit of 0.1 ns. With a limit of 0.3, 0.7 or 1 ns the runs stopped with a timestep too small within their first 120 ns, and an earlier stand-in of hard steps read wrong codes at 0.2 and 0.3 ns. A conversion of the extracted column takes about two CPU-minutes at this limit.
