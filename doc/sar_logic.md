@@ -32,7 +32,7 @@ A rising edge of CLKADC sets RUN. HOLD falls, and since the DAC has held mid cod
 1. The slice under test holds its token, ARM set and DN not yet, and its register bit set, which is the trial.
 2. CLK rises and the comparator resolves. READY with OUTP high and OUTN low gives VP, a one, and with OUTN high and OUTP low gives VN, a zero. Inverters on OUTP and OUTN switch late and the decision gates' inputs early, so outputs that sag together before the latch splits give neither.
 3. VP or VN raises ADV. On a zero, CLR0 first releases the set and, three stages later, CLR0DB clears the bit.
-4. ADVD follows ADV through six long inverters, sets DN, which closes the slice and passes the token on, and drops CLK.
+4. ADVD follows ADV through five long inverters and a broadcast driver, sets DN, which closes the slice and passes the token on, and drops CLK.
 5. The comparator resets, READY falls, and ADV and ADVD fall. ADVDB rises only once ADVD has fallen, arms the next slice, which sets its bit, and starts the settling delay.
 6. When the settling delay ends, CLK rises for the next bit.
 
@@ -55,7 +55,7 @@ The delay of each element is taken straight through the delays of a 2 and an 8 u
 
 ### Timing of the logic bench
 
-The figures below come from the logic bench with the stand-in's 3.07 ns resolve time at every corner, on the extracted column by `signoff sim signoff/cdc.toml logic` and on the schematic by the same bench with `--schematic`, both on the netlist and layout of this cell as committed and the deck before its last change, which dropped a case with every bit stuck and shortened the runs. CLK high and low span the seven cases without a stuck bit. The conversion is the longest of those seven.
+The figures below come from the logic bench with the stand-in's 3.07 ns resolve time at every corner, on the extracted column by `signoff sim signoff/cdc.toml logic` and on the schematic by the same bench with `--schematic`, both on the netlist and layout of this cell as committed, with an earlier form of the deck that converted all eight of the first cases at every corner, added a case with every bit stuck at slow_hot and started the conversion at 40 ns. CLK high and low span the seven cases without a stuck bit. The conversion is the longest of those seven.
 
 | corner | view | HOLD fall to first CLK | CLK high | CLK low | conversion | bit 5 stuck | every bit stuck |
 |---|---|---|---|---|---|---|---|
@@ -68,7 +68,7 @@ The figures below come from the logic bench with the stand-in's 3.07 ns resolve 
 
 Every case read its code, with ten CLK pulses, DONE high at the end and CLK and HOLD never high together, on both views at the three corners. On the schematic at slow_hot the sagging case read 682 in 282.8 ns. On the extracted column at slow_hot it read 682 in 373.5 ns in the CI of 5a64269.
 
-The extracted column misses the specification's 300 ns at slow_hot. A bit takes about 37 ns there against a budget of 30 ns: 3.07 ns of resolve, 7 ns from READY through the advance chain to CLK's fall, and 26 ns of CLK low, of which the sizing's model gives the settling delay 18.9 ns and the rest is the advance chain's fall and the clock gate. The CLK-low time is sized for the slow-cold crossing alone, where the delay element is 1.58 times as fast as at slow_hot. At the slow-cold crossing itself the bench has not run. At fast_cold and on the extracted column at tt CLK stays low for less than the comparator's 12 ns, which issue 34 found harmless at fast_cold with 6 ns.
+The extracted column misses the specification's 300 ns at slow_hot. A bit takes about 37 ns there against a budget of 30 ns: 3.07 ns of resolve, 7 ns from READY through the advance chain to CLK's fall, and 26 ns of CLK low, of which the sizing's model gives the settling delay 18.9 ns and the rest is the advance chain's fall and the clock gate. The settling delay is sized for the slow-cold crossing alone, where the delay element is 1.58 times as fast as at slow_hot. At the slow-cold crossing itself the bench has not run. At fast_cold CLK stays low for less than the comparator's 12 ns on both views, which issue 34 found harmless at fast_cold with 6 ns.
 
 With every comparison timing out the sizing counts 369.4 ns at slow_hot before the gates' delays, so ten time-outs can't finish within 300 ns while the settling delay covers the comparator's reset at the slow-cold crossing. At most one comparison of a conversion can sit near balance, so the bench's case with bit 5 stuck is the one that the rows hold.
 
@@ -97,7 +97,7 @@ The specification's sleep figure for the whole cdc is 1 nW, a stretch row, which
 
 `mobile-bridge build` stacks the foot, ten slices and the head by abutment and joins them by Metal5 spines in a margin on the left. Each spine carries one net through the column. A slice hands its own bit up the bus and steps the two below it one column right, so that the head finds bits 9, 8 and 7 on three spines. Each top-level pin is labelled on top-cell metal.
 
-The column passes DRC, LVS and PEX in `signoff run signoff/cdc.toml --only drc,lvs,pex,lef,rebuilt`. It is 49,531 um2 at the default specification. The head sets the column's width, 2.7 times a slice's, so much of the box beside the slices is empty. With the cdac's 29,871 um2 and the comparator's 3,396 um2 the three cells already exceed the specification's 60,000 um2 for the whole cdc.
+The column passes DRC, LVS and PEX in `signoff run signoff/cdc.toml --only drc,lvs,pex,lef,rebuilt`. It is 49,531 um2 at the default specification. The head sets the column's width, so much of the box beside the slices is empty. With the cdac's 29,871 um2 and the comparator's 3,396 um2 the three cells already exceed the specification's 60,000 um2 for the whole cdc.
 
 The extracted column puts 445 fF on AWAKE, 368 and 347 fF on CLR0DB and CLR0, 306 fF on ADVD, 243 fF on ADVDB and 130 to 149 fF on each bit bus. Their drivers are sized for it, as `doc/sizing.md` gives.
 
