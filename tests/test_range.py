@@ -4,6 +4,7 @@ import klayout.db as db
 import pytest
 from merge import write_spec
 
+from mobile_bridge.check import spacing
 from mobile_bridge.cli import main
 from mobile_bridge.kit import load_kit
 
@@ -75,6 +76,10 @@ def test_case_builds_every_view(tmp_path, kit, name):
     instances = [line for line in netlist.splitlines() if " cap_cmim " in line]
     assert mims.count() == len(instances) >= 2
     assert " m=" not in netlist
+
+    # signoff checks no range layout, and its deck passes two wide lines too close together
+    for path in sorted((out / "gds").glob("*.gds")):
+        assert spacing.check_layout(path, kit) == [], path.name
 
 
 def test_most_bits_split_the_integration_capacitor(tmp_path):

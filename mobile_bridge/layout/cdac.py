@@ -47,10 +47,10 @@ class _Rules:
         self.wire = self.via + 2 * self.endcap
         self.shortest = self.up(math.ceil(kit.rule("M3.d") * 1e6 / self.wire))
         self.metal_space = max(nm("M2.b"), nm("M3.b"))
-        self.plate_space = nm("M5.b")
+        # Every sheet is wider than M5.e's width, so sheets keep M5.e's space and not M5.b's
+        self.plate_space = nm("M5.e")
         self.wide_plate_space = nm("M5.f")
-        # The deck applies M5.f to lines wider than 5 um, where the rule values give 10 um
-        self.wide_plate_width = 5000
+        self.wide_plate_width = nm("M5.f_w")
         self.mim_space = nm("MIM.b")
         self.enclosure = nm("MIM.c")
         self.top_via = nm("TV1.a")
@@ -295,6 +295,11 @@ def _gaps(rules):
     return {"Metal5": rules.plate_space, "TopMetal1": rules.top_space, "devices": rules.device_gap}
 
 
+def _plate_gap(rules, *plates):
+    wide = max(plate.width() for plate in plates) > rules.wide_plate_width
+    return rules.wide_plate_space if wide else rules.plate_space
+
+
 def draw_half(layout, kit, sizing, rules=None):
     """One side of the DAC from the centre line at x = 0 outward: attenuators, then the element
     columns in the sizing's order, each above its driver."""
@@ -355,11 +360,12 @@ def draw_half(layout, kit, sizing, rules=None):
     for slot in slots:
         extents = slot.extents()
         if previous is None:
+            # The first sheet faces its mirror image across the centre line
+            gaps["Metal5"] = _plate_gap(rules, slot.column.plate)
             x = max(-(-gaps[layer] // 2) - low for layer, (low, _) in extents.items())
         else:
             before = previous.extents()
-            wide = max(slot.column.plate.width(), previous.column.plate.width()) > rules.wide_plate_width
-            gaps["Metal5"] = rules.wide_plate_space if wide else rules.plate_space
+            gaps["Metal5"] = _plate_gap(rules, slot.column.plate, previous.column.plate)
             x = max(previous.x + before[layer][1] + gaps[layer] - low
                     for layer, (low, _) in extents.items() if layer in before)
             x = max([x] + [previous.x + max(high for _, high in before.values()) + rules.plate_space
@@ -406,7 +412,7 @@ def draw_half(layout, kit, sizing, rules=None):
 
         # VSS filler under the strap from the element's sheet to the bar
         if slot.kind != "attenuator":
-            bottom = column_bottom if slot.kind == "edge" else column_bottom + plate.top + rules.plate_space
+            bottom = column_bottom if slot.kind == "edge" else column_bottom + plate.top + _plate_gap(rules, plate)
             _insert(half, kit, "Metal5", klayout.db.Box(x + plate.left, bottom, x + plate.right, fill_top))
         if slot.kind == "edge":
             continue

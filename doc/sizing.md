@@ -17,7 +17,7 @@ The unit is 1.150 um square, 2.168 fF with a relative sigma of 0.87 %. Ccore, wi
 
 ## Capacitive DAC
 
-Each side holds the elements below, every one a column of tiles on one Metal5 sheet. The octet is 3.35 x 3.67 um, matched to eight units by Magic extraction of the drawn DAC (`mobile-bridge check`): a unit tile holds 2.403 fF and an octet tile 19.23 fF, and the ends of a column add 0.0663 fF to a unit column and 0.0657 fF to an octet column. The first octet of each octet column is shortened to make up for its ends. Drivers are sized so that an element's driver and load have a time constant of at most 0.525 ns at slow_hot, which alone settles half the full scale to a quarter LSB in 4 ns, against the 6 ns that the DAC may take of a bit.
+Each side holds the elements below, every one a column of tiles on one Metal5 sheet. The octet is 3.35 x 3.67 um, matched to eight units by Magic extraction of the drawn DAC (`mobile-bridge check`): a unit tile holds 2.402 fF and an octet tile 19.22 fF, and the ends of a column add 0.0673 fF to a unit column and 0.0667 fF to an octet column. The first octet of each octet column is shortened to make up for its ends. Drivers are sized so that an element's driver and load have a time constant of at most 0.525 ns at slow_hot, which alone settles half the full scale to a quarter LSB in 4 ns, against the 6 ns that the DAC may take of a bit.
 
 | element | weight (units) | tiles | first tile length (um) | NMOS (um) | PMOS (um) | capacitance (fF) |
 |---|---|---|---|---|---|---|
@@ -32,7 +32,7 @@ Each side holds the elements below, every one a column of tiles on one Metal5 sh
 | B5 | 32 | 4 octet | 3.655 | 0.3 in 1 | 0.49 in 1 | 76.89 |
 | B4 | 16 | 2 octet | 3.655 | 0.3 in 1 | 0.3 in 1 | 38.44 |
 | B3 | 8 | 1 octet | 3.655 | 0.3 in 1 | 0.3 in 1 | 19.22 |
-| B2 | 4 | 4 unit | 1.15 | 0.3 in 1 | 0.3 in 1 | 9.678 |
+| B2 | 4 | 4 unit | 1.15 | 0.3 in 1 | 0.3 in 1 | 9.676 |
 | B1 | 2 | 2 unit | 1.15 | 0.3 in 1 | 0.3 in 1 | 4.872 |
 | B0 | 1 | 1 unit | 1.15 | 0.3 in 1 | 0.3 in 1 | 2.469 |
 | DUMMY | 1 | 1 unit | 1.15 | tied to VSS |  | 2.469 |
