@@ -1,10 +1,9 @@
 import klayout.db as db
 import pytest
+from merge import DEFAULT
 
 from mobile_bridge.check import spacing
 from mobile_bridge.cli import main as build_main
-
-from merge import DEFAULT
 
 
 def boxes_layout(kit, layer, boxes, dbu=0.001):
@@ -146,13 +145,13 @@ def test_command_fails_on_a_missing_layout(tmp_path, capsys):
 
 # DEFAULT SPECIFICATION
 
-@pytest.mark.parametrize("cell", ["cdac", "comparator", "sar_logic"])
-def test_default_cells_keep_the_wide_line_spaces(kit, default_build, cell):
-    assert spacing.check_layout(default_build / "gds" / f"{cell}.gds", kit) == []
-
-
 @pytest.fixture(scope="module")
 def default_build(tmp_path_factory):
     out = tmp_path_factory.mktemp("default") / "build"
     assert build_main(["build", str(DEFAULT), "--out", str(out)]) == 0
     return out
+
+
+@pytest.mark.parametrize("cell", ["cdac", "comparator", "sar_logic"])
+def test_default_cells_keep_the_wide_line_spaces(kit, default_build, cell):
+    assert spacing.check_layout(default_build / "gds" / f"{cell}.gds", kit) == []

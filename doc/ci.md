@@ -2,6 +2,24 @@
 
 CI runs `.ci/run` on a machine with two cores and must end within 60 minutes. This table holds the measured time of each step, so that a new bench can be costed before it is written (first review, R8). We add a row when a cell or bench joins CI.
 
+## With the wide-line spacing check
+
+Runs: `taskset -c 0,1 bash .ci/run` on clean clones with an empty HOME of df10c6b, the logic bench cut to four, five and eight cases, and of 2b7a8d9, which adds the wide-line spacing check to pytest and redraws the cdac. Both ended SIGNOFF OPEN, exit 0. During the second our linearity, crossing and range runs used cores 2 to 7 throughout. The times of the signoff checks are the ones that signoff prints, and those of the logic bench come from its run folders.
+
+| step | df10c6b | 2b7a8d9 |
+|---|---|---|
+| CI in all | about 57 min | 25 min 19 s |
+| pytest | 804 tests | 100 s, 836 tests |
+| signoff drc | | 20 s |
+| signoff lvs and pex | | 15 s and 14 s |
+| logic bench, tt, four cases | | 218 s |
+| logic bench, slow_hot, five cases | | 347 s |
+| logic bench, fast_cold, eight cases | | 331 s |
+| signoff spec in all | 2513 s | 1182 s |
+| starved_tail, undersized_msb and decoder_miswire | 550 s | 227 s |
+
+The two commits run the same benches, and the spec check of df10c6b took twice as long. What else ran on the machine during that run is not recorded.
+
 ## With the logic bench
 
 Run: `taskset -c 0,1 bash .ci/run` on a clean clone with an empty HOME of 5a64269, the first with the logic bench of sar_logic, eight cases at each corner and the fault early_fresh_clear. Our own decoder and stand-in probes used one or two of cores 2 to 7 for parts of it. We stopped it at 81 minutes, in the fault's run at slow_hot, so it has no verdict. The times come from the run folders.

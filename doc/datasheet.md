@@ -8,7 +8,7 @@ The differential DAC with its element drivers and attenuation capacitors, after 
 
 | quantity | value | run |
 |---|---|---|
-| area | 29,871 um2, 330.2 x 90.5 um | `signoff run signoff/cdc.toml`, lvs |
+| area | 29,993 um2, 331.6 x 90.5 um | `signoff run signoff/cdc.toml`, lvs |
 | half-scale step at 4x to a quarter LSB, slow_hot | 4.89 ns, 237.5 LSB | `tests/test_cdac.py`, `benches/review/dac_settling.sp` |
 | the same by hand, one pole of the sized time constant | 3.96 ns | `tests/test_cdac.py` |
 
@@ -16,32 +16,32 @@ The differential DAC with its element drivers and attenuation capacitors, after 
 
 The linearity bench reads the weight of every element of the extracted cell at 4x, and the post script builds DNL, INL against the end points and the folded CDS INL from them (`doc/cdac.md`, Linearity). Each figure is the largest magnitude over the codes. The tt column is the worst of the 30 mismatch samples that the specification's rows judge, and the extremes are nominal, as our own rows judge them.
 
-Runs: `make linearity` for tt, and `signoff sim signoff/cdc.toml linearity --corner C --samples 30` for the extremes, which runs the nominal cell beside the samples, all on the sources of 72ca927.
+Runs: `make linearity` for tt, and `signoff sim signoff/cdc.toml linearity --corner C --samples 30` for the extremes, which runs the nominal cell beside the samples, all on the sources of 2b7a8d9.
 
 | figure | limit | tt, worst of 30 samples | slow_hot | fast_cold |
 |---|---|---|---|---|
-| DNL | 0.5 LSB | 0.3021 LSB, sample 28 | 0.0376 LSB, code 539 | 0.1957 LSB, code 887 |
-| INL | 1 LSB | 0.3584 LSB, sample 7 | 0.0518 LSB, code 124 | 0.1931 LSB, code 1016 |
-| folded CDS INL | 1 LSB | 0.2701 LSB, sample 28 | 0.0390 LSB, code 125 | 0.1482 LSB, code 7 |
+| DNL | 0.5 LSB | 0.3207 LSB, sample 14 | 0.0381 LSB, code 139 | 0.1949 LSB, code 119 |
+| INL | 1 LSB | 0.2983 LSB, sample 28 | 0.0509 LSB, code 124 | 0.1925 LSB, code 1016 |
+| folded CDS INL | 1 LSB | 0.1782 LSB, sample 10 | 0.0380 LSB, code 125 | 0.1474 LSB, code 7 |
 | LSB on the top plates | | 544.4 uV nominal | 489.2 uV | 599.9 uV |
 
-Without mismatch, tt gives a DNL of 0.0864 LSB at code 87, an INL of 0.0816 LSB and a CDS INL of 0.0543 LSB. The samples at the extremes come from the same runs, outside CI:
+Without mismatch, tt gives a DNL of 0.0855 LSB at code 247, an INL of 0.0812 LSB and a CDS INL of 0.0538 LSB. The samples at the extremes come from the same runs, outside CI:
 
 | figure | slow_hot, worst of 30 | fast_cold, worst of 30 |
 |---|---|---|
-| DNL | 0.2651 LSB, sample 7 | 0.4233 LSB, sample 28 |
-| INL | 0.3600 LSB, sample 8 | 0.4385 LSB, sample 7 |
-| folded CDS INL | 0.2396 LSB, sample 28 | 0.3330 LSB, sample 28 |
+| DNL | 0.2579 LSB, sample 6 | 0.4415 LSB, sample 14 |
+| INL | 0.2994 LSB, sample 28 | 0.3718 LSB, sample 28 |
+| folded CDS INL | 0.1544 LSB, sample 4 | 0.2697 LSB, sample 10 |
 
-At the 14 crossings of the ranges that the Crossings table of the comparator lists, all at 1.08 V, the nominal cell gives the same figures at every process and temperature of one MIM corner: a DNL of 0.0377 LSB, an INL of 0.0520 LSB and a CDS INL of 0.0393 LSB at most with wcs, and 0.1958, 0.1931 and 0.1481 LSB with bcs. Every element's falling step repeated its rising one within the post script's 0.01 LSB, so the slots settled, and the figures follow the MIM corner alone. Run: `signoff sim` with the linearity bench added to a copy of `signoff/crossings.toml`, without samples, on the sources of 7336dfd.
+At the 14 crossings of the ranges that the Crossings table of the comparator lists, all at 1.08 V, the nominal cell gives the same figures at every process and temperature of one MIM corner: a DNL of 0.0383 LSB, an INL of 0.0515 LSB and a CDS INL of 0.0386 LSB at most with wcs, and 0.1950, 0.1926 and 0.1475 LSB with bcs. Every element's falling step repeated its rising one within the post script's 0.01 LSB, so the slots settled, and the figures follow the MIM corner alone. Run: `signoff sim` with the linearity bench added to a copy of `signoff/crossings.toml`, without samples, on the sources of 2b7a8d9.
 
-The plots below are the worst tt samples of the `make linearity` run on 72ca927, with the limits dashed. In the DNL, the unit columns' ends show at every code 8k - 1, B6 against the bits below it at the codes 128k + 63, and the mismatch of the thermometer elements at the codes 128k - 1, where sample 28 has its worst, -0.3021 LSB at code 639.
+The plots below are the worst tt samples of the `make linearity` run on 2b7a8d9, with the limits dashed. In the DNL, the unit columns' ends show at every code 8k - 1, B6 against the bits below it at the codes 128k + 63, and the mismatch of the thermometer elements at the codes 128k - 1, where sample 14 has its worst, -0.3207 LSB at code 255.
 
-![DNL of tt sample 28](linearity_dnl.png)
+![DNL of tt sample 14](linearity_dnl.png)
 
-![INL of tt sample 7](linearity_inl.png)
+![INL of tt sample 28](linearity_inl.png)
 
-![Folded CDS INL of tt sample 28](linearity_cds_inl.png)
+![Folded CDS INL of tt sample 10](linearity_cds_inl.png)
 
 ## Comparator
 
@@ -96,7 +96,7 @@ The resolve times and energies of a decision come from the offset bench below, o
 
 ### Offset
 
-Run: `signoff run signoff/cdc.toml` in the CI run of 98d2a84, bench `offset` (`benches/offset.sp`) on the extracted comparator and cdac, step cap 25 ps. The bench bisects for the balance point with the inputs sampled onto the top plates of the extracted cdac, HOLD falling before CLK rises as in a conversion (`doc/comparator.md`, Offset bench). Offsets are in LSB of 2 VDD / 4096 at the corner's supply, on both loads, and our own rows hold them within -1 and +1 LSB. The resolve time is the slower of two noiseless decisions 0.1 LSB either side of the offset, and our own rows hold it within 9 ns, half the window. The energy is the larger VDDA energy of the two, from the CLK edge to the end of the 6 ns reset that follows.
+Run: `signoff run signoff/cdc.toml` in the CI run of 2b7a8d9, bench `offset` (`benches/offset.sp`) on the extracted comparator and cdac, step cap 25 ps. The bench bisects for the balance point with the inputs sampled onto the top plates of the extracted cdac, HOLD falling before CLK rises as in a conversion (`doc/comparator.md`, Offset bench). Offsets are in LSB of 2 VDD / 4096 at the corner's supply, on both loads, and our own rows hold them within -1 and +1 LSB. The resolve time is the slower of two noiseless decisions 0.1 LSB either side of the offset, and our own rows hold it within 9 ns, half the window. The energy is the larger VDDA energy of the two, from the CLK edge to the end of the 6 ns reset that follows.
 
 | corner | load | common mode | offset | resolve time | energy a decision |
 |---|---|---|---|---|---|
@@ -129,20 +129,20 @@ The greedy channel, in `signoff sim` runs of the bench on 8968fd6, which has the
 
 ### Crossings
 
-<!-- crossings: generated by make crossings on 98d2a84; do not edit -->
+<!-- crossings: generated by make crossings on 2b7a8d9; do not edit -->
 
-The extracted comparator on the extracted cdac (offset bench) and the extracted cdac alone (settling bench), once at each crossing at 1.08 V, from `make crossings` on 98d2a84. Resolve times are the slower of two decisions 0.1 LSB either side of the balance, the first after HOLD, against 9 ns. Settling is a half-scale step at 4x to a quarter LSB, against 6 ns. Offsets are in LSB of the 4x setting.
+The extracted comparator on the extracted cdac (offset bench) and the extracted cdac alone (settling bench), once at each crossing at 1.08 V, from `make crossings` on 2b7a8d9. Resolve times are the slower of two decisions 0.1 LSB either side of the balance, the first after HOLD, against 9 ns. Settling is a half-scale step at 4x to a quarter LSB, against 6 ns. Offsets are in LSB of the 4x setting.
 
 | MOS | passives | temperature (C) | resolve 4x low (ns) | resolve 4x high (ns) | resolve 1x low (ns) | resolve 1x high (ns) | largest offset (LSB) | energy 4x low (pJ) | settling (ns) |
 |---|---|---|---|---|---|---|---|---|---|
-| ss | wcs | -40 | 3.41 | 6.49 | 3.45 | 7.22 | -0.098 | 2.24 | 4.11 |
+| ss | wcs | -40 | 3.41 | 6.49 | 3.45 | 7.22 | -0.098 | 2.24 | 4.10 |
 | ss | wcs | 125 | 3.14 | 4.42 | 3.15 | 4.56 | -0.152 | 1.91 | 4.89 |
-| ss | bcs | -40 | 3.20 | 5.91 | 3.25 | 6.69 | -0.105 | 2.06 | 3.40 |
+| ss | bcs | -40 | 3.20 | 5.91 | 3.25 | 6.69 | -0.105 | 2.06 | 3.39 |
 | ss | bcs | 125 | 2.93 | 4.07 | 2.95 | 4.22 | -0.160 | 1.78 | 4.04 |
 | sf | wcs | -40 | 2.54 | 3.81 | 2.56 | 4.00 | -0.121 | 2.16 | 3.50 |
 | sf | wcs | 125 | 2.43 | 3.10 | 2.43 | 3.16 | -0.176 | 1.92 | 4.20 |
 | sf | bcs | -40 | 2.38 | 3.49 | 2.40 | 3.70 | -0.129 | 2.01 | 2.89 |
-| sf | bcs | 125 | 2.27 | 2.87 | 2.28 | 2.94 | -0.184 | 1.80 | 3.47 |
+| sf | bcs | 125 | 2.27 | 2.87 | 2.27 | 2.94 | -0.199 | 1.81 | 3.47 |
 | fs | wcs | -40 | 2.59 | 4.51 | 2.62 | 4.86 | -0.113 | 1.97 | 3.68 |
 | fs | wcs | 125 | 2.47 | 3.34 | 2.48 | 3.42 | -0.184 | 1.73 | 4.43 |
 | fs | bcs | -40 | 2.42 | 4.11 | 2.45 | 4.48 | -0.121 | 1.84 | 3.05 |

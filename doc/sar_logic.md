@@ -97,7 +97,7 @@ The specification's sleep figure for the whole cdc is 1 nW, a stretch row, which
 
 `mobile-bridge build` stacks the foot, ten slices and the head by abutment and joins them by Metal5 spines in a margin on the left. Each spine carries one net through the column. A slice hands its own bit up the bus and steps the two below it one column right, so that the head finds bits 9, 8 and 7 on three spines. Each top-level pin is labelled on top-cell metal.
 
-The column passes DRC, LVS and PEX in `signoff run signoff/cdc.toml --only drc,lvs,pex,lef,rebuilt`. It is 49,531 um2 at the default specification. The head sets the column's width, so much of the box beside the slices is empty. With the cdac's 29,871 um2 and the comparator's 3,396 um2 the three cells already exceed the specification's 60,000 um2 for the whole cdc.
+The column passes DRC, LVS and PEX in `signoff run signoff/cdc.toml --only drc,lvs,pex,lef,rebuilt`. It is 49,531 um2 at the default specification. The head sets the column's width, so much of the box beside the slices is empty. With the cdac's 29,993 um2 and the comparator's 3,396 um2 the three cells already exceed the specification's 60,000 um2 for the whole cdc.
 
 The extracted column puts 445 fF on AWAKE, 368 and 347 fF on CLR0DB and CLR0, 306 fF on ADVD, 243 fF on ADVDB and 130 to 149 fF on each bit bus. Their drivers are sized for it, as `doc/sizing.md` gives.
 

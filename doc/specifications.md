@@ -74,14 +74,14 @@ We ran `signoff run signoff/cdc.toml --only drc,lvs` once, outside CI, on a copy
 
 Neither run covered pex, lef or the spec rows. Both ran on the comparator with the tail of 104 uA, before the tail was sized for the slow-cold crossing. The comparators of the same cases now have bounding boxes of 1,587 um2 and 81,572 um2 (`mobile-bridge build`), and have not been run through signoff.
 
-For the cdac cell we ran `signoff run --only drc,lvs,pex,lef` once, outside CI, with a configuration that lists cdac alone, on four built cases. All four passed.
+For the cdac cell we ran `signoff run --only drc,lvs,pex,lef` outside CI, with a configuration that lists cdac alone, on four cases built from the sources of 2b7a8d9. All four passed.
 
 | case | drc | lvs and pex | cdac area |
 |---|---|---|---|
-| bits_fewest | 8 s | 1 s | 1,105 um2 |
-| sensitivity_one | 9 s | 1 s | 14,655 um2 |
-| sensitivity_four_alone | 9 s | 2 s | 29,871 um2 |
-| thermometer_all | 62 s | 351 s | 167,830 um2 |
+| bits_fewest | 7 s | under 1 s | 1,093 um2 |
+| sensitivity_one | 7 s | 4 s | 14,743 um2 |
+| sensitivity_four_alone | 8 s | 1 s | 29,993 um2 |
+| thermometer_all | 37 s | 127 s | 167,843 um2 |
 
 The cdac of bits_most, 16,384 elements a side, builds but was not run through signoff.
 
