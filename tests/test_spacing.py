@@ -1,5 +1,6 @@
 import klayout.db as db
 import pytest
+from drawing import new_layout
 from merge import DEFAULT
 
 from mobile_bridge.check import spacing
@@ -7,7 +8,7 @@ from mobile_bridge.cli import main as build_main
 
 
 def boxes_layout(kit, layer, boxes, dbu=0.001):
-    layout = db.Layout()
+    layout = new_layout()
     layout.dbu = dbu
     top = layout.create_cell("top")
     index = layout.layer(*kit.layer(layer))

@@ -35,7 +35,7 @@ CI (`.ci/run`) installs what it needs, runs `make test`, then runs `signoff run 
 | `.venv/bin/mobile-bridge size SPEC` | writes the sizing report to `build/sizing.md` |
 | `.venv/bin/mobile-bridge build SPEC` | writes the sizing report, netlists, GDS and LEF of the built cells into `build/` |
 | `.venv/bin/python -m mobile_bridge.measure.noise_model SIGMA DECISIONS [RATIO ...]` | runs 2000 synthetic short forms of the noise bench at a true sigma and a decision count, for each ratio of prediction to truth, and prints the share within 20 % with the spread of the readings |
-| `.venv/bin/python -m mobile_bridge.check.spacing GDS ...` | checks the spaces beside wide metal, M1.e, M1.f and Mn.e, Mn.f, which the kit's deck in signoff does not report where both lines are wide; exit 1 on a violation and 2 on a layout it can't read. pytest runs it on every built layout |
+| `.venv/bin/python -m mobile_bridge.check.spacing GDS ...` | checks the spaces beside wide metal, M1.e, M1.f and Mn.e, Mn.f, which the kit's deck in signoff does not report where both lines are wide; exit 1 on a violation and 2 on a layout it can't read. pytest runs it on the layouts of the default specification and of every range case |
 | `.venv/bin/mobile-bridge check SPEC` | matches the octet to eight units by Magic extraction of the DAC and rewrites `mobile_bridge/sizing/octet.toml`, then runs the noise bench on the schematic at two integration capacitances and compares its sigma with the noise equation; exit 1 when either disagrees (`--step octet` or `--step noise` runs one) |
 
 A specification is refused with exit status 2 before anything is drawn, either by the schema, with a message that names the key and the reason, or by a bound that the sizing can't meet, with both figures. `doc/specifications.md` lists the ranges and the bounds.

@@ -89,7 +89,7 @@ The sizing takes its tile and end values from the same kind of extraction, so ag
 
 signoff runs the bench on the 30 mismatch samples at tt for the specification's dnl, inl and cds_inl rows, and nominal at slow_hot and fast_cold for our rows dnl_extremes, inl_extremes and cds_inl_extremes. `doc/datasheet.md` gives the results and the plots of the worst samples.
 
-A sample's seeds are fixed, but they are dealt to the devices in the order of the extracted netlist, and Magic lists the MIMs of the cell of 2b7a8d9, whose sheets stand 0.03 um further apart, in another order than those of df10c6b. Its samples are therefore other draws from the same model: the worst tt sample's DNL went from 0.3021 LSB on 72ca927 to 0.3207 LSB and fast_cold's from 0.4233 to 0.4415 LSB, while no nominal figure moved by more than 0.001 LSB.
+A sample's seeds are fixed, but the extracted netlist of 2b7a8d9, whose sheets stand 0.03 um further apart, lists its MIMs in another order than that of df10c6b, and its samples came out as other draws from the same model: the worst tt sample's DNL went from 0.3021 LSB on 72ca927 to 0.3207 LSB and fast_cold's from 0.4233 to 0.4415 LSB, while no nominal figure moved by more than 0.001 LSB.
 
 We checked the bench by hand at tt. T1 alone lifts TOPP by 1.2 V x 307.6 fF / 10.59 pF = 34.86 mV, where 10.59 pF is what the P top plate holds at 4x: 2.461 pF of elements, 0.136 pF of wiring and 7.992 pF of attenuation capacitors. The bench reads 34.837 mV, 0.06 % less (`make linearity` on 2b7a8d9). A run with reltol at 1e-6 in place of 1e-5 moved no step by more than 0.1 uV and no figure by more than 0.0002 LSB, nominal at tt (`signoff sim` of a copy of the deck, on the sources of 1385974). Halving the transient's step and its cap to 50 and 100 ps moved no step by more than 0.3 uV and no figure by more than 0.0001 LSB, nominal at tt and fast_cold (`signoff sim` of a copy of the deck, on the sources of 061d798).
 

@@ -4,7 +4,7 @@ CI runs `.ci/run` on a machine with two cores and must end within 60 minutes. Th
 
 ## With the wide-line spacing check
 
-Runs: `taskset -c 0,1 bash .ci/run` on clean clones with an empty HOME of df10c6b, the logic bench cut to four, five and eight cases, and of 2b7a8d9, which adds the wide-line spacing check to pytest and redraws the cdac. Both ended SIGNOFF OPEN, exit 0. During the second our linearity, crossing and range runs used cores 2 to 7 throughout. The times of the signoff checks are the ones that signoff prints, and those of the logic bench come from its run folders.
+Runs: `taskset -c 0,1 bash .ci/run` on clean clones with an empty HOME of df10c6b, the logic bench cut to four, five and eight cases, and of 2b7a8d9, which adds the wide-line spacing check to pytest and redraws the cdac. Both ended SIGNOFF OPEN, exit 0. During the second our linearity, crossing and range runs used some of cores 2 to 7 for most of it. The times of the signoff checks are the ones that signoff prints, and those of the logic bench come from its run folders.
 
 | step | df10c6b | 2b7a8d9 |
 |---|---|---|
